@@ -1,0 +1,354 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# trimmed.py   Benches that trim the part before they measure
+# ---------------------------------------------------------------------------
+"""Reads TEST at the read code and 25 C, asks the calculator for the code,
+then measures the trimmed part. Runs under signoff as a command bench:
+
+    python3 benches/trimmed.py trim|ptat|supply|compliance|function
+
+Each mode prints its figures as 'name = value'. Any failed simulation,
+missing value or inconsistent re-read exits non-zero.
+"""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+import oliwid_calc  # noqa: E402
+
+TARGET     = 2.0e-6
+T_REF      = 298.15
+SINKS      = 8
+READ_CODE  = 16
+PTAT_TEMPS = (-40, -15, 0, 25, 50, 85)
+REREAD_TOL = 1e-6
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or gave nothing to measure."""
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def ptat_line(temp_c):
+    """2.0 uA x T / 298.15 K."""
+    return TARGET * (temp_c + 273.15) / T_REF
+
+
+def trimmed_error_pct(currents, target):
+    """Largest deviation of any sink from its target, in percent."""
+    _need(currents)
+    return max(abs(current / target - 1) for current in currents) * 100
+
+
+def ptat_error_pct(sweep):
+    """Largest deviation of any sink from the PTAT line through its own 25 C value.
+
+    sweep maps temperature in C to the list of sink currents.
+    """
+    if 25 not in sweep:
+        raise BenchError("the sweep has no 25 C point to set the line")
+    worst = 0.0
+    for sink, reference in enumerate(sweep[25]):
+        _need([reference])
+        for temp_c, currents in sweep.items():
+            line = reference * (temp_c + 273.15) / T_REF
+            worst = max(worst, abs(currents[sink] / line - 1))
+    return worst * 100
+
+
+def spread_pct(values, reference):
+    """Largest deviation of a swept current from its reference value, in percent."""
+    _need(values + [reference])
+    return max(abs(value / reference - 1) for value in values) * 100
+
+
+def _need(currents):
+    if not currents:
+        raise BenchError("no current to judge")
+    for current in currents:
+        if not isinstance(current, float) or not math.isfinite(current) or current <= 0:
+            raise BenchError(f"a sink current of {current!r} is no reading")
+
+
+# ---------------------------------------------------------------------------
+# ngspice
+# ---------------------------------------------------------------------------
+
+FIXTURE = """\
+.param code={code} tmode_level=1 en_level=1 vout=0.9
+.param vsup={{vdd}}
+.param vpin={{vsup}}
+vsupply vdd 0 {{vsup}}
+ven en_src 0 {{vpin*en_level}}
+ren en_src en 1k
+vtm tm_src 0 {{vpin*tmode_level}}
+rtm tm_src tmode 1k
+vb0 b0_src 0 {{vpin*(floor(code/1)-2*floor(code/2))}}
+vb1 b1_src 0 {{vpin*(floor(code/2)-2*floor(code/4))}}
+vb2 b2_src 0 {{vpin*(floor(code/4)-2*floor(code/8))}}
+vb3 b3_src 0 {{vpin*(floor(code/8)-2*floor(code/16))}}
+vb4 b4_src 0 {{vpin*(floor(code/16)-2*floor(code/32))}}
+rb0 b0_src trim0 1k
+rb1 b1_src trim1 1k
+rb2 b2_src trim2 1k
+rb3 b3_src trim3 1k
+rb4 b4_src trim4 1k
+vtest test_src 0 0.9
+rtest test_src test 1k
+""" + "".join(f"vo{k} iout{k} 0 {{{{vout}}}}\n" for k in range(SINKS)) + \
+    "xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode " + " ".join(f"iout{k}" for k in range(SINKS)) + " test oliwid\n"
+
+SINK_VECTORS = " ".join(f"i(vo{k})" for k in range(SINKS))
+
+
+def read_control(temp_c=25):
+    """Control lines that read TEST at the read code and print it."""
+    return f"""\
+alterparam code={READ_CODE}
+alterparam tmode_level=1
+reset
+set temp={temp_c}
+op
+let reading = -i(vtest)
+echo "reading_a = $&reading"
+"""
+
+
+def set_code_control(code, temp_c):
+    """Apply the code and leave test mode. A reset restores the deck's own .temp, so the run's is set after it."""
+    return f"alterparam code={code}\nalterparam tmode_level=0\nreset\nset temp={temp_c}\n"
+
+
+def sinks_control(label):
+    lines = ["op"]
+    lines += [f"let s{k} = -i(vo{k})" for k in range(SINKS)]
+    lines.append(f'echo "{label}" ' + " ".join(f"$&s{k}" for k in range(SINKS)))
+    return "\n".join(lines) + "\n"
+
+
+def circuit():
+    """The models, the cells as signoff gives them, and the top level that wires them."""
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    top = (ROOT / "cells/oliwid.spice").read_text()
+    # The leaf cells come from signoff's netlist alone, drawn or not.
+    top = re.sub(r"(?im)^\.include .*$", "", top)
+    return "\n".join([header, netlist, top])
+
+
+def deck(control, code=READ_CODE):
+    return "\n".join([
+        "* oliwid trimmed bench",
+        circuit(),
+        FIXTURE.format(code=code),
+        ".control",
+        "set num_threads=1",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run(text, name):
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|ERROR|Fatal)|error:|Timestep too small|aborted", line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    if "Transient op finished" in log:
+        raise BenchError(f"an operating point of {name} converged only by the transient fallback")
+    return log
+
+
+def rows(log, label, width=SINKS):
+    """Every line 'label v0 v1 ...' of a log, as lists of floats."""
+    found = []
+    for line in log.split("\n"):
+        words = line.split()
+        if words and words[0] == label:
+            try:
+                values = [float(word) for word in words[1:]]
+            except ValueError:
+                raise BenchError(f"unreadable line in the log: {line.strip()}") from None
+            if len(values) != width:
+                raise BenchError(f"expected {width} values after {label}, got {len(values)}")
+            found.append(values)
+    if not found:
+        raise BenchError(f"the log has no line {label}")
+    return found
+
+
+def value(log, name):
+    match = re.findall(rf"(?m)^{name} = (\S+)", log)
+    if not match:
+        raise BenchError(f"the log has no {name}")
+    try:
+        return float(match[-1])
+    except ValueError:
+        raise BenchError(f"{name} = {match[-1]} is no number") from None
+
+
+# ---------------------------------------------------------------------------
+# Trim
+# ---------------------------------------------------------------------------
+
+def read_and_trim():
+    """Session A reads TEST; the calculator turns the reading into a code."""
+    log = run(deck(read_control()), "read")
+    reading = value(log, "reading_a")
+    try:
+        code = oliwid_calc.trim_code(reading)
+    except oliwid_calc.CalcError as error:
+        raise BenchError(f"the calculator refused the reading {reading:.4e} A: {error}") from None
+    print(f"reading_ua = {reading * 1e6:.5f}")
+    print(f"code = {code}")
+    return reading, code
+
+
+def reread_check(log, reading):
+    """Session B reads TEST again; the mismatch draw must be the same as in session A."""
+    again = value(log, "reading_a")
+    if abs(again / reading - 1) > REREAD_TOL:
+        raise BenchError(f"the two sessions read {reading:.6e} and {again:.6e} A, so they drew different samples")
+
+
+# ---------------------------------------------------------------------------
+# Modes
+# ---------------------------------------------------------------------------
+
+def mode_trim():
+    reading, code = read_and_trim()
+    control = read_control() + set_code_control(code, 25) + sinks_control("sinks")
+    log = run(deck(control), "trimmed")
+    reread_check(log, reading)
+    currents = rows(log, "sinks")[0]
+    print(f"error_pct = {trimmed_error_pct(currents, TARGET):.4f}")
+
+
+def mode_ptat():
+    reading, code = read_and_trim()
+    control = read_control() + set_code_control(code, 25)
+    for temp_c in PTAT_TEMPS:
+        control += f"set temp={temp_c}\n" + sinks_control(f"at{temp_c + 100}")
+    log = run(deck(control), "ptat")
+    reread_check(log, reading)
+    sweep = {temp_c: rows(log, f"at{temp_c + 100}")[0] for temp_c in PTAT_TEMPS}
+    print(f"error_pct = {ptat_error_pct(sweep):.4f}")
+
+
+def mode_supply():
+    reading, code = read_and_trim()
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    control = read_control() + set_code_control(code, temp_c) + sinks_control("nominal")
+    steps = [1.62 + 0.04 * step for step in range(10)]
+    for volts in steps:
+        control += f"alterparam vsup={volts:.3f}\nreset\nset temp={temp_c}\n" + sinks_control("swept")
+    log = run(deck(control), "supply")
+    reread_check(log, reading)
+    nominal, swept = rows(log, "nominal")[0], rows(log, "swept")
+    if len(swept) != len(steps):
+        raise BenchError("the supply sweep lost a point")
+    change = max(spread_pct([point[sink] for point in swept], nominal[sink]) for sink in range(SINKS))
+    print(f"change_pct = {change:.4f}")
+
+
+def mode_compliance():
+    reading, code = read_and_trim()
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    control = read_control() + set_code_control(code, temp_c) + sinks_control("nominal")
+    steps = [0.4 + 0.1 * step for step in range(12)]
+    for volts in steps:
+        control += "".join(f"alter vo{k} dc={volts:.2f}\n" for k in range(SINKS)) + sinks_control("swept")
+    log = run(deck(control), "compliance")
+    reread_check(log, reading)
+    nominal, swept = rows(log, "nominal")[0], rows(log, "swept")
+    if len(swept) != len(steps):
+        raise BenchError("the compliance sweep lost a point")
+    change = max(spread_pct([point[sink] for point in swept], nominal[sink]) for sink in range(SINKS))
+    print(f"change_pct = {change:.4f}")
+
+
+FUNCTION_FIXTURE = """\
+.include {root}/benches/column_load.sp
+vsupply vdd 0 pwl(0 0 10u {{vdd}})
+vpix vpix 0 pwl(0 0 10u 1.4)
+ven en_src 0 pwl(0 0 20u 0 20.02u {{vdd}})
+ren en_src en 1k
+vtm tm_src 0 pwl(0 0 20u 0 20.02u {{vdd}} {switch}u {{vdd}} {switch_end}u 0)
+rtm tm_src tmode 1k
+{trim_sources}
+vtest test_src 0 0.9
+rtest test_src test 1k
+{loads}
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode {sinks} test oliwid
+"""
+
+
+def function_deck(code, stop_us, switch_us):
+    """The part as the tester uses it: pins with edges, TEST held at 0.9 V, column loads."""
+    trim = []
+    for bit in range(5):
+        before = (READ_CODE >> bit) & 1
+        after = (code >> bit) & 1
+        trim.append(f"vb{bit} b{bit}_src 0 pwl(0 0 20u 0 20.02u {{vdd*{before}}} {switch_us}u {{vdd*{before}}} "
+                    f"{switch_us + 0.02:.2f}u {{vdd*{after}}})")
+        trim.append(f"rb{bit} b{bit}_src trim{bit} 1k")
+    loads = "\n".join(f"xload{k} iout{k} vdd vpix 0 column_load\nvi{k} iout{k} pin{k} 0" for k in range(SINKS))
+    fixture = FUNCTION_FIXTURE.format(root=ROOT, switch=switch_us, switch_end=f"{switch_us + 0.02:.2f}",
+                                      trim_sources="\n".join(trim), loads=loads,
+                                      sinks=" ".join(f"pin{k}" for k in range(SINKS)))
+    measures = "\n".join(f"meas tran s{k} avg i(vi{k}) from={stop_us - 20}u to={stop_us}u" for k in range(SINKS))
+    return "\n".join(["* oliwid function bench", circuit(), fixture, ".control", "set num_threads=1",
+                      "{temp}", f"tran 20n {stop_us}u uic", "meas tran reading avg i(vtest) from=" +
+                      f"{switch_us - 10}u to={switch_us}u", "echo \"reading_f = $&reading\"", measures,
+                      'echo "sinks" ' + " ".join(f"$&s{k}" for k in range(SINKS)), ".endc", ".end", ""])
+
+
+def mode_function():
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    read_log = run(function_deck(READ_CODE, 120, 100).replace("{temp}", "set temp=25"), "function_read")
+    reading = -value(read_log, "reading_f")
+    try:
+        code = oliwid_calc.trim_code(reading)
+    except oliwid_calc.CalcError as error:
+        raise BenchError(f"the calculator refused the reading {reading:.4e} A: {error}") from None
+    print(f"reading_ua = {reading * 1e6:.5f}")
+    print(f"code = {code}")
+    log = run(function_deck(code, 200, 100).replace("{temp}", f"set temp={temp_c}"), "function_run")
+    currents = rows(log, "sinks")[0]
+    print(f"error_pct = {trimmed_error_pct(currents, ptat_line(temp_c)):.4f}")
+
+
+MODES = {"trim": mode_trim, "ptat": mode_ptat, "supply": mode_supply, "compliance": mode_compliance,
+         "function": mode_function}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in MODES:
+        print(f"usage: trimmed.py {'|'.join(MODES)}", file=sys.stderr)
+        return 2
+    try:
+        MODES[arguments[0]]()
+    except (BenchError, KeyError, OSError) as error:
+        print(f"trimmed.py: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,14 @@
+# ---------------------------------------------------------------------------
+# broken.toml   Constants file that is not valid TOML
+# ---------------------------------------------------------------------------
+
+rbase     = 27000.0 ohm
+rlsb      = 380.0
+rsw_0     = 40.0
+rsw_1     = 40.0
+rsw_2     = 40.0
+rsw_3     = 40.0
+rsw_4     = 40.0
+p         = 1.20
+read_code = 16
+target    = 2.0e-6

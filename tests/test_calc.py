@@ -1,0 +1,264 @@
+# ---------------------------------------------------------------------------
+# test_calc.py   Tests of the Oliwid trim calculator
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "calc"
+
+sys.path.insert(0, str(ROOT / "python"))
+
+from oliwid_calc import (  # noqa: E402
+    ConstantsError,
+    RangeError,
+    check_constants,
+    current_ratios,
+    load_constants,
+    reading_limits,
+    resistance,
+    trim_code,
+)
+
+# Fixed copy of the placeholder constants, so that the known answers below
+# stay valid when design.toml takes the schematic's values.
+PLACEHOLDER = {
+    "rbase":     27000.0,
+    "rlsb":      380.0,
+    "rsw_0":     40.0,
+    "rsw_1":     40.0,
+    "rsw_2":     40.0,
+    "rsw_3":     40.0,
+    "rsw_4":     40.0,
+    "p":         1.20,
+    "read_code": 16,
+    "target":    2.0e-6,
+}
+
+ENVIRONMENT = {**os.environ, "PYTHONPATH": str(ROOT / "python")}
+
+
+def run(*arguments, stdin=""):
+    return subprocess.run([sys.executable, "-m", "oliwid_calc", *arguments],
+                          input=stdin, capture_output=True, text=True,
+                          env=ENVIRONMENT, cwd=ROOT, timeout=30)
+
+
+def assert_refused(result, *words):
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.startswith("oliwid_calc: error: ")
+    assert result.stderr.count("\n") == 1
+    for word in words:
+        assert word in result.stderr
+
+
+def bits_line(code):
+    return "bits = " + " ".join(str(code >> bit & 1) for bit in (4, 3, 2, 1, 0))
+
+
+# ---------------------------------------------------------------------------
+# Known answers, placeholder constants
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code, ohms", [
+    (0,  38780.0),
+    (1,  38440.0),
+    (5,  36960.0),
+    (16, 32740.0),
+    (18, 32020.0),
+    (31, 27200.0),
+])
+def test_resistance_known(code, ohms):
+    assert resistance(code, PLACEHOLDER) == pytest.approx(ohms, abs=1e-9)
+
+
+def test_ratios_known():
+    ratios = current_ratios(PLACEHOLDER)
+    assert len(ratios) == 32
+    assert ratios[16] == 1.0
+    assert ratios[0]  == pytest.approx(0.8161407, rel=1e-6)
+    assert ratios[1]  == pytest.approx(0.8248108, rel=1e-6)
+    assert ratios[18] == pytest.approx(1.0270434, rel=1e-6)
+    assert ratios[31] == pytest.approx(1.2491418, rel=1e-6)
+
+
+@pytest.mark.parametrize("reading, code", [
+    (2.450e-6, 0),
+    (2.370e-6, 3),
+    (2.200e-6, 9),
+    (1.947e-6, 18),
+    (1.730e-6, 26),
+    (1.600e-6, 31),
+])
+def test_code_known(reading, code):
+    assert trim_code(reading, PLACEHOLDER) == code
+
+
+def test_code_boundary_is_geometric():
+    ratios = current_ratios(PLACEHOLDER)
+    geometric  = 2.0e-6 / math.sqrt(ratios[30] * ratios[31])
+    arithmetic = 2.0e-6 / ((ratios[30] + ratios[31]) / 2)
+    assert arithmetic < geometric * (1 - 1e-5)
+
+    assert trim_code(geometric * (1 + 1e-7), PLACEHOLDER) == 30
+    assert trim_code(geometric * (1 - 1e-7), PLACEHOLDER) == 31
+    assert trim_code((geometric + arithmetic) / 2, PLACEHOLDER) == 31
+
+
+def test_limits_known():
+    lowest, highest = reading_limits(PLACEHOLDER)
+    assert lowest  == pytest.approx(1.589210e-6, rel=1e-6)
+    assert highest == pytest.approx(2.463540e-6, rel=1e-6)
+
+
+def test_target_scales_reading():
+    assert trim_code(1.90e-6, PLACEHOLDER, target=1.90e-6) == 16
+    assert trim_code(1.947e-6 * 0.9, PLACEHOLDER, target=1.8e-6) == 18
+
+
+def test_switch_as_resistive_as_segment_refused():
+    constants = dict(PLACEHOLDER, rsw_0=400.0)
+    with pytest.raises(ConstantsError, match="R must fall"):
+        check_constants(constants)
+
+
+# ---------------------------------------------------------------------------
+# Design constants
+# ---------------------------------------------------------------------------
+
+def edge_readings(constants):
+    logs = [math.log(ratio) for ratio in current_ratios(constants)]
+    low  = logs[0] - (logs[1] - logs[0]) / 2
+    high = logs[31] + (logs[31] - logs[30]) / 2
+    return constants["target"] * math.exp(-high), constants["target"] * math.exp(-low)
+
+
+def test_ratios_rise_with_code():
+    constants = load_constants()
+    ratios = current_ratios(constants)
+    assert ratios[constants["read_code"]] == 1.0
+    assert all(upper > lower for lower, upper in zip(ratios, ratios[1:]))
+
+
+def test_target_gives_read_code():
+    constants = load_constants()
+    assert trim_code(constants["target"]) == constants["read_code"]
+
+    result = run(f"{constants['target']!r}")
+    code = constants["read_code"]
+    assert result.returncode == 0
+    assert result.stdout == f"code = {code}\n{bits_line(code)}\n"
+
+
+def test_nearest_code_in_log():
+    constants = load_constants()
+    ratios = current_ratios(constants)
+    lowest, highest = edge_readings(constants)
+    target = constants["target"]
+
+    first, last = lowest * (1 + 1e-9), highest * (1 - 1e-9)
+    for step in range(41):
+        reading = first * (last / first) ** (step / 40)
+        distances = [abs(math.log(reading * ratio / target)) for ratio in ratios]
+        assert trim_code(reading) == distances.index(min(distances))
+
+
+def test_range_ends():
+    lowest, highest = edge_readings(load_constants())
+    assert reading_limits() == pytest.approx((lowest, highest), rel=1e-12)
+
+    assert trim_code(lowest * (1 + 1e-9)) == 31
+    assert trim_code(highest * (1 - 1e-9)) == 0
+    with pytest.raises(RangeError, match="code 31 end"):
+        trim_code(lowest * (1 - 1e-6))
+    with pytest.raises(RangeError, match="code 0 end"):
+        trim_code(highest * (1 + 1e-6))
+
+
+def test_range_ends_command_line():
+    lowest, highest = edge_readings(load_constants())
+
+    assert run(f"{lowest * (1 + 1e-6)!r}").stdout.startswith("code = 31\n")
+    assert run(f"{highest * (1 - 1e-6)!r}").stdout.startswith("code = 0\n")
+    assert_refused(run(f"{lowest * 0.99!r}"), "code 31 end", "1.00 % below")
+    assert_refused(run(f"{highest * 1.02!r}"), "code 0 end", "2.00 % above")
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text", ["1.947e-6", "1.947u", "1.947uA", "1947n", "1.947 uA"])
+def test_reading_formats(text):
+    result = run("--constants", str(CASES / "placeholder.toml"), text)
+    assert result.returncode == 0
+    assert result.stdout == "code = 18\nbits = 1 0 0 1 0\n"
+    assert result.stderr == ""
+
+
+def test_stdin_reading():
+    placeholder = str(CASES / "placeholder.toml")
+    result = run("--constants", placeholder, "-", stdin="1.73uA\n")
+    assert result.stdout == "code = 26\nbits = 1 1 0 1 0\n"
+    assert_refused(run("--constants", placeholder, "-", stdin=""), "empty reading")
+    assert_refused(run("--constants", placeholder, "-", stdin="1.7u\n2.0u\n"), "not a current")
+
+
+def test_target_option():
+    result = run("--constants", str(CASES / "placeholder.toml"), "--target", "1.8uA",
+                 f"{1.947e-6 * 0.9!r}")
+    assert result.stdout == "code = 18\nbits = 1 0 0 1 0\n"
+
+
+@pytest.mark.parametrize("text, words", [
+    ("",          ["empty reading"]),
+    ("   ",       ["empty reading"]),
+    ("text",      ["not a current"]),
+    ("1.7u 2.0u", ["not a current"]),
+    ("1.7x",      ["not a current"]),
+    ("nan",       ["not a current"]),
+    ("inf",       ["not a current"]),
+    ("1e400",     ["too large"]),
+    ("0",         ["must be positive"]),
+    ("0.0uA",     ["must be positive"]),
+    ("-1.7u",     ["must be positive"]),
+    ("-2e-6",     ["must be positive"]),
+])
+def test_bad_reading(text, words):
+    assert_refused(run(text), *words)
+
+
+def test_bad_arguments():
+    assert_refused(run(), "missing reading")
+    assert_refused(run("1.9u", "2.0u"), "expected one reading")
+    assert_refused(run("--gain", "2", "1.9u"), "unknown option")
+    assert_refused(run("1.9u", "--target"), "needs a value")
+    assert_refused(run("--target", "-1u", "1.9u"), "target must be positive")
+
+
+def test_out_of_range_placeholder():
+    placeholder = str(CASES / "placeholder.toml")
+    assert_refused(run("--constants", placeholder, "2.9u"), "code 0 end", "17.72 % above")
+    assert_refused(run("--constants", placeholder, "1.5u"), "code 31 end", "5.61 % below")
+
+
+@pytest.mark.parametrize("name, words", [
+    ("absent.toml",       ["not found"]),
+    ("missing_p.toml",    ["missing key 'p'"]),
+    ("zero_p.toml",       ["p must be positive"]),
+    ("negative_rsw.toml", ["rsw_2 must not be negative"]),
+    ("text_rlsb.toml",    ["rlsb must be a finite number"]),
+    ("broken.toml",       ["not valid TOML"]),
+])
+def test_bad_constants_file(name, words):
+    path = CASES / name
+    assert_refused(run("--constants", str(path), "2.0u"), str(path), *words)
+    with pytest.raises(ConstantsError):
+        load_constants(path)
