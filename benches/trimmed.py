@@ -331,6 +331,8 @@ def mode_function():
     print(f"code = {code}")
     log = run(function_deck(code, 200, 100).replace("{temp}", f"set temp={temp_c}"), "function_run")
     currents = rows(log, "sinks")[0]
+    for sink, current in enumerate(currents):
+        print(f"iout{sink}_ua = {current * 1e6:.5f}")
     print(f"error_pct = {trimmed_error_pct(currents, ptat_line(temp_c)):.4f}")
 
 

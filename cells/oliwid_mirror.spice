@@ -8,7 +8,7 @@
 * PMOS copy of the loop current into the reference diode
 * ---------------------------------------------------------------------------
 * same size and cascode as M4, so it copies the loop at the same Vsd
-xm5 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=2 ad=43.5 as=43.5 pd=300.6 ps=300.6
+xm5 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=3 ad=58.0 as=58.0 pd=400.6 ps=400.6
 xm5c nref vbpc x5 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * reference: one sink unit with its cascode, diode taken from the cascode drain
@@ -19,7 +19,7 @@ xrefc nref vbnc yref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 * NMOS cascode bias
 * ---------------------------------------------------------------------------
 * quarter-current copy into a long diode: vbnc sits one cascode Vgs above 0.22 V
-xm6 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=37.5 l=2 ad=10.9 as=10.9 pd=75.6 ps=75.6
+xm6 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=3 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xnd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------

@@ -1,0 +1,55 @@
+# ---------------------------------------------------------------------------
+# Makefile   Oliwid build, benches, tests and sign-off
+# ---------------------------------------------------------------------------
+
+CONFIG  ?= signoff/oliwid.toml
+BENCH   ?= function
+CORNER  ?= tt
+PYTHON  ?= python3
+
+.PHONY: all setup netlists check-netlists test main sim signoff signoff-models corners clean
+
+all: check-netlists test
+
+# ---------------------------------------------------------------------------
+# Set-up
+# ---------------------------------------------------------------------------
+setup:
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
+
+# ---------------------------------------------------------------------------
+# Generated netlists
+# ---------------------------------------------------------------------------
+netlists:
+	$(PYTHON) scripts/gen_core_res.py
+
+check-netlists:
+	@mkdir -p build/gen
+	$(PYTHON) scripts/gen_core_res.py --out build/gen/oliwid_core_res.spice
+	cmp build/gen/oliwid_core_res.spice cells/oliwid_core_res.spice
+
+# ---------------------------------------------------------------------------
+# Tests and the main job
+# ---------------------------------------------------------------------------
+test: setup
+	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+
+main: setup check-netlists
+	signoff sim $(CONFIG) function --corner tt
+
+# ---------------------------------------------------------------------------
+# Benches, one corner at a time
+# ---------------------------------------------------------------------------
+sim: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Sign-off
+# ---------------------------------------------------------------------------
+signoff: setup check-netlists
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,115 @@
+Oliwid trim range
+* ---------------------------------------------------------------------------
+* range.sp   Sink currents over all 32 trim codes
+* ---------------------------------------------------------------------------
+
+.include ../cells/oliwid.spice
+
+.param vdd=1.8
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
+
+* ---------------------------------------------------------------------------
+* Device under test
+* ---------------------------------------------------------------------------
+vvdd vdd 0 {vdd}
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode
++ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test oliwid
+
+* ---------------------------------------------------------------------------
+* Input pins
+* ---------------------------------------------------------------------------
+ven    pen    0 {vdd}
+vtmode ptmode 0 0
+vtrim0 ptrim0 0 {bit0*vdd}
+vtrim1 ptrim1 0 {bit1*vdd}
+vtrim2 ptrim2 0 {bit2*vdd}
+vtrim3 ptrim3 0 {bit3*vdd}
+vtrim4 ptrim4 0 {bit4*vdd}
+ren    pen    en    1k
+rtmode ptmode tmode 1k
+rtrim0 ptrim0 trim0 1k
+rtrim1 ptrim1 trim1 1k
+rtrim2 ptrim2 trim2 1k
+rtrim3 ptrim3 trim3 1k
+rtrim4 ptrim4 trim4 1k
+
+* ---------------------------------------------------------------------------
+* Sinks and TEST at 0.9 V
+* ---------------------------------------------------------------------------
+vsink0 iout0 0 0.9
+vsink1 iout1 0 0.9
+vsink2 iout2 0 0.9
+vsink3 iout3 0 0.9
+vsink4 iout4 0 0.9
+vsink5 iout5 0 0.9
+vsink6 iout6 0 0.9
+vsink7 iout7 0 0.9
+vtest  ptest 0 0.9
+rtest  ptest test 1k
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------------------
+* Code sweep
+* ---------------------------------------------------------------------------
+* All 32 codes run in one session to keep the mismatch draw fixed.
+let target = 2.0e-6
+let sink = vector(256)
+let code = 0
+while code < 32
+  let rest = code
+  foreach bit 0 1 2 3 4
+    let level = rest - 2 * floor(rest / 2)
+    alterparam bit$bit = $&level
+    let rest = floor(rest / 2)
+  end
+  reset
+  op
+
+  * loop check
+  foreach k 0 1 2 3 4 5 6 7
+    let current = -i(vsink$k)
+    if current < 0.5e-6 or current > 6.0e-6
+      echo Error: sink $k draws $&current A at code $&code with the loop off or broken
+      quit 1
+    end
+    let sink[8 * code + $k] = current
+  end
+  let code = code + 1
+end
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+setplot const
+let step = 0
+let cover = 1
+foreach k 0 1 2 3 4 5 6 7
+  let code = 0
+  while code < 31
+    let change = abs(sink[8 * (code + 1) + $k] / sink[8 * code + $k] - 1)
+    if change > step
+      let step = change
+    end
+    let code = code + 1
+  end
+  let above = sink[8 * 31 + $k] / target - 1
+  let below = 1 - sink[$k] / target
+  let margin = min(above, below)
+  if margin < cover
+    let cover = margin
+  end
+end
+
+let cover_pct = 100 * cover
+let lsb_pct = 100 * step
+let i_code0_ua = 1e6 * sink[0]
+let i_code31_ua = 1e6 * sink[8 * 31]
+echo cover_pct = $&cover_pct
+echo lsb_pct = $&lsb_pct
+echo i_code0_ua = $&i_code0_ua
+echo i_code31_ua = $&i_code31_ua
+.endc
+
+.end

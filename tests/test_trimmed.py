@@ -1,0 +1,104 @@
+# ---------------------------------------------------------------------------
+# test_trimmed.py   Figures and log reading of the trimmed benches
+# ---------------------------------------------------------------------------
+
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("trimmed", ROOT / "benches/trimmed.py")
+trimmed = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(trimmed)
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def test_trimmed_error_known_answer():
+    assert trimmed.trimmed_error_pct([2.0e-6, 2.08e-6], 2.0e-6) == pytest.approx(4.0)
+    assert trimmed.trimmed_error_pct([1.0e-6], 2.0e-6) == pytest.approx(50.0)
+
+
+def test_trimmed_error_worst_in_both_orders():
+    assert trimmed.trimmed_error_pct([1.94e-6, 2.02e-6], 2.0e-6) == pytest.approx(3.0)
+    assert trimmed.trimmed_error_pct([2.02e-6, 1.94e-6], 2.0e-6) == pytest.approx(3.0)
+
+
+def test_ptat_line():
+    assert trimmed.ptat_line(25) == pytest.approx(2.0e-6 * 298.15 / 298.15)
+    assert trimmed.ptat_line(-40) == pytest.approx(2.0e-6 * 233.15 / 298.15)
+
+
+def exact(temp_c, reference):
+    return reference * (temp_c + 273.15) / 298.15
+
+
+def test_ptat_error_zero_on_the_line():
+    sweep = {temp: [exact(temp, 2.0e-6), exact(temp, 1.9e-6)] for temp in (-40, 25, 85)}
+    assert trimmed.ptat_error_pct(sweep) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ptat_error_known_answer_and_sign():
+    sweep = {temp: [exact(temp, 2.0e-6), exact(temp, 1.9e-6)] for temp in (-40, 25, 85)}
+    sweep[85][1] *= 1.03
+    assert trimmed.ptat_error_pct(sweep) == pytest.approx(3.0)
+    sweep[85][1] = exact(85, 1.9e-6) * 0.97
+    assert trimmed.ptat_error_pct(sweep) == pytest.approx(3.0)
+
+
+def test_ptat_error_worst_sink_in_both_orders():
+    first = {temp: [exact(temp, 2.0e-6) * (1.01 if temp == -40 else 1), exact(temp, 2.0e-6) * (1.02 if temp == -40 else 1)]
+             for temp in (-40, 25)}
+    second = {temp: values[::-1] for temp, values in first.items()}
+    assert trimmed.ptat_error_pct(first) == pytest.approx(2.0)
+    assert trimmed.ptat_error_pct(second) == pytest.approx(2.0)
+
+
+def test_ptat_error_needs_the_25_c_point():
+    with pytest.raises(trimmed.BenchError):
+        trimmed.ptat_error_pct({-40: [1.5e-6], 85: [2.4e-6]})
+
+
+def test_spread_known_answer():
+    assert trimmed.spread_pct([1.0e-6, 1.01e-6, 0.98e-6], 1.0e-6) == pytest.approx(2.0)
+    assert trimmed.spread_pct([0.98e-6, 1.01e-6, 1.0e-6], 1.0e-6) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("bad", [[], [float("nan")], [-1e-6], [0.0]])
+def test_no_reading_is_refused(bad):
+    with pytest.raises(trimmed.BenchError):
+        trimmed.trimmed_error_pct(bad, 2.0e-6)
+
+
+# ---------------------------------------------------------------------------
+# Log reading
+# ---------------------------------------------------------------------------
+
+def test_rows_reads_every_line():
+    log = "noise\nsinks 1e-6 2e-6\nsinks 3e-6 4e-6\n"
+    assert trimmed.rows(log, "sinks", width=2) == [[1e-6, 2e-6], [3e-6, 4e-6]]
+
+
+@pytest.mark.parametrize("log", ["", "other 1 2\n", "sinks 1e-6 x\n", "sinks 1e-6\n"])
+def test_rows_refuses_missing_or_garbled(log):
+    with pytest.raises(trimmed.BenchError):
+        trimmed.rows(log, "sinks", width=2)
+
+
+def test_value_takes_the_last():
+    assert trimmed.value("reading_a = 1.5e-6\nreading_a = 1.6e-6\n", "reading_a") == pytest.approx(1.6e-6)
+
+
+@pytest.mark.parametrize("log", ["", "reading_a = failed\n", "reading_b = 1e-6\n"])
+def test_value_refuses_missing_or_garbled(log):
+    with pytest.raises(trimmed.BenchError):
+        trimmed.value(log, "reading_a")
+
+
+def test_reread_must_match():
+    trimmed.reread_check("reading_a = 1.9215e-6\n", 1.9215e-6)
+    with pytest.raises(trimmed.BenchError):
+        trimmed.reread_check("reading_a = 1.93e-6\n", 1.9215e-6)

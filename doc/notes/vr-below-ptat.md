@@ -1,0 +1,33 @@
+# VR falls behind UT at low inversion
+
+Cause. The plan expected VR to rise faster than UT once M1 leaves weak
+inversion, and a res_generic_po share to follow that excess slope. In the
+kit's models VR does the opposite below an inversion coefficient of about 5:
+κ falls with temperature, so VR, and with it the current, runs above the PTAT
+line when cold and below it when hot. Even at an inversion coefficient of 1.1
+κ is 1.4 and the current is 7 % above the line at −40 °C with a res_high_po
+resistor. Every series mix of the two named resistors has a
+positive coefficient, so no share mends this.
+
+Attempts, each with the current's deviation from its own PTAT line at tt,
+−40 °C and 85 °C, schematic, from runs of the core alone with ideal shorts in
+place of the trim switches (attempts 1 and 2 at 1.5 and 1.9 µA, attempt 3 from
+`core_point` at 2.0 µA):
+
+| Attempt | M1 (W/L, µm)   | M1 IC | Resistor                       | −40 °C  | 85 °C   | p    |
+|---------|----------------|-------|--------------------------------|---------|---------|------|
+| 1       | 20/10          | 1.1   | res_high_po w = 2.85, l = 1.17 | +7.3 %  | −4.1 %  | not run |
+| 2       | 7/10           | 3.7   | res_high_po w = 2.85, l = 1.17 | +5.8 %  | −3.6 %  | 1.39 |
+| 3       | 5.5/12         | 6.2   | res_high_po w = 2.85, l = 1.45 | +3.8 %  | −2.6 %  | 1.50 |
+
+Fix. M1 runs at an inversion coefficient near 6, where VR's excess slope is
+close to zero, and the resistor unit is short enough that its head, which has
+no coefficient in the models, carries 37 % of it. The specification's ±4 %
+PTAT limit is then met at tt, ss_cold and ff_hot without mismatch, with little
+margin. The ±2 % stretch goal is missed. A higher inversion coefficient
+straightens the line further but raises p, and with it the largest trim step,
+above the 2 % limit (p = 1.61 at IC 10), and brings the loop gain toward its
+−4 dB bar.
+
+Note that the flat head coefficient is a property of the combined models; the
+design leans on it.
