@@ -1,0 +1,116 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   Findings of the design review and their cover
+.. ---------------------------------------------------------------------------
+
+=====================
+Oliwid design review
+=====================
+
+1 Findings
+==========
+
+The table below keeps each finding of the review of the plan (R0 to R6) and
+each case of the second review that held (S1, S2). Every figure named under
+"Covered by" comes from the schematic in the sign-off run
+``signoff run signoff/oliwid.toml``, unless the row says otherwise. Nothing has
+been run on an extracted layout yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R0
+     - Both named resistors have a positive first-order coefficient, so
+       I = VR/R leaves the PTAT line if VR is exactly PTAT.
+     - High
+     - In the kit's models VR runs below the PTAT line up to an inversion
+       coefficient near 5, so the res_generic_po share computes negative
+       (−0.41) and is zero. M1 sits near IC 7 and every unit is 0.5 µm long,
+       so the coefficient-free head carries 57 % of R
+       (``doc/notes/vr-below-ptat.md``).
+     - ``ptat.error_pct`` at tt, ss_cold and ff_hot (2.42 %, 2.46 %, 2.38 %,
+       no mismatch); VR(T), κ and the share in
+       ``doc/notes/core-design-point.md``. The ±2 % stretch goal is missed.
+   * - R1
+     - The loop gives I ∝ R^−p with p > 1, so a 1.8 % resistor step breaks the
+       2 % current step limit.
+     - High
+     - p is 1.53 at IC 7, above the plan's 1.2, so Rlsb/R(31) is held at
+       1.20 % and the switches are scaled to 1 % of their segments. The limit
+       is still missed at ff_hot (``doc/notes/trim-step-at-ff-hot.md``).
+     - ``range.lsb_pct`` and ``range.cover_pct``, 30 samples at tt, ss_cold
+       and ff_hot: steps up to 1.94 %, 1.87 % and 2.03 % (pending at ff_hot);
+       cover at least 19.6 %, 1.75 % and 1.72 %. p from
+       ``benches/core_point.sp`` at tt.
+   * - R2
+     - A 1/R calculator mistrims parts at the resistor corners.
+     - High
+     - The calculator uses I(code)/I(16) = [R(16)/R(code)]^p with the exact
+       resistance of each code, p = 1.52, and refuses readings out of range.
+     - ``trim.error_pct``, 30 samples at tt, ss_cold and ff_hot (worst 2.33 %);
+       ``tests/test_calc.py`` with readings at both ends and just outside.
+   * - R3
+     - M2's drain follows vdd and the long nfet_01v8's DIBL does not shrink with
+       length, so the current moves by over 1 % across the supply.
+     - Medium
+     - NMOS cascodes on both pair devices from one bias.
+     - ``supply.change_pct`` at every corner at −40 and 85 °C (worst 0.20 %).
+   * - R4
+     - The pfet_01v8 threshold at ss and −40 °C leaves no room for a cascode
+       under a self-biased diode, and the loop carries no current.
+     - High
+     - Low-voltage PMOS cascodes in core and mirror, vbpc from a self-cascode
+       fed from vbp alone, M3 and M4 in weak inversion, and a start-up that
+       also wakes both cascode biases.
+     - Operating point at ss_cold in ``doc/notes/core-design-point.md``
+       (M3, M4 and M5 keep 43 mV, 4.1 UT, above Vdsat; vbpc 0.42 V);
+       ``startup.settle_us`` at every corner from every node at zero.
+   * - R5
+     - The loop gain budget used the weak-inversion formula and had no margin
+       at higher inversion.
+     - Medium
+     - M1 runs near IC 7, above the plan's 2, for the PTAT line, so the loop
+       gain is watched at codes 16 and 31.
+     - ``loop.gain_db`` at every corner: −5.44, −6.07 and −4.83 dB at tt,
+       ss_cold and ff_hot, M1's IC printed beside it.
+   * - R6
+     - R sized at code 16 while the tt part lands near code 19 leaves the range
+       off centre.
+     - Medium
+     - Rbase set so that the tt part lands on code 18 and the range has equal
+       margins at ss_cold and ff_hot; TEST is still read at code 16.
+     - ``range.cover_pct`` at ss_cold and ff_hot with 30 samples (at least
+       1.75 % and 1.72 %).
+   * - S1
+     - With vdd settled and en held low, every bias node collapses and only
+       the start-up can leave the zero-current state, which a supply ramp does
+       not test.
+     - High
+     - The startup bench also starts from the operating point with en low and
+       raises en with a 20 ns edge; the start-up injector was lengthened to
+       hold the sinks' overshoot near twofold.
+     - ``startup.settle_us`` and ``startup.final_pct`` take the worse of both
+       starts at every corner at −40 and 85 °C; ``enable_us`` printed (2.3 µs
+       to 4.0 µs).
+   * - S2
+     - Supply and compliance were judged at the read code, at a lower current
+       than the trimmed part at the slow corner.
+     - Medium
+     - Both benches read TEST at 25 °C, run the calculator and measure at the
+       code it returns.
+     - ``supply.change_pct`` (worst 0.20 %) and ``compliance.change_pct``
+       at ss_cold (0.53 %).
+
+2 What was run
+==============
+
+Every row above was run at all three corners in the sign-off run, except the
+ss_cold operating point of R4, which comes from
+``signoff sim signoff/oliwid.toml core_point --corner ss_cold --schematic``.
+The crossings outside the corners (slow and cold, fast and hot at low supply)
+and the extracted core have not been run.

@@ -19,15 +19,16 @@ place of the trim switches (attempts 1 and 2 at 1.5 and 1.9 µA, attempt 3 from
 | 1       | 20/10          | 1.1   | res_high_po w = 2.85, l = 1.17 | +7.3 %  | −4.1 %  | not run |
 | 2       | 7/10           | 3.7   | res_high_po w = 2.85, l = 1.17 | +5.8 %  | −3.6 %  | 1.39 |
 | 3       | 5.5/12         | 6.2   | res_high_po w = 2.85, l = 1.45 | +3.8 %  | −2.6 %  | 1.50 |
+| 4       | 5.1/12         | 6.9   | res_high_po l = 0.5, w = 1.41 and 5.73 | +2.4 % | −1.2 % | 1.53 |
 
-Fix. M1 runs at an inversion coefficient near 6, where VR's excess slope is
-close to zero, and the resistor unit is short enough that its head, which has
-no coefficient in the models, carries 37 % of it. The specification's ±4 %
-PTAT limit is then met at tt, ss_cold and ff_hot without mismatch, with little
-margin. The ±2 % stretch goal is missed. A higher inversion coefficient
-straightens the line further but raises p, and with it the largest trim step,
-above the 2 % limit (p = 1.61 at IC 10), and brings the loop gain toward its
-−4 dB bar.
+Fix. M1 runs at an inversion coefficient near 7, where VR's excess slope is
+close to zero, and every resistor unit is 0.5 µm long, the kit's shortest, so
+that its head, which has no coefficient in the models, carries 57 % of it. The
+specification's ±4 % PTAT limit is then met at tt, ss_cold and ff_hot
+(2.42 %, 2.46 % and 2.38 % in the sign-off run of the schematic). The ±2 %
+stretch goal is missed. A higher inversion coefficient straightens the line
+further but raises p, and with it the largest trim step, above the 2 % limit
+(`trim-step-at-ff-hot.md`), and brings the loop gain toward its −4 dB bar.
 
 Note that the flat head coefficient is a property of the combined models; the
 design leans on it.

@@ -1,0 +1,126 @@
+# Oliwid
+
+Oliwid is a trimmed 2.0 µA bias generator for the column readout of a CMOS
+image sensor, on sky130A with 1.8 V devices only. A self-biased Widlar loop
+sets a current proportional to absolute temperature (PTAT), so the column
+loads' transconductance, and with it the column settling time, holds steady
+across temperature. A cascoded NMOS bank copies the loop current into eight
+column sinks and, in test mode, into a ninth copy on the TEST pin. A
+production tester reads TEST at 25 °C, the calculator in `python/oliwid_calc`
+turns the reading into a 5-bit code, and the code switches segments of the
+Widlar resistor.
+
+## 1 Blocks
+
+The figure below shows the four leaf blocks and the nets between them. Each
+block is one SPICE subcircuit in `cells/`, and `cells/oliwid.spice` wires them
+with estimated wire loads.
+
+```
+   en ──────────────┐                 vbp, vbpc                 ┌──► iout0 … iout7
+            ┌───────┴─────────┐  ───────────────────────►  ┌────┴──────────────┐
+            │ oliwid_core     │                            │ oliwid_mirror     │
+            │ start-up        │                            │ PMOS copy → nref  │
+            │ M1 (1×) M2 (8×) │                            │ 9 cascoded sinks  ├──► test
+            │ cascodes, both  │                            └────▲──────────────┘
+            │ Rbase + segments│                                 │ vtc (test cascode gate)
+            └───────┬─────────┘                            ┌────┴──────────────┐
+                    │ t1 … t5 (segment taps)               │ oliwid_test       │◄── tmode, en
+            ┌───────┴─────────┐                            └───────────────────┘
+ trim[4:0]─►│ oliwid_trim     │
+            └─────────────────┘
+```
+
+The pins of the top cell `oliwid` are listed below. Every input is a static
+CMOS level in the vdd domain.
+
+| Pin           | Direction | Description                                                 |
+|---------------|-----------|-------------------------------------------------------------|
+| vdd           | supply    | 1.62 to 1.98 V                                              |
+| vss           | ground    |                                                             |
+| en            | input     | enable, active high; low pulls every bias off               |
+| trim0 … trim4 | input     | trim code, trim4 the MSB, code 31 gives the largest current |
+| tmode         | input     | test mode, active high                                      |
+| iout0 … iout7 | output    | PTAT sinks, 2.0 µA at 25 °C after trim, 0.4 to 1.5 V        |
+| test          | output    | a ninth sink while tmode and en are high, otherwise off     |
+
+The design point of the core (M1 near an inversion coefficient of 7, κ = 2.19,
+p = 1.53, an all-res_high_po resistor of 0.5 µm units) is recorded in
+`doc/notes/core-design-point.md`, and the findings of the design review with
+the runs that cover them in `doc/design_review.rst`.
+
+## 2 Results
+
+Every figure below comes from the schematic (no layout is drawn yet), in the
+sign-off run `signoff run signoff/oliwid.toml`. The tt column gives the worst
+value at the typical corner (over 30 mismatch samples where the row has them),
+the next column the worst over tt, ss_cold and ff_hot. The limits are the
+specification's, as locked in `signoff/oliwid.limits.toml`.
+
+| Row                  | Limit       | tt        | Worst corner        | Status  |
+|----------------------|-------------|-----------|---------------------|---------|
+| trimmed_error        | ≤ 4 %       | 2.24 %    | 2.33 % (ss_cold)    | met     |
+| trim_cover           | ≥ 0 %       | 19.6 %    | 1.72 % (ff_hot)     | met     |
+| trim_lsb             | ≤ 2 %       | 1.94 %    | 2.03 % (ff_hot)     | pending |
+| ptat_error           | ≤ 4 %       | 2.42 %    | 2.46 % (ss_cold)    | met     |
+| ptat_error_stretch   | ≤ 2 %       | 2.42 %    | 2.46 % (ss_cold)    | missed, stretch |
+| supply               | ≤ 1 %       | 0.09 %    | 0.20 % (ff_hot)     | met     |
+| compliance           | ≤ 2 %       | not run   | 0.53 % (ss_cold)    | met     |
+| startup_settle       | ≤ 50 µs     | 10.9 µs   | 12.2 µs (ss_cold)   | met     |
+| startup_alive        | ≥ 50 %      | 95.1 %    | 80.0 % (ss_cold)    | met     |
+| supply_current       | ≤ 12 µA     | 7.59 µA   | tt only             | met     |
+| loop_gain            | ≤ −4 dB     | −5.44 dB  | −4.83 dB (ff_hot)   | met     |
+| function_typical     | ≤ 4 %       | 0.67 %    | tt only             | met     |
+| function             | ≤ 8 %       | 0.67 %    | 1.72 % (ff_hot)     | met     |
+| model_agreement      | ≤ 3 %       | not built | not built           | pending |
+
+The compliance row is set at ss_cold alone, and the supply current and
+function_typical rows at tt alone. Every item that is not met or not built is
+listed with its reason in `signoff/pending`, which CI prints.
+
+## 3 Use
+
+The project needs the sign-off command `signoff` on the PATH, besides ngspice,
+Python 3.11 and make. `signoff run` ends with one verdict line, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list, which is the state of this release.
+
+On a fresh machine, these two commands do the set-up and run the main job, the
+whole circuit trimmed at tt with the eight sink currents printed, and the
+tests:
+
+    make main
+    make test
+
+Other targets:
+
+| Target                          | What it does                                            |
+|---------------------------------|---------------------------------------------------------|
+| `make sim BENCH=x CORNER=c`     | one bench at one corner, through `signoff sim`          |
+| `make signoff`                  | the whole sign-off of every configuration in `signoff/` |
+| `make netlists`                 | types out `cells/oliwid_core_res.spice` again           |
+| `bash .ci/run`                  | what CI runs                                            |
+
+The calculator takes one reading of TEST, in amperes, taken at code 16 with
+TEST held at 0.9 V, and prints the code:
+
+    PYTHONPATH=python python3 -m oliwid_calc 1.9356u
+
+A reading that no code can bring to 2.0 µA, or one that is missing, garbled,
+zero or negative, is refused with a message and a non-zero exit.
+
+## 4 Files
+
+| Path                           | Contents                                                        |
+|--------------------------------|-----------------------------------------------------------------|
+| `cells/`                       | the four leaf blocks and the top level, hand-written SPICE      |
+| `cells/oliwid_core_res.spice`  | the resistor string, typed out by `scripts/gen_core_res.py`     |
+| `benches/`                     | ngspice decks and the trimmed benches (`trimmed.py`)            |
+| `python/oliwid_calc/`          | the trim calculator and its design constants                    |
+| `signoff/`                     | the sign-off configuration, the locked limits and the pending list |
+| `doc/notes/`                   | design failures with their cause and fix                        |
+| `tests/`                       | tests of the calculator and of the trimmed benches' figures     |
+
+The IP has no clocked or decoded logic. Every input drives switch gates
+through CMOS buffers inside the analog blocks, so there is no logic bench,
+reset test or timing run.
