@@ -207,17 +207,22 @@ def value(log, name):
 # Trim
 # ---------------------------------------------------------------------------
 
-def read_and_trim():
-    """Session A reads TEST; the calculator turns the reading into a code."""
-    log = run(deck(read_control()), "read")
-    reading = value(log, "reading_a")
+def code_for(reading):
+    """The calculator's code for a TEST reading, as the tester would get it."""
     try:
         code = oliwid_calc.trim_code(reading)
     except oliwid_calc.CalcError as error:
         raise BenchError(f"the calculator refused the reading {reading:.4e} A: {error}") from None
     print(f"reading_ua = {reading * 1e6:.5f}")
     print(f"code = {code}")
-    return reading, code
+    return code
+
+
+def read_and_trim():
+    """Session A reads TEST; the calculator turns the reading into a code."""
+    log = run(deck(read_control()), "read")
+    reading = value(log, "reading_a")
+    return reading, code_for(reading)
 
 
 def reread_check(log, reading):
@@ -251,36 +256,34 @@ def mode_ptat():
     print(f"error_pct = {ptat_error_pct(sweep):.4f}")
 
 
-def mode_supply():
+def swept_change(name, steps):
+    """Trim, then compare every sink over a sweep with its value before the sweep.
+
+    steps holds the control lines that set each point of the sweep.
+    """
     reading, code = read_and_trim()
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     control = read_control() + set_code_control(code, temp_c) + sinks_control("nominal")
-    steps = [1.62 + 0.04 * step for step in range(10)]
-    for volts in steps:
-        control += f"alterparam vsup={volts:.3f}\nreset\nset temp={temp_c}\n" + sinks_control("swept")
-    log = run(deck(control), "supply")
+    control += "".join(step + sinks_control("swept") for step in steps)
+    log = run(deck(control), name)
     reread_check(log, reading)
     nominal, swept = rows(log, "nominal")[0], rows(log, "swept")
     if len(swept) != len(steps):
-        raise BenchError("the supply sweep lost a point")
-    change = max(spread_pct([point[sink] for point in swept], nominal[sink]) for sink in range(SINKS))
-    print(f"change_pct = {change:.4f}")
+        raise BenchError(f"the {name} sweep lost a point")
+    return max(spread_pct([point[sink] for point in swept], nominal[sink]) for sink in range(SINKS))
+
+
+def mode_supply():
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    volts = [1.62 + 0.04 * step for step in range(10)]
+    steps = [f"alterparam vsup={level:.3f}\nreset\nset temp={temp_c}\n" for level in volts]
+    print(f"change_pct = {swept_change('supply', steps):.4f}")
 
 
 def mode_compliance():
-    reading, code = read_and_trim()
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
-    control = read_control() + set_code_control(code, temp_c) + sinks_control("nominal")
-    steps = [0.4 + 0.1 * step for step in range(12)]
-    for volts in steps:
-        control += "".join(f"alter vo{k} dc={volts:.2f}\n" for k in range(SINKS)) + sinks_control("swept")
-    log = run(deck(control), "compliance")
-    reread_check(log, reading)
-    nominal, swept = rows(log, "nominal")[0], rows(log, "swept")
-    if len(swept) != len(steps):
-        raise BenchError("the compliance sweep lost a point")
-    change = max(spread_pct([point[sink] for point in swept], nominal[sink]) for sink in range(SINKS))
-    print(f"change_pct = {change:.4f}")
+    volts = [0.4 + 0.1 * step for step in range(12)]
+    steps = ["".join(f"alter vo{k} dc={level:.2f}\n" for k in range(SINKS)) for level in volts]
+    print(f"change_pct = {swept_change('compliance', steps):.4f}")
 
 
 FUNCTION_FIXTURE = """\
@@ -322,13 +325,7 @@ def function_deck(code, stop_us, switch_us):
 def mode_function():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     read_log = run(function_deck(READ_CODE, 120, 100).replace("{temp}", "set temp=25"), "function_read")
-    reading = -value(read_log, "reading_f")
-    try:
-        code = oliwid_calc.trim_code(reading)
-    except oliwid_calc.CalcError as error:
-        raise BenchError(f"the calculator refused the reading {reading:.4e} A: {error}") from None
-    print(f"reading_ua = {reading * 1e6:.5f}")
-    print(f"code = {code}")
+    code = code_for(-value(read_log, "reading_f"))
     log = run(function_deck(code, 200, 100).replace("{temp}", f"set temp={temp_c}"), "function_run")
     currents = rows(log, "sinks")[0]
     for sink, current in enumerate(currents):
