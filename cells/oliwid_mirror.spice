@@ -18,12 +18,13 @@ xrefc nref vbnc yref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 * ---------------------------------------------------------------------------
 * NMOS cascode bias
 * ---------------------------------------------------------------------------
-* quarter-current copy into a long diode: vbnc sits one cascode Vgs above 0.22 V
+* quarter-current copy into a long diode: the sinks keep 0.23 to 0.31 V,
+* 60 mV or more above their Vdsat, and their cascodes 0.1 V at a 0.4 V pin
 xm6 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=3 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xnd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
-* Sinks: 58 um2 at gm/I near 10 for 0.45 % sigma; cascodes in weak inversion
+* Sinks: 58 um2 at gm/I of 7 to 11, 0.45 % sigma or less; cascodes near weak inversion
 * ---------------------------------------------------------------------------
 xs0 ys0 nref vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=13 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xc0 iout0 vbnc ys0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
