@@ -7,7 +7,9 @@ BENCH   ?= function
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all setup netlists check-netlists test main sim signoff signoff-models corners clean
+BENCHES := trim range ptat supply compliance startup idd loop function core_point
+
+.PHONY: all setup netlists check-netlists test main sim signoff clean $(BENCHES)
 
 all: check-netlists test
 
@@ -44,6 +46,10 @@ main: setup check-netlists
 # ---------------------------------------------------------------------------
 sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# make ptat CORNER=ss_cold; core_point and loop read device parameters, so they run the schematic
+$(BENCHES): setup
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(filter core_point loop,$@),--schematic)
 
 # ---------------------------------------------------------------------------
 # Sign-off

@@ -4,6 +4,7 @@ Oliwid trim range
 * ---------------------------------------------------------------------------
 
 .include ../cells/oliwid.spice
+.include column_load.sp
 
 .param vdd=1.8
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
@@ -34,16 +35,26 @@ rtrim3 ptrim3 trim3 1k
 rtrim4 ptrim4 trim4 1k
 
 * ---------------------------------------------------------------------------
-* Sinks and TEST at 0.9 V
+* Column loads and TEST at 0.9 V
 * ---------------------------------------------------------------------------
-vsink0 iout0 0 0.9
-vsink1 iout1 0 0.9
-vsink2 iout2 0 0.9
-vsink3 iout3 0 0.9
-vsink4 iout4 0 0.9
-vsink5 iout5 0 0.9
-vsink6 iout6 0 0.9
-vsink7 iout7 0 0.9
+* ammeters read the current into each pin
+vpix   vpix  0 1.4
+vsink0 col0 iout0 0
+vsink1 col1 iout1 0
+vsink2 col2 iout2 0
+vsink3 col3 iout3 0
+vsink4 col4 iout4 0
+vsink5 col5 iout5 0
+vsink6 col6 iout6 0
+vsink7 col7 iout7 0
+xload0 col0 vdd vpix 0 column_load
+xload1 col1 vdd vpix 0 column_load
+xload2 col2 vdd vpix 0 column_load
+xload3 col3 vdd vpix 0 column_load
+xload4 col4 vdd vpix 0 column_load
+xload5 col5 vdd vpix 0 column_load
+xload6 col6 vdd vpix 0 column_load
+xload7 col7 vdd vpix 0 column_load
 vtest  ptest 0 0.9
 rtest  ptest test 1k
 
@@ -69,7 +80,7 @@ while code < 32
 
   * loop check
   foreach k 0 1 2 3 4 5 6 7
-    let current = -i(vsink$k)
+    let current = i(vsink$k)
     if current < 0.5e-6 or current > 6.0e-6
       echo Error: sink $k draws $&current A at code $&code with the loop off or broken
       quit 1

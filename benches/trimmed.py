@@ -85,7 +85,7 @@ def _need(currents):
 # ---------------------------------------------------------------------------
 
 FIXTURE = """\
-.param code={code} tmode_level=1 en_level=1 vout=0.9
+.param code={code} tmode_level=1 en_level=1
 .param vsup={{vdd}}
 .param vpin={{vsup}}
 vsupply vdd 0 {{vsup}}
@@ -105,10 +105,15 @@ rb3 b3_src trim3 1k
 rb4 b4_src trim4 1k
 vtest test_src 0 0.9
 rtest test_src test 1k
-""" + "".join(f"vo{k} iout{k} 0 {{{{vout}}}}\n" for k in range(SINKS)) + \
-    "xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode " + " ".join(f"iout{k}" for k in range(SINKS)) + " test oliwid\n"
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode """ + " ".join(f"iout{k}" for k in range(SINKS)) + """ test oliwid
+"""
 
-SINK_VECTORS = " ".join(f"i(vo{k})" for k in range(SINKS))
+# Each sink on its column line, read by an ammeter in front of the pin
+COLUMN_SINKS = f".include {ROOT}/benches/column_load.sp\nvpix vpix 0 1.4\n" + "".join(
+    f"xload{k} col{k} vdd vpix 0 column_load\nvo{k} col{k} iout{k} 0\n" for k in range(SINKS))
+
+# Each sink held by a source, for the compliance sweep
+HELD_SINKS = "".join(f"vo{k} iout{k} 0 0.9\n" for k in range(SINKS))
 
 
 def read_control(temp_c=25):
@@ -129,9 +134,11 @@ def set_code_control(code, temp_c):
     return f"alterparam code={code}\nalterparam tmode_level=0\nreset\nset temp={temp_c}\n"
 
 
-def sinks_control(label):
+def sinks_control(label, held=False):
+    """Read every sink. A held sink's source counts the current out of it, an ammeter the current into the pin."""
+    sign = "-" if held else ""
     lines = ["op"]
-    lines += [f"let s{k} = -i(vo{k})" for k in range(SINKS)]
+    lines += [f"let s{k} = {sign}i(vo{k})" for k in range(SINKS)]
     lines.append(f'echo "{label}" ' + " ".join(f"$&s{k}" for k in range(SINKS)))
     return "\n".join(lines) + "\n"
 
@@ -146,11 +153,12 @@ def circuit():
     return "\n".join([header, netlist, top])
 
 
-def deck(control, code=READ_CODE):
+def deck(control, code=READ_CODE, held=False):
     return "\n".join([
         "* oliwid trimmed bench",
         circuit(),
         FIXTURE.format(code=code),
+        HELD_SINKS if held else COLUMN_SINKS,
         ".control",
         "set num_threads=1",
         control,
@@ -256,16 +264,16 @@ def mode_ptat():
     print(f"error_pct = {ptat_error_pct(sweep):.4f}")
 
 
-def swept_change(name, steps):
+def swept_change(name, steps, held=False):
     """Trim, then compare every sink over a sweep with its value before the sweep.
 
     steps holds the control lines that set each point of the sweep.
     """
     reading, code = read_and_trim()
     temp_c = float(os.environ["SIGNOFF_TEMP"])
-    control = read_control() + set_code_control(code, temp_c) + sinks_control("nominal")
-    control += "".join(step + sinks_control("swept") for step in steps)
-    log = run(deck(control), name)
+    control = read_control() + set_code_control(code, temp_c) + sinks_control("nominal", held)
+    control += "".join(step + sinks_control("swept", held) for step in steps)
+    log = run(deck(control, held=held), name)
     reread_check(log, reading)
     nominal, swept = rows(log, "nominal")[0], rows(log, "swept")
     if len(swept) != len(steps):
@@ -283,7 +291,7 @@ def mode_supply():
 def mode_compliance():
     volts = [0.4 + 0.1 * step for step in range(12)]
     steps = ["".join(f"alter vo{k} dc={level:.2f}\n" for k in range(SINKS)) for level in volts]
-    print(f"change_pct = {swept_change('compliance', steps):.4f}")
+    print(f"change_pct = {swept_change('compliance', steps, held=True):.4f}")
 
 
 FUNCTION_FIXTURE = """\
