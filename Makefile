@@ -19,7 +19,8 @@ all: check-netlists test
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir pytest \
+	  || $(PYTHON) -m pip install --quiet --no-cache-dir --break-system-packages pytest
 
 # ---------------------------------------------------------------------------
 # Generated netlists
