@@ -12,7 +12,8 @@ Oliwid design review
 The table below keeps each finding of the review of the plan (R0 to R6) and
 each case of the second review that held (S1, S2). Every figure named under
 "Covered by" comes from the schematic in the sign-off run
-``signoff run signoff/oliwid.toml``, unless the row says otherwise. Nothing has
+``signoff run signoff/oliwid.toml`` that ``.ci/run`` makes in a fresh clone,
+unless the row says otherwise. Nothing has
 been run on an extracted layout yet.
 
 .. list-table::
@@ -33,7 +34,7 @@ been run on an extracted layout yet.
        (−0.41) and is zero. M1 sits near IC 7 and every unit is 0.5 µm long,
        so the coefficient-free head carries 57 % of R
        (``doc/notes/vr-below-ptat.md``).
-     - ``ptat.error_pct`` at tt, ss_cold and ff_hot (2.42 %, 2.46 %, 2.38 %,
+     - ``ptat.error_pct`` at tt, ss_cold and ff_hot (2.40 %, 2.45 %, 2.32 %,
        no mismatch); VR(T), κ and the share in
        ``doc/notes/core-design-point.md``. The ±2 % stretch goal is missed.
    * - R1
@@ -44,15 +45,15 @@ been run on an extracted layout yet.
        1.20 % and the switches are scaled to 1 % of their segments. The limit
        is still missed at ff_hot (``doc/notes/trim-step-at-ff-hot.md``).
      - ``range.lsb_pct`` and ``range.cover_pct``, 30 samples at tt, ss_cold
-       and ff_hot: steps up to 1.94 %, 1.87 % and 2.03 % (pending at ff_hot);
-       cover at least 19.6 %, 1.75 % and 1.72 %. p from
+       and ff_hot: steps up to 1.94 %, 1.88 % and 2.03 % (pending at ff_hot);
+       cover at least 19.7 %, 1.63 % and 2.00 %. p from
        ``benches/core_point.sp`` at tt.
    * - R2
      - A 1/R calculator mistrims parts at the resistor corners.
      - High
      - The calculator uses I(code)/I(16) = [R(16)/R(code)]^p with the exact
        resistance of each code, p = 1.52, and refuses readings out of range.
-     - ``trim.error_pct``, 30 samples at tt, ss_cold and ff_hot (worst 2.33 %);
+     - ``trim.error_pct``, 30 samples at tt, ss_cold and ff_hot (worst 2.38 %);
        ``tests/test_calc.py`` with readings at both ends and just outside.
    * - R3
      - M2's drain follows vdd and the long nfet_01v8's DIBL does not shrink with
@@ -85,18 +86,20 @@ been run on an extracted layout yet.
      - Rbase set so that the tt part lands on code 18 and the range has equal
        margins at ss_cold and ff_hot; TEST is still read at code 16.
      - ``range.cover_pct`` at ss_cold and ff_hot with 30 samples (at least
-       1.75 % and 1.72 %).
+       1.63 % and 2.00 %).
    * - S1
      - With vdd settled and en held low, every bias node collapses and only
        the start-up can leave the zero-current state, which a supply ramp does
        not test.
      - High
      - The startup bench also starts from the operating point with en low and
-       raises en with a 20 ns edge; the start-up injector was lengthened to
-       hold the sinks' overshoot near twofold.
+       raises en with a 20 ns edge. The start-up injector was lengthened from
+       1 µm to 12 µm, which cut the overshoot after the edge from 22 to 2.5
+       times the final current.
      - ``startup.settle_us`` and ``startup.final_pct`` take the worse of both
        starts at every corner at −40 and 85 °C; ``enable_us`` printed (2.3 µs
-       to 4.0 µs).
+       to 3.9 µs), with the largest overshoot after the edge 2.5 times the
+       final current (ff_hot, −40 °C).
    * - S2
      - Supply and compliance were judged at the read code, at a lower current
        than the trimmed part at the slow corner.
@@ -104,7 +107,7 @@ been run on an extracted layout yet.
      - Both benches read TEST at 25 °C, run the calculator and measure at the
        code it returns.
      - ``supply.change_pct`` (worst 0.20 %) and ``compliance.change_pct``
-       at ss_cold (0.53 %).
+       at ss_cold (0.06 %).
 
 2 What was run
 ==============

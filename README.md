@@ -52,26 +52,27 @@ the runs that cover them in `doc/design_review.rst`.
 ## 2 Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the
-sign-off run `signoff run signoff/oliwid.toml`. The tt column gives the worst
+sign-off run `signoff run signoff/oliwid.toml` that `.ci/run` makes in a fresh
+clone. The tt column gives the worst
 value at the typical corner (over 30 mismatch samples where the row has them),
 the next column the worst over tt, ss_cold and ff_hot. The limits are the
 specification's, as locked in `signoff/oliwid.limits.toml`.
 
 | Row                  | Limit       | tt        | Worst corner        | Status  |
 |----------------------|-------------|-----------|---------------------|---------|
-| trimmed_error        | ≤ 4 %       | 2.24 %    | 2.33 % (ss_cold)    | met     |
-| trim_cover           | ≥ 0 %       | 19.6 %    | 1.72 % (ff_hot)     | met     |
+| trimmed_error        | ≤ 4 %       | 2.38 %    | 2.38 % (tt)         | met     |
+| trim_cover           | ≥ 0 %       | 19.7 %    | 1.63 % (ss_cold)    | met     |
 | trim_lsb             | ≤ 2 %       | 1.94 %    | 2.03 % (ff_hot)     | pending |
-| ptat_error           | ≤ 4 %       | 2.42 %    | 2.46 % (ss_cold)    | met     |
-| ptat_error_stretch   | ≤ 2 %       | 2.42 %    | 2.46 % (ss_cold)    | missed, stretch |
+| ptat_error           | ≤ 4 %       | 2.40 %    | 2.45 % (ss_cold)    | met     |
+| ptat_error_stretch   | ≤ 2 %       | 2.40 %    | 2.45 % (ss_cold)    | missed, stretch |
 | supply               | ≤ 1 %       | 0.09 %    | 0.20 % (ff_hot)     | met     |
-| compliance           | ≤ 2 %       | not run   | 0.53 % (ss_cold)    | met     |
-| startup_settle       | ≤ 50 µs     | 10.9 µs   | 12.2 µs (ss_cold)   | met     |
-| startup_alive        | ≥ 50 %      | 95.1 %    | 80.0 % (ss_cold)    | met     |
+| compliance           | ≤ 2 %       | not run   | 0.06 % (ss_cold)    | met     |
+| startup_settle       | ≤ 50 µs     | 11.0 µs   | 12.2 µs (ss_cold)   | met     |
+| startup_alive        | ≥ 50 %      | 95.3 %    | 80.2 % (ss_cold)    | met     |
 | supply_current       | ≤ 12 µA     | 7.59 µA   | tt only             | met     |
 | loop_gain            | ≤ −4 dB     | −5.44 dB  | −4.83 dB (ff_hot)   | met     |
-| function_typical     | ≤ 4 %       | 0.67 %    | tt only             | met     |
-| function             | ≤ 8 %       | 0.67 %    | 1.72 % (ff_hot)     | met     |
+| function_typical     | ≤ 4 %       | 0.38 %    | tt only             | met     |
+| function             | ≤ 8 %       | 0.38 %    | 1.43 % (ff_hot)     | met     |
 | model_agreement      | ≤ 3 %       | not built | not built           | pending |
 
 The compliance row is set at ss_cold alone, and the supply current and

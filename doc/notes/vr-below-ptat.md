@@ -25,7 +25,8 @@ Fix. M1 runs at an inversion coefficient near 7, where VR's excess slope is
 close to zero, and every resistor unit is 0.5 µm long, the kit's shortest, so
 that its head, which has no coefficient in the models, carries 57 % of it. The
 specification's ±4 % PTAT limit is then met at tt, ss_cold and ff_hot
-(2.42 %, 2.46 % and 2.38 % in the sign-off run of the schematic). The ±2 %
+(2.40 %, 2.45 % and 2.32 % in the sign-off run of the schematic in
+`.ci/run`). The ±2 %
 stretch goal is missed. A higher inversion coefficient straightens the line
 further but raises p, and with it the largest trim step, above the 2 % limit
 (`trim-step-at-ff-hot.md`), and brings the loop gain toward its −4 dB bar.
