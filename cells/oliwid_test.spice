@@ -7,6 +7,7 @@
 * ---------------------------------------------------------------------------
 * Test on = tmode and en
 * ---------------------------------------------------------------------------
+* minimum NAND and inverter; tmode and en are static
 xna1 tonb tmode na vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xna2 na en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpa1 tonb tmode vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -6,6 +6,7 @@
 
 * Each switch is about 1 % of its own segment, so the switches scale Rlsb
 * and add no step of their own at the carries.
+* The two minimum inverters of each bit buffer a static pin.
 
 * bit 0: shorts the segment from t1 to vss
 xb0n b0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
