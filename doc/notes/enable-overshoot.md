@@ -1,0 +1,11 @@
+# Overshoot of the sinks when en rises
+
+Cause. The start-up injector was a 0.42/1 µm NMOS. When en rose with the
+supply already up and every bias node collapsed, it pulled vbp far below its
+settled level, and each sink then drew up to 22 times its final current for
+about 1.4 µs at −40 °C (`signoff sim signoff/oliwid.toml startup`, enable
+step, schematic, 21 times at tt and 22 times at ff_hot). No row limits it, but every column line would see it.
+
+Fix. The injector is 0.42/12 µm. In the sign-off run of `.ci/run` the largest
+overshoot after the en edge is 2.5 times the final current (ff_hot, −40 °C),
+and the enable settles in 2.3 µs to 3.9 µs at every corner.
