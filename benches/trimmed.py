@@ -108,9 +108,10 @@ rtest test_src test 1k
 xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode """ + " ".join(f"iout{k}" for k in range(SINKS)) + """ test oliwid
 """
 
-# Each sink on its column line, read by an ammeter in front of the pin
-COLUMN_SINKS = f".include {ROOT}/benches/column_load.sp\nvpix vpix 0 1.4\n" + "".join(
-    f"xload{k} col{k} vdd vpix 0 column_load\nvo{k} col{k} iout{k} 0\n" for k in range(SINKS))
+def column_sinks(vpix="1.4"):
+    """Each sink on its column line, read by an ammeter in front of the pin."""
+    return f".include {ROOT}/benches/column_load.sp\nvpix vpix 0 {vpix}\n" + "".join(
+        f"xload{k} col{k} vdd vpix 0 column_load\nvo{k} col{k} iout{k} 0\n" for k in range(SINKS))
 
 # Each sink held by a source, for the compliance sweep
 HELD_SINKS = "".join(f"vo{k} iout{k} 0 0.9\n" for k in range(SINKS))
@@ -158,7 +159,7 @@ def deck(control, code=READ_CODE, held=False):
         "* oliwid trimmed bench",
         circuit(),
         FIXTURE.format(code=code),
-        HELD_SINKS if held else COLUMN_SINKS,
+        HELD_SINKS if held else column_sinks(),
         ".control",
         "set num_threads=1",
         control,
@@ -295,9 +296,7 @@ def mode_compliance():
 
 
 FUNCTION_FIXTURE = """\
-.include {root}/benches/column_load.sp
 vsupply vdd 0 pwl(0 0 10u {{vdd}})
-vpix vpix 0 pwl(0 0 10u 1.4)
 ven en_src 0 pwl(0 0 20u 0 20.02u {{vdd}})
 ren en_src en 1k
 vtm tm_src 0 pwl(0 0 20u 0 20.02u {{vdd}} {switch}u {{vdd}} {switch_end}u 0)
@@ -305,12 +304,11 @@ rtm tm_src tmode 1k
 {trim_sources}
 vtest test_src 0 0.9
 rtest test_src test 1k
-{loads}
 xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode {sinks} test oliwid
 """
 
 
-def function_deck(code, stop_us, switch_us):
+def function_deck(code, temp_c, stop_us, switch_us):
     """The part as the tester uses it: pins with edges, TEST held at 0.9 V, column loads."""
     trim = []
     for bit in range(5):
@@ -319,22 +317,23 @@ def function_deck(code, stop_us, switch_us):
         trim.append(f"vb{bit} b{bit}_src 0 pwl(0 0 20u 0 20.02u {{vdd*{before}}} {switch_us}u {{vdd*{before}}} "
                     f"{switch_us + 0.02:.2f}u {{vdd*{after}}})")
         trim.append(f"rb{bit} b{bit}_src trim{bit} 1k")
-    loads = "\n".join(f"xload{k} iout{k} vdd vpix 0 column_load\nvi{k} iout{k} pin{k} 0" for k in range(SINKS))
-    fixture = FUNCTION_FIXTURE.format(root=ROOT, switch=switch_us, switch_end=f"{switch_us + 0.02:.2f}",
-                                      trim_sources="\n".join(trim), loads=loads,
-                                      sinks=" ".join(f"pin{k}" for k in range(SINKS)))
-    measures = "\n".join(f"meas tran s{k} avg i(vi{k}) from={stop_us - 20}u to={stop_us}u" for k in range(SINKS))
-    return "\n".join(["* oliwid function bench", circuit(), fixture, ".control", "set num_threads=1",
-                      "{temp}", f"tran 20n {stop_us}u uic", "meas tran reading avg i(vtest) from=" +
-                      f"{switch_us - 10}u to={switch_us}u", "echo \"reading_f = $&reading\"", measures,
-                      'echo "sinks" ' + " ".join(f"$&s{k}" for k in range(SINKS)), ".endc", ".end", ""])
+    fixture = FUNCTION_FIXTURE.format(switch=switch_us, switch_end=f"{switch_us + 0.02:.2f}",
+                                      trim_sources="\n".join(trim),
+                                      sinks=" ".join(f"iout{k}" for k in range(SINKS)))
+    measures = [f"meas tran s{k} avg i(vo{k}) from={stop_us - 20}u to={stop_us}u" for k in range(SINKS)]
+    control = [f"set temp={temp_c}", f"tran 20n {stop_us}u uic",
+               f"meas tran reading avg i(vtest) from={switch_us - 10}u to={switch_us}u",
+               'echo "reading_f = $&reading"', *measures,
+               'echo "sinks" ' + " ".join(f"$&s{k}" for k in range(SINKS))]
+    return "\n".join(["* oliwid function bench", circuit(), fixture, column_sinks("pwl(0 0 10u 1.4)"),
+                      ".control", "set num_threads=1", *control, ".endc", ".end", ""])
 
 
 def mode_function():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
-    read_log = run(function_deck(READ_CODE, 120, 100).replace("{temp}", "set temp=25"), "function_read")
+    read_log = run(function_deck(READ_CODE, 25, 120, 100), "function_read")
     code = code_for(-value(read_log, "reading_f"))
-    log = run(function_deck(code, 200, 100).replace("{temp}", f"set temp={temp_c}"), "function_run")
+    log = run(function_deck(code, temp_c, 200, 100), "function_run")
     currents = rows(log, "sinks")[0]
     for sink, current in enumerate(currents):
         print(f"iout{sink}_ua = {current * 1e6:.5f}")
