@@ -1,4 +1,4 @@
-* core_point.sp   design point of the core
+Oliwid core design point
 * ---------------------------------------------------------------------------
 * core_point.sp   Design point of the core from operating points
 * ---------------------------------------------------------------------------
