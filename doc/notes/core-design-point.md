@@ -70,9 +70,9 @@ linear region on purpose.
 | core xmpx      | 1111.4   | 1066.2           |
 | core xmpy      | 83.6     | −85.6 (linear)   |
 | mirror xm5     | 82.5     | 43.4             |
-| mirror xm5c    | 779.9    | 735.2            |
-| mirror xm6     | 798.0    | 758.7            |
+| mirror xm5c    | 784.8    | 740.1            |
+| mirror xm6     | 698.2    | 658.9            |
 
 The bias nets at ss_cold are vbp = 0.525 V, vbpc = 0.424 V, the pair's cascode
-bias 0.900 V and the mirror's cascode bias 0.822 V. M1 and M2 keep 99 mV and
+bias 0.900 V and the mirror's cascode bias 0.922 V. M1 and M2 keep 99 mV and
 75 mV above Vdsat. At −40 °C, UT is 20 mV, so M3, M4 and M5 sit at 4.1 UT.
