@@ -9,7 +9,7 @@ PYTHON  ?= python3
 
 BENCHES := trim range ptat supply compliance startup idd loop function core_point
 
-.PHONY: all setup netlists check-netlists test main sim signoff clean $(BENCHES)
+.PHONY: all setup netlists check-netlists layout test main sim signoff clean $(BENCHES)
 
 all: check-netlists test
 
@@ -32,6 +32,20 @@ check-netlists:
 	@mkdir -p build/gen
 	$(PYTHON) scripts/gen_core_res.py --out build/gen/oliwid_core_res.spice
 	cmp build/gen/oliwid_core_res.spice cells/oliwid_core_res.spice
+
+# ---------------------------------------------------------------------------
+# Layout of the core, built from its script; the GDS is never committed
+# ---------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/oliwid_core.gds
+
+build/gds/oliwid_core.gds: layout/oliwid_core.tcl layout/oliwid_core_res.tcl scripts/gen_core_res.py
+	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
+	@mkdir -p build/layout build/gds
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/oliwid_core.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@; see build/layout/magic.log"; tail -n 20 build/layout/magic.log; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Tests and the main job
