@@ -70,7 +70,7 @@ xsn kick vbn vss vss sky130_fd_pr__nfet_01v8 w=5.1 l=12 ad=1.48 as=1.48 pd=10.8 
 xwk1 wk enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwk2 kick enb wk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * injector: pulls vbp down, which wakes both cascode biases too; long, so
-* the sinks overshoot less than threefold when en rises
+* the sinks overshoot about three times their final current at most when en rises
 xinj vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------

@@ -9,3 +9,9 @@ step, schematic, 21 times at tt and 22 times at ff_hot). No row limits it, but e
 Fix. The injector is 0.42/12 µm. In the sign-off run of `.ci/run` the largest
 overshoot after the en edge is 2.5 times the final current (ff_hot, −40 °C),
 and the enable settles in 2.3 µs to 3.9 µs at every corner.
+
+The start-up bench now runs at codes 0, 16 and 31. In
+`signoff sim signoff/oliwid.toml startup --corner ff_hot` (schematic) the
+largest overshoot is 3.1 times the final current, at code 0 and −40 °C,
+where the loop current is lowest and the injector's pull is the same. Code 16
+gives 2.5 and code 31 gives 2.0 at that point.
