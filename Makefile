@@ -9,7 +9,7 @@ PYTHON  ?= python3
 
 BENCHES := trim range ptat supply compliance startup idd loop function core_point
 
-.PHONY: all setup netlists check-netlists layout test main sim signoff clean $(BENCHES)
+.PHONY: all setup netlists check-netlists layout test main sim mismatch signoff clean $(BENCHES)
 
 all: check-netlists test
 
@@ -65,6 +65,23 @@ sim: setup
 # make ptat CORNER=ss_cold; core_point and loop read device parameters, so they run the schematic
 $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(filter core_point loop,$@),--schematic)
+
+# ---------------------------------------------------------------------------
+# Mismatch at 300 samples, outside CI
+# ---------------------------------------------------------------------------
+# A missed row ends signoff sim with status 1 and is recorded, not stopped on;
+# a run that ends without its row lines stops the summary.
+MISMATCH_SAMPLES := 300
+MISMATCH_BENCHES := trim range ptat
+CORNERS          := tt ss_cold ff_hot
+
+mismatch: setup
+	@mkdir -p build/mismatch
+	for bench in $(MISMATCH_BENCHES); do for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) > build/mismatch/$$bench.$$corner.log 2>&1; \
+	  echo "$$bench $$corner: status $$?"; \
+	done; done
+	$(PYTHON) scripts/mismatch_summary.py build/mismatch --benches $(MISMATCH_BENCHES) --corners $(CORNERS) | tee build/mismatch/summary.md
 
 # ---------------------------------------------------------------------------
 # Sign-off
