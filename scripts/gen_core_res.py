@@ -65,7 +65,11 @@ def main():
     parser.add_argument("--base", type=int, default=BASE_UNITS, help="units in Rbase, for design scans")
     parser.add_argument("--lsb", type=int, default=LSB_UNITS, help="units in Rlsb, for design scans")
     parser.add_argument("--out", default=pathlib.Path(__file__).resolve().parent.parent / "cells/oliwid_core_res.spice", type=pathlib.Path)
+    parser.add_argument("--counts", action="store_true", help="print the unit counts and sizes on one line for the layout, and write nothing")
     arguments = parser.parse_args()
+    if arguments.counts:
+        print(f"base {arguments.base} lsb {arguments.lsb} bits {BITS} base_w {BASE_W} segment_w {SEGMENT_W} unit_l {arguments.unit_l}")
+        return
     arguments.out.write_text(netlist(arguments.unit_l, arguments.base, arguments.lsb))
 
 
