@@ -9,7 +9,7 @@ PYTHON  ?= python3
 
 BENCHES := trim range ptat supply compliance startup idd loop function core_point
 
-.PHONY: all setup netlists check-netlists layout test main sim signoff clean $(BENCHES)
+.PHONY: all setup netlists check-netlists layout layout-png test main sim signoff clean $(BENCHES)
 
 all: check-netlists test
 
@@ -36,7 +36,8 @@ check-netlists:
 # ---------------------------------------------------------------------------
 # Layout of the core, built from its script; the GDS is never committed
 # ---------------------------------------------------------------------------
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 layout: build/gds/oliwid_core.gds
 
@@ -46,6 +47,10 @@ build/gds/oliwid_core.gds: layout/oliwid_core.tcl layout/oliwid_core_res.tcl scr
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/oliwid_core.tcl > magic.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@; see build/layout/magic.log"; tail -n 20 build/layout/magic.log; exit 1; }
+
+# the klayout module is in the flow's Python, $(PYTHON_EXE)
+layout-png: build/gds/oliwid_core.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< --out doc/oliwid_core_layout.png
 
 # ---------------------------------------------------------------------------
 # Tests and the main job
