@@ -62,7 +62,8 @@ echo "m1_ic = $&m1_ic"
 echo "kappa = $&kappa"
 
 * headroom of every PMOS: Vsd - |Vdsat|
-foreach device xcore.xm3 xcore.xm4 xcore.xm3c xcore.xm4c xcore.xmb1 xcore.xmpx xcore.xmpy xmirror.xm5 xmirror.xm5c xmirror.xm6
+* one finger of each device that has several
+foreach device xcore.xm3_0 xcore.xm4_0 xcore.xm3c_0 xcore.xm4c_0 xcore.xmb1_0 xcore.xmpx xcore.xmpy xmirror.xm5_0 xmirror.xm5c_0 xmirror.xm6_0
   let vsd = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds])
   let vdsat = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
   let spare = vsd - vdsat

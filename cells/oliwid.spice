@@ -15,8 +15,9 @@ xmirror vdd vss vbp vbpc vbnc vtc iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout
 xtest vdd vss en tmode vbnc vtc oliwid_test
 
 * ---------------------------------------------------------------------------
-* Estimated wire loads, to be replaced by extraction
+* Estimated wire loads between blocks
 * ---------------------------------------------------------------------------
+* The core's extraction holds its own wiring only, so these stay.
 * bias nets run about 150 um between core and mirror at 0.1 fF/um
 cwvbp vbp vss 15f
 cwvbpc vbpc vss 15f

@@ -7,12 +7,30 @@
 * ---------------------------------------------------------------------------
 * PMOS copy of the loop current into the reference diode
 * ---------------------------------------------------------------------------
-* same size and cascode as M4, so it copies the loop at the same Vsd
-xm5 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=3 ad=58.0 as=58.0 pd=400.6 ps=400.6
-xm5c nref vbpc x5 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* same fingers and cascode as M4, so it copies the loop at the same Vsd and bin
+xm5_0 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5_1 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5_2 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5_3 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5_4 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5_5 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5_6 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5_7 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5_8 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5_9 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5_10 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5_11 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5_12 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5_13 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5_14 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5_15 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm5c_0 nref vbpc x5 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm5c_1 nref vbpc x5 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm5c_2 nref vbpc x5 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm5c_3 nref vbpc x5 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * reference: one sink unit with its cascode, diode taken from the cascode drain
-xref yref nref vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=13 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xref yref nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xrefc nref vbnc yref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------------------
@@ -20,31 +38,34 @@ xrefc nref vbnc yref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 * ---------------------------------------------------------------------------
 * quarter-current copy into a long diode: the sinks keep 0.23 to 0.31 V,
 * 60 mV or more above their Vdsat, and their cascodes 0.1 V at a 0.4 V pin
-xm6 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=3 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xm6_0 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm6_1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm6_2 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm6_3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xnd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
-* Sinks: 58 um2 at gm/I of 7 to 11, 0.45 % sigma or less; cascodes near weak inversion
+* Sinks: 118 um2 at gm/I of 7 to 11, for the trim cover at 300 samples; cascodes near weak inversion
 * ---------------------------------------------------------------------------
-xs0 ys0 nref vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=13 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xs0 ys0 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc0 iout0 vbnc ys0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1 ys1 nref vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=13 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xs1 ys1 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc1 iout1 vbnc ys1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs2 ys2 nref vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=13 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xs2 ys2 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc2 iout2 vbnc ys2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs3 ys3 nref vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=13 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xs3 ys3 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc3 iout3 vbnc ys3 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs4 ys4 nref vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=13 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xs4 ys4 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc4 iout4 vbnc ys4 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs5 ys5 nref vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=13 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xs5 ys5 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc5 iout5 vbnc ys5 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs6 ys6 nref vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=13 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xs6 ys6 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc6 iout6 vbnc ys6 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs7 ys7 nref vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=13 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xs7 ys7 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc7 iout7 vbnc ys7 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * test copy, switched at its cascode gate so nothing sits in series with it
-xst yst nref vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=13 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xst yst nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xct test vtc yst vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends oliwid_mirror

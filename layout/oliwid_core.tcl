@@ -301,21 +301,27 @@ set y [expr {[lindex $rings end 3] + 1.0 + $margin}]
 # ---------------------------------------------------------------------------
 # PMOS mirror
 # ---------------------------------------------------------------------------
-# Units of two 25 um fingers share a drain: M3 (A) and M4 (B) four each, and
-# xmb1 (C) one at the centre, as D A B A B C B A B A D. Both mirror halves then
-# share one centroid, and the dummies (D) at vdd give the end units
-# neighbours.
+# Units of two 25 um fingers share a drain: M3 (A) and M4 (B) eight each, and
+# xmb1 (C) two, in two rows as D A B A B C B A B A D over D B A B A C A B A B D.
+# M3 and M4 swap places between the rows, so both share one centroid with
+# xmb1, and the dummies (D) at vdd give the end units neighbours.
 
-set mirror {}
-foreach {name drain} {dl {} m3u1 x3 m4u1 x4 m3u2 x3 m4u2 x4 mb1 vbnc m4u3 x4 m3u3 x3 m4u4 x4 m3u4 x3 dr {}} {
-    lappend mirror [list $name pfet 25 3 2 [expr {$drain eq {} ? "vdd" : [list vdd $drain vbp]}]]
+foreach {index pattern} {0 {D A B A B C B A B A D} 1 {D B A B A C A B A B D}} {
+    set mirror {}
+    set unit 0
+    foreach letter $pattern {
+        set drain [dict get {D {} A x3 B x4 C vbnc} $letter]
+        lappend mirror [list mir${index}_$unit pfet 25 3 2 [expr {$drain eq {} ? "vdd" : [list vdd $drain vbp]}]]
+        incr unit
+    }
+    set mirror_row [row mirror$index n 0.0 $y 1.0 $mirror]
+    lappend rings [ring $mirror_row n vdd mirror$index]
+    set y [expr {[lindex $rings end 3] + 1.0 + $margin}]
 }
-set mirror_row [row mirror n 0.0 $y 1.0 $mirror]
-lappend rings [ring $mirror_row n vdd mirror]
 
-# One n-well holds both PMOS rows and their rings
-set well_x1 [expr {max([lindex $rings 2 2], [lindex $rings 3 2]) + 0.6}]
-rect nwell [expr {-$margin - 0.6}] $well_y0 $well_x1 [expr {[lindex $rings 3 3] + 0.6}]
+# One n-well holds every PMOS row and its ring
+set well_x1 [expr {[tcl::mathfunc::max {*}[lmap ring [lrange $rings 2 end] {lindex $ring 2}]] + 0.6}]
+rect nwell [expr {-$margin - 0.6}] $well_y0 $well_x1 [expr {[lindex $rings end 3] + 0.6}]
 
 # ---------------------------------------------------------------------------
 # Spines, resistor and ports

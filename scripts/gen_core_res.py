@@ -13,14 +13,15 @@ import argparse
 import pathlib
 
 # Units
-# Both units are as short as the kit allows, so the head, which has no
-# temperature coefficient in the models, carries 57 % of each.
-UNIT_L      = 0.5      # um
-BASE_W      = 1.41     # um, 393 ohm at tt
-SEGMENT_W   = 5.73     # um, 101 ohm at tt; wide for matching of the steps
+# Both units are as short as Magic's rules allow, so the head, which has no
+# temperature coefficient in the models, carries 57 % of each. At 0.50 um the
+# generator's body marker is 0.34 um long, under the 0.35 um xhrpoly width rule.
+UNIT_L      = 0.51     # um
+BASE_W      = 1.41     # um, 395 ohm at tt
+SEGMENT_W   = 5.73     # um, 102 ohm at tt; wide for matching of the steps
 
 # String
-BASE_UNITS  = 129      # Rbase, in base units
+BASE_UNITS  = 128      # Rbase, in base units; one fewer than at 0.50 um keeps the range centred
 LSB_UNITS   = 6        # Rlsb, in segment units
 BITS        = 5
 

@@ -42,8 +42,10 @@ VR's excess slope over UT, fitted over −40 to 85 °C, is −0.6e-4 /K.
 
 ## 3 Resistor mix
 
-Rbase is 129 res_high_po units of 1.41 × 0.5 µm (392.9 Ω) and each LSB is six
-units of 5.73 × 0.5 µm (101.0 Ω). The head carries no temperature coefficient
+Rbase is 128 res_high_po units of 1.41 × 0.51 µm (395.2 Ω) and each LSB is six
+units of 5.73 × 0.51 µm (101.6 Ω). The units were 0.50 µm long, with 129 in
+Rbase, until the layout (see `unit-length-drc.md`), and the coefficients
+below were fitted on those; the head's share moves from 57.0 % to 56.7 %. The head carries no temperature coefficient
 in the combined models, so the units' fitted coefficients are +2.18e-4 /K and
 +2.08e-4 /K, well below the body's +5.14e-4 /K. res_generic_po has
 +8.92e-4 /K. The res_generic_po share that matches VR's excess slope is
