@@ -58,17 +58,17 @@ layout-png: build/gds/oliwid_core.gds
 test: setup
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
-main: setup check-netlists
+main: setup check-netlists layout
 	signoff sim $(CONFIG) function --corner tt
 
 # ---------------------------------------------------------------------------
 # Benches, one corner at a time
 # ---------------------------------------------------------------------------
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # make ptat CORNER=ss_cold; core_point and loop read device parameters, so they run the schematic
-$(BENCHES): setup
+$(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(filter core_point loop,$@),--schematic)
 
 # ---------------------------------------------------------------------------
@@ -80,7 +80,7 @@ MISMATCH_SAMPLES := 300
 MISMATCH_BENCHES := trim range ptat
 CORNERS          := tt ss_cold ff_hot
 
-mismatch: setup
+mismatch: setup layout
 	@mkdir -p build/mismatch
 	for bench in $(MISMATCH_BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) > build/mismatch/$$bench.$$corner.log 2>&1; \
@@ -91,7 +91,7 @@ mismatch: setup
 # ---------------------------------------------------------------------------
 # Sign-off
 # ---------------------------------------------------------------------------
-signoff: setup check-netlists
+signoff: setup check-netlists layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 
 clean:
