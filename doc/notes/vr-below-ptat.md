@@ -22,8 +22,9 @@ place of the trim switches (attempts 1 and 2 at 1.5 and 1.9 µA, attempt 3 from
 | 4       | 5.1/12         | 6.9   | res_high_po l = 0.5, w = 1.41 and 5.73 | +2.4 % | −1.2 % | 1.53 |
 
 Fix. M1 runs at an inversion coefficient near 7, where VR's excess slope is
-close to zero, and every resistor unit is 0.5 µm long, the kit's shortest, so
-that its head, which has no coefficient in the models, carries 57 % of it. The
+close to zero, and every resistor unit is 0.5 µm long (0.51 µm since the
+layout, `unit-length-drc.md`), about the kit's shortest, so that its head,
+which has no coefficient in the models, carries 57 % of it. The
 specification's ±4 % PTAT limit is then met at tt, ss_cold and ff_hot
 (2.40 %, 2.45 % and 2.32 % in the sign-off run of the schematic in
 `.ci/run`). The ±2 %
@@ -31,5 +32,12 @@ stretch goal is missed. A higher inversion coefficient straightens the line
 further but raises p, and with it the largest trim step, above the 2 % limit
 (`trim-step-at-ff-hot.md`), and brings the loop gain toward its −4 dB bar.
 
-Note that the flat head coefficient is a property of the combined models; the
-design leans on it.
+The PTAT result rests on a property of the combined models: the head of a
+res_high_po unit has no temperature coefficient there, while the body has
++5.1e-4 /K. If the heads on silicon drift like the bodies, R's coefficient
+grows by about 2.9e-4 /K, and the current tilts by about 1.9 % at each end of
+−40 to 85 °C against the PTAT line. That figure is estimated from the
+coefficients above and has not been simulated, since the models offer no
+head coefficient to turn on. With today's worst 2.45 % it could exceed the
+4 % PTAT limit. The passives crossing in `crossings.md` shows how far the
+resistor corner alone moves the line.
