@@ -27,8 +27,11 @@ def bench_rows(limits, bench):
 
 
 def read_log(path, bench, expected):
-    rows, codes = {}, []
+    rows, codes, netlist = {}, [], None
     for line in path.read_text().splitlines():
+        if line.startswith("Not a sign-off. Schematic of "):
+            on_schematic = line.split("Schematic of ", 1)[1].split(";")[0].split(", ")
+            netlist = "schematic" if "oliwid_core" in on_schematic else "extracted core"
         if line.startswith("row "):
             match = ROW.match(line)
             if not match:
@@ -38,6 +41,10 @@ def read_log(path, bench, expected):
             for spread in SPREAD.finditer(line.split(" mismatch: ", 1)[1]):
                 if spread["name"] == "code":
                     codes.append((int(float(spread["low"])), int(float(spread["high"]))))
+    if netlist is None:
+        sys.exit(f"error: {path} does not say which netlist was simulated")
+    for row in rows.values():
+        row["netlist"] = netlist
     missing = [name for name in expected if name not in rows]
     if missing:
         sys.exit(f"error: {path} holds no line for row {', '.join(missing)}; the run did not finish")
