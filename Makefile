@@ -75,7 +75,9 @@ $(BENCHES): setup layout
 # Mismatch at 300 samples, outside CI
 # ---------------------------------------------------------------------------
 # A missed row ends signoff sim with status 1 and is recorded, not stopped on;
-# a run that ends without its row lines stops the summary.
+# a run that ends without its row lines stops the summary. Rows that the
+# sign-off judges on the nominal part only (ptat) are counted from the sample
+# folders that each run keeps under --out.
 MISMATCH_SAMPLES := 300
 MISMATCH_BENCHES := trim range ptat
 CORNERS          := tt ss_cold ff_hot
@@ -83,10 +85,12 @@ CORNERS          := tt ss_cold ff_hot
 mismatch: setup layout
 	@mkdir -p build/mismatch
 	for bench in $(MISMATCH_BENCHES); do for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) > build/mismatch/$$bench.$$corner.log 2>&1; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) --out build/mismatch/$$bench.$$corner \
+	    > build/mismatch/$$bench.$$corner.log 2>&1; \
 	  echo "$$bench $$corner: status $$?"; \
 	done; done
-	$(PYTHON) scripts/mismatch_summary.py build/mismatch --benches $(MISMATCH_BENCHES) --corners $(CORNERS) | tee build/mismatch/summary.md
+	$(PYTHON) scripts/mismatch_summary.py build/mismatch --benches $(MISMATCH_BENCHES) --corners $(CORNERS) > build/mismatch/summary.md
+	cat build/mismatch/summary.md
 
 # ---------------------------------------------------------------------------
 # Sign-off

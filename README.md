@@ -45,9 +45,22 @@ CMOS level in the vdd domain.
 | test          | output    | a ninth sink while tmode and en are high, otherwise off     |
 
 The design point of the core (M1 near an inversion coefficient of 7, κ = 2.19,
-p = 1.53, an all-res_high_po resistor of 0.5 µm units) is recorded in
+p = 1.53, an all-res_high_po resistor of 0.51 µm units) is recorded in
 `doc/notes/core-design-point.md`, and the findings of the design review with
 the runs that cover them in `doc/design_review.rst`.
+
+The core, with its resistor string and start-up, is drawn by the Magic script
+`layout/oliwid_core.tcl`, which places the string from
+`layout/oliwid_core_res.tcl` and reads its unit counts from
+`scripts/gen_core_res.py`. The 1:8 pair is a 3×3 array with M1 at its centre
+inside a ring of dummies, M3, M4 and the cascode-bias copy are interleaved in
+two rows with dummies at both ends, Rbase and every trim segment share one
+centroid, and the pair and the PMOS rows sit in their own guard rings. The
+drawn core is 233 × 177 µm (41 389 µm² in the LVS report). The GDS is built
+from the script and never committed. The picture below is drawn from it by
+`make layout-png` (`scripts/plot_layout.py`).
+
+![Layout of oliwid_core](doc/oliwid_core_layout.png)
 
 ## 2 Results
 
@@ -82,7 +95,7 @@ listed with its reason in `signoff/pending`, which CI prints.
 ## 3 Use
 
 The project needs the sign-off command `signoff` on the PATH, besides ngspice,
-Python 3.11 and make. `signoff run` ends with one verdict line, and only
+Magic, Netgen, KLayout, Python 3.11 and make. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list, which is the state of this release.
 
@@ -100,6 +113,10 @@ Other targets:
 | `make sim BENCH=x CORNER=c`     | one bench at one corner, through `signoff sim`          |
 | `make signoff`                  | the whole sign-off of every configuration in `signoff/` |
 | `make netlists`                 | types out `cells/oliwid_core_res.spice` again           |
+| `make layout`                   | builds `build/gds/oliwid_core.gds` from the Magic script |
+| `make layout-png`               | draws `doc/oliwid_core_layout.png` from that GDS        |
+| `make mismatch`                 | trim, range and ptat at 300 samples at every corner     |
+| `make crossings`                | each block's shortest bench at the crossed corners      |
 | `bash .ci/run`                  | what CI runs                                            |
 
 The calculator takes one reading of TEST, in amperes, taken at code 16 with
@@ -116,11 +133,14 @@ zero or negative, is refused with a message and a non-zero exit.
 |--------------------------------|-----------------------------------------------------------------|
 | `cells/`                       | the four leaf blocks and the top level, hand-written SPICE      |
 | `cells/oliwid_core_res.spice`  | the resistor string, typed out by `scripts/gen_core_res.py`     |
+| `layout/`                      | the Magic scripts of the drawn core and its resistor string     |
+| `scripts/`                     | the string's generator, the layout plot and the mismatch summary |
 | `benches/`                     | ngspice decks and the trimmed benches (`trimmed.py`)            |
 | `python/oliwid_calc/`          | the trim calculator and its design constants                    |
 | `signoff/`                     | the sign-off configuration, the locked limits and the pending list |
 | `doc/notes/`                   | design failures with their cause and fix                        |
 | `tests/`                       | tests of the calculator and of the trimmed benches' figures     |
+| `tests/faults/`                | planted faults, each a patch that the sign-off applies to a copy |
 
 The IP has no clocked or decoded logic. Every input drives switch gates
 through CMOS buffers inside the analog blocks, so there is no logic bench,
