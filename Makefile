@@ -67,6 +67,52 @@ $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(filter core_point loop,$@),--schematic)
 
 # ---------------------------------------------------------------------------
+# Crossings, outside CI
+# ---------------------------------------------------------------------------
+CROSSINGS_CONFIG := crossings/oliwid_crossings.toml
+CROSSINGS_JOBS   ?= 2
+
+# Each crossing as corner:temperature. Slow and cold is the locked ss_cold corner.
+CROSSINGS := ss_cold:-40 ff_low_1v62_hot:85 \
+             ss_low_1v62_cold:-40 ss_low_1v62_hot:85 ss_low_1v98_cold:-40 ss_low_1v98_hot:85 \
+             ff_high_1v62_cold:-40 ff_high_1v62_hot:85 ff_high_1v98_cold:-40 ff_high_1v98_hot:85
+CROSSING_BENCHES := core_point range compliance test_ratio startup
+
+# one corner of each process, resistor and supply set, for the trim at 25 C and the PTAT sweep
+CROSSING_SETS := ss_cold ff_low_1v62_hot ss_low_1v62_cold ss_low_1v98_cold ff_high_1v62_cold ff_high_1v98_cold
+
+.PHONY: crossings
+
+# Every run goes on after a failure so that the log holds them all. The
+# target fails at the end if any run failed or missed a binding row.
+crossings: setup check-netlists
+	@mkdir -p build/crossings
+	@rm -f build/crossings/crossings.log
+	@status=0; \
+	run() { \
+	  out=$$1; shift; \
+	  echo "signoff sim $$* --schematic -j $(CROSSINGS_JOBS) --out build/crossings/$$out" | tee -a build/crossings/crossings.log; \
+	  signoff sim "$$@" --schematic -j $(CROSSINGS_JOBS) --out build/crossings/$$out >> build/crossings/crossings.log 2>&1 \
+	    || { status=1; echo "run ended with an error or a missed row: $$*" | tee -a build/crossings/crossings.log; }; \
+	}; \
+	for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; temp=$${crossing##*:}; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    run $$bench/$$corner $(CROSSINGS_CONFIG) $$bench --corner $$corner --at temp=$$temp; \
+	  done; \
+	done; \
+	for corner in $(CROSSING_SETS); do \
+	  run range_25c/$$corner $(CROSSINGS_CONFIG) range --corner $$corner --at temp=25; \
+	  run trim/$$corner $(CROSSINGS_CONFIG) trim --corner $$corner --at temp=25; \
+	  run ptat/$$corner $(CROSSINGS_CONFIG) ptat --corner $$corner; \
+	done; \
+	echo "rows missed, stretch rows included:"; \
+	grep ', missed' build/crossings/crossings.log || true; \
+	echo "runs whose operating point fell back to a transient one:"; \
+	grep -l 'Transient op started' build/crossings/*/*/spec/*/*/*.log || true; \
+	exit $$status
+
+# ---------------------------------------------------------------------------
 # Sign-off
 # ---------------------------------------------------------------------------
 signoff: setup check-netlists

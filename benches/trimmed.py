@@ -5,7 +5,7 @@
 """Reads TEST at the read code and 25 C, asks the calculator for the code,
 then measures the trimmed part. Runs under signoff as a command bench:
 
-    python3 benches/trimmed.py trim|ptat|supply|compliance|function
+    python3 benches/trimmed.py trim|ptat|supply|compliance|function|ratio
 
 Each mode prints its figures as 'name = value'. Any failed simulation,
 missing value or inconsistent re-read exits non-zero.
@@ -64,6 +64,13 @@ def ptat_error_pct(sweep):
             line = reference * (temp_c + 273.15) / T_REF
             worst = max(worst, abs(currents[sink] / line - 1))
     return worst * 100
+
+
+def copy_error_pct(test, currents):
+    """Largest deviation of the TEST current from any one sink, in percent."""
+    _need(currents)
+    _need([test])
+    return max(abs(test / current - 1) for current in currents) * 100
 
 
 def spread_pct(values, reference):
@@ -295,6 +302,22 @@ def mode_compliance():
     print(f"change_pct = {swept_change('compliance', steps, held=True):.4f}")
 
 
+def mode_ratio():
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    control = read_control(temp_c)
+    control += "".join(f"let s{k} = i(vo{k})\n" for k in range(SINKS))
+    control += 'echo "sinks" ' + " ".join(f"$&s{k}" for k in range(SINKS)) + "\n"
+    log = run(deck(control), "ratio")
+    test = value(log, "reading_a")
+    currents = rows(log, "sinks")[0]
+    worst = copy_error_pct(test, currents)
+    mean = sum(currents) / len(currents)
+    print(f"test_ua = {test * 1e6:.5f}")
+    print(f"sink_ua = {mean * 1e6:.5f}")
+    print(f"offset_pct = {(test / mean - 1) * 100:.4f}")
+    print(f"ratio_pct = {worst:.4f}")
+
+
 FUNCTION_FIXTURE = """\
 vsupply vdd 0 pwl(0 0 10u {{vdd}})
 ven en_src 0 pwl(0 0 20u 0 20.02u {{vdd}})
@@ -341,7 +364,7 @@ def mode_function():
 
 
 MODES = {"trim": mode_trim, "ptat": mode_ptat, "supply": mode_supply, "compliance": mode_compliance,
-         "function": mode_function}
+         "function": mode_function, "ratio": mode_ratio}
 
 
 def main(arguments):

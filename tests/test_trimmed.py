@@ -67,6 +67,22 @@ def test_spread_known_answer():
     assert trimmed.spread_pct([0.98e-6, 1.01e-6, 1.0e-6], 1.0e-6) == pytest.approx(2.0)
 
 
+def test_copy_error_known_answer():
+    assert trimmed.copy_error_pct(2.04e-6, [2.0e-6, 2.04e-6]) == pytest.approx(2.0)
+    assert trimmed.copy_error_pct(1.96e-6, [2.0e-6]) == pytest.approx(2.0)
+
+
+def test_copy_error_worst_sink_in_both_orders():
+    assert trimmed.copy_error_pct(2.0e-6, [1.98e-6, 2.05e-6]) == pytest.approx(100 * (1 - 2.0 / 2.05))
+    assert trimmed.copy_error_pct(2.0e-6, [2.05e-6, 1.98e-6]) == pytest.approx(100 * (1 - 2.0 / 2.05))
+
+
+@pytest.mark.parametrize("test, sinks", [(2.0e-6, []), (float("nan"), [2.0e-6]), (0.0, [2.0e-6]), (2.0e-6, [-2.0e-6])])
+def test_copy_error_refuses_no_reading(test, sinks):
+    with pytest.raises(trimmed.BenchError):
+        trimmed.copy_error_pct(test, sinks)
+
+
 @pytest.mark.parametrize("bad", [[], [float("nan")], [-1e-6], [0.0]])
 def test_no_reading_is_refused(bad):
     with pytest.raises(trimmed.BenchError):
