@@ -60,6 +60,10 @@ rtest  ptest test 1k
 
 .control
 set num_threads=1
+* A failed operating point falls back to a transient run, which by default
+* stops after 10 us, before the loop has settled, and gave false steps of
+* up to 7.6 %. The fallback runs for 2 ms here instead.
+optran 1 1 1 1u 2m 0
 
 * ---------------------------------------------------------------------------
 * Code sweep

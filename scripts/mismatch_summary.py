@@ -17,13 +17,26 @@ import tomllib
 
 ROW = re.compile(
     r"^row (?P<row>\w+), (?P<verdict>met|missed) on the (?P<netlist>[\w ]+?): (?P<value>[-\d.eE+]+) (?P<unit>\S+) "
-    r"\(at (?P<side>most|least) (?P<limit>[-\d.eE+]+)\) at (?P<where>[^;]+); (?P<count>\d+) values from "
-    r"(?P<low>[-\d.eE+]+) to (?P<high>[-\d.eE+]+)(?:, (?P<outside>\d+) outside)?$")
+    r"\(at (?P<side>most|least) (?P<limit>[-\d.eE+]+)\) at (?P<where>[^;]+?)(?:; (?P<count>\d+) values from "
+    r"(?P<low>[-\d.eE+]+) to (?P<high>[-\d.eE+]+)(?:, (?P<outside>\d+) outside)?)?$")
 SPREAD = re.compile(r"(?P<name>\w+)=(?P<low>[-\d.eE+]+)\.\.(?P<high>[-\d.eE+]+)")
 
 
 def bench_rows(limits, bench):
     return [spec["name"] for spec in limits.get("spec", []) if spec["figure"].split(".")[0] == bench]
+
+
+def sample_figures(folder, bench, figure):
+    """Per-sample figures from the run folders that `signoff sim --out` keeps."""
+    values = []
+    pattern = re.compile(rf"^{figure} = (?P<value>[-\d.eE+]+)\s*$")
+    for sample in sorted(folder.glob(f"spec/{bench}/*sample_*")):
+        found = [match["value"] for log in sample.glob("*.log") for line in log.read_text().splitlines()
+                 if (match := pattern.match(line))]
+        if not found:
+            sys.exit(f"error: {sample} holds no figure {figure}")
+        values.append(float(found[-1]))
+    return values
 
 
 def read_log(path, bench, expected):
@@ -51,6 +64,18 @@ def read_log(path, bench, expected):
     return rows, codes
 
 
+def from_samples(row, spec, values):
+    """Fills a row that the sign-off judged on the nominal part from its samples."""
+    if not values:
+        sys.exit(f"error: no sample figures for row {spec['name']}")
+    if "max" in spec:
+        worst, outside = max(values), sum(value > spec["max"] for value in values)
+    else:
+        worst, outside = min(values), sum(value < spec["min"] for value in values)
+    row.update(value=f"{worst:g}", count=str(len(values)), outside=str(outside),
+               verdict="met" if outside == 0 else "missed")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder", type=pathlib.Path)
@@ -73,6 +98,10 @@ def main():
             rows, codes = read_log(log, bench, expected)
             for name in expected:
                 row = rows[name]
+                if row["count"] is None:
+                    spec = next(spec for spec in limits["spec"] if spec["name"] == name)
+                    figure = spec["figure"].split(".", 1)[1]
+                    from_samples(row, spec, sample_figures(arguments.folder / f"{bench}.{corner}", bench, figure))
                 bound = ("≤ " if row["side"] == "most" else "≥ ") + row["limit"]
                 table.append(f"| {name} | {corner} | {row['netlist']} | {row['value']} {row['unit']} | {bound} "
                              f"| {row['count']} | {row['outside'] or 0} | {row['verdict']} |")
