@@ -1,0 +1,61 @@
+# Mismatch at 300 samples
+
+The trim, range and ptat benches were run at 300 fixed-seed mismatch samples
+(seeds 1 to 300) at each locked corner with `make mismatch`, which calls
+`signoff sim signoff/oliwid.toml BENCH --corner CORNER --samples 300` for
+each bench and corner and tabulates the logs with
+`scripts/mismatch_summary.py`. The core is the extracted layout of
+`layout/oliwid_core.tcl`; the trim switches, the mirror and the test path are
+schematics. The design is that of commit d9deb71 (0.51 µm resistor units,
+128 in Rbase, the mirror devices as drawn fingers and the doubled mirror and
+sink area). The trim and range runs were made on that commit, before the
+range deck's transient fallback was lengthened; none of the 300 ff_hot range
+samples, whose run folders were kept, fell back to a transient operating
+point. The ptat runs were made on commit 642bc3f, which changes no circuit.
+
+## 1 Rows
+
+The table below gives the worst figure of each row over the 300 samples and
+the number of samples outside the specification's limit. The sign-off judges
+ptat_error on the nominal part only, so its counts come from the per-sample
+figures in the run folders.
+
+| Row                | Corner  | Worst    | Limit | Samples outside | Verdict |
+|--------------------|---------|----------|-------|-----------------|---------|
+| trimmed_error      | tt      | 1.87 %   | ≤ 4 % | 0               | met     |
+| trimmed_error      | ss_cold | 2.05 %   | ≤ 4 % | 0               | met     |
+| trimmed_error      | ff_hot  | 2.07 %   | ≤ 4 % | 0               | met     |
+| trim_cover         | tt      | 19.52 %  | ≥ 0 % | 0               | met     |
+| trim_cover         | ss_cold | 1.44 %   | ≥ 0 % | 0               | met     |
+| trim_cover         | ff_hot  | 1.68 %   | ≥ 0 % | 0               | met     |
+| trim_lsb           | tt      | 1.98 %   | ≤ 2 % | 0               | met     |
+| trim_lsb           | ss_cold | 1.91 %   | ≤ 2 % | 0               | met     |
+| trim_lsb           | ff_hot  | 2.07 %   | ≤ 2 % | 257             | missed  |
+| ptat_error         | tt      | 3.19 %   | ≤ 4 % | 0               | met     |
+| ptat_error         | ss_cold | 3.26 %   | ≤ 4 % | 0               | met     |
+| ptat_error         | ff_hot  | 3.15 %   | ≤ 4 % | 0               | met     |
+| ptat_error_stretch | tt      | 3.19 %   | ≤ 2 % | 294             | missed  |
+| ptat_error_stretch | ss_cold | 3.26 %   | ≤ 2 % | 296             | missed  |
+| ptat_error_stretch | ff_hot  | 3.15 %   | ≤ 2 % | 291             | missed  |
+
+The largest step at ff_hot is the miss already listed in `signoff/pending`
+(`trim-step-at-ff-hot.md`). The PTAT stretch goal of 2 % is missed in almost
+every sample, as it is on the nominal part.
+
+## 2 Trimmed codes
+
+The calculator's codes over the 300 samples are given below. The range is
+used from code 1 to code 30, one code from each end.
+
+| Corner  | Lowest code | Highest code | TEST reading at code 16 (µA) |
+|---------|-------------|--------------|------------------------------|
+| tt      | 16          | 20           | 1.881 to 2.007               |
+| ss_cold | 26          | 30           | 1.590 to 1.695               |
+| ff_hot  | 1           | 6            | 2.318 to 2.474               |
+
+The range needed no new centring for the extracted core. The unit length
+change moved it by 0.9 % (`unit-length-drc.md`), which one fewer Rbase unit
+restored, and the worst cover at ss_cold rose from 0.5 %, which the design review
+records for the former schematic at 300 samples (V3), to 1.44 % after the
+mirror and sink area was doubled
+(`trim-cover-mismatch.md`).
