@@ -9,12 +9,12 @@ Oliwid design review
 1 Findings
 ==========
 
-The table below keeps each finding of the review of the plan (R0 to R6) and
-each case of the second review that held (S1, S2). Every figure named under
-"Covered by" comes from the schematic in the sign-off run
-``signoff run signoff/oliwid.toml`` that ``.ci/run`` makes in a fresh clone,
-unless the row says otherwise. Nothing has
-been run on an extracted layout yet.
+The table below keeps each finding of the review of the plan (R0 to R6),
+each case of the second review that held (S1, S2) and each finding of the
+review of the first circuit (V1 to V3). Every figure named under "Covered by"
+comes from the sign-off run ``signoff run signoff/oliwid.toml`` at commit
+12ea015, in which the core is the extracted layout and the other blocks are
+their schematics, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +34,8 @@ been run on an extracted layout yet.
        (−0.41) and is zero. M1 sits near IC 7 and every unit is 0.5 µm long,
        so the coefficient-free head carries 57 % of R
        (``doc/notes/vr-below-ptat.md``).
-     - ``ptat.error_pct`` at tt, ss_cold and ff_hot (2.40 %, 2.45 %, 2.32 %,
-       no mismatch); VR(T), κ and the share in
+     - ``ptat.error_pct`` at tt, ss_cold and ff_hot (2.40 %, 2.46 %, 2.31 %,
+       no mismatch; 3.26 % at worst over 300 samples); VR(T), κ and the share in
        ``doc/notes/core-design-point.md``. The ±2 % stretch goal is missed.
    * - R1
      - The loop gives I ∝ R^−p with p > 1, so a 1.8 % resistor step breaks the
@@ -45,22 +45,22 @@ been run on an extracted layout yet.
        1.20 % and the switches are scaled to 1 % of their segments. The limit
        is still missed at ff_hot (``doc/notes/trim-step-at-ff-hot.md``).
      - ``range.lsb_pct`` and ``range.cover_pct``, 30 samples at tt, ss_cold
-       and ff_hot: steps up to 1.94 %, 1.88 % and 2.03 % (pending at ff_hot);
-       cover at least 19.7 %, 1.63 % and 2.00 %. p from
+       and ff_hot: steps up to 1.95 %, 1.89 % and 2.04 % (pending at ff_hot);
+       cover at least 20.9 %, 2.56 % and 3.31 %. p from
        ``benches/core_point.sp`` at tt.
    * - R2
      - A 1/R calculator mistrims parts at the resistor corners.
      - High
      - The calculator uses I(code)/I(16) = [R(16)/R(code)]^p with the exact
        resistance of each code, p = 1.52, and refuses readings out of range.
-     - ``trim.error_pct``, 30 samples at tt, ss_cold and ff_hot (worst 2.38 %);
+     - ``trim.error_pct``, 30 samples at tt, ss_cold and ff_hot (worst 1.70 %);
        ``tests/test_calc.py`` with readings at both ends and just outside.
    * - R3
      - M2's drain follows vdd and the long nfet_01v8's DIBL does not shrink with
        length, so the current moves by over 1 % across the supply.
      - Medium
      - NMOS cascodes on both pair devices from one bias.
-     - ``supply.change_pct`` at every corner at −40 and 85 °C (worst 0.20 %).
+     - ``supply.change_pct`` at every corner at −40 and 85 °C (worst 0.18 %).
    * - R4
      - The pfet_01v8 threshold at ss and −40 °C leaves no room for a cascode
        under a self-biased diode, and the loop carries no current.
@@ -77,8 +77,10 @@ been run on an extracted layout yet.
      - Medium
      - M1 runs near IC 7, above the plan's 2, for the PTAT line, so the loop
        gain is watched at codes 16 and 31.
-     - ``loop.gain_db`` at every corner: −5.44, −6.07 and −4.83 dB at tt,
-       ss_cold and ff_hot, M1's IC printed beside it.
+     - ``loop.gain_db`` at every corner: −5.43, −6.07 and −4.83 dB at tt,
+       ss_cold and ff_hot, from ``signoff sim signoff/oliwid.toml loop`` at
+       commit 18be186 on the extracted core. M1's IC is printed by
+       ``core_point``, which runs the schematic.
    * - R6
      - R sized at code 16 while the tt part lands near code 19 leaves the range
        off centre.
@@ -86,7 +88,7 @@ been run on an extracted layout yet.
      - Rbase set so that the tt part lands on code 18 and the range has equal
        margins at ss_cold and ff_hot; TEST is still read at code 16.
      - ``range.cover_pct`` at ss_cold and ff_hot with 30 samples (at least
-       1.63 % and 2.00 %).
+       2.56 % and 3.31 %).
    * - S1
      - With vdd settled and en held low, every bias node collapses and only
        the start-up can leave the zero-current state, which a supply ramp does
@@ -97,23 +99,60 @@ been run on an extracted layout yet.
        1 µm to 12 µm, which cut the overshoot after the edge from 22 to 2.5
        times the final current.
      - ``startup.settle_us`` and ``startup.final_pct`` take the worse of both
-       starts at every corner at −40 and 85 °C; ``enable_us`` printed (2.3 µs
-       to 3.9 µs), with the largest overshoot after the edge 2.5 times the
-       final current (ff_hot, −40 °C).
+       starts at every corner at −40 and 85 °C and at codes 0, 16 and 31;
+       ``enable_us`` and the overshoot after the edge are printed beside
+       them (``doc/notes/enable-overshoot.md``).
    * - S2
      - Supply and compliance were judged at the read code, at a lower current
        than the trimmed part at the slow corner.
      - Medium
      - Both benches read TEST at 25 °C, run the calculator and measure at the
        code it returns.
-     - ``supply.change_pct`` (worst 0.20 %) and ``compliance.change_pct``
+     - ``supply.change_pct`` (worst 0.18 %) and ``compliance.change_pct``
        at ss_cold (0.06 %).
+   * - V1
+     - Start-up is proven at trim code 16 only, while codes 0 and 31 set the
+       loop current from about 0.65 to 1.55 times its target.
+     - High
+     - None needed in the circuit. The start-up bench runs codes 0, 16 and
+       31 in one session; its Gear integration now survives the resets
+       between codes (``doc/notes/startup-reset-options.md``).
+     - ``startup.settle_us`` and ``startup.final_pct`` over both starts and
+       all three codes at every corner, −40 and 85 °C: settled within
+       16.3 µs (ss_cold, −40 °C) and at least 64.4 % of the PTAT target
+       (ss_cold, 85 °C, code 0).
+   * - V2
+     - The PTAT line holds because 57 % of R sits in res_high_po heads, which
+       carry no temperature coefficient in the models; the result rests on
+       that model.
+     - Medium
+     - The dependence is stated in ``doc/notes/vr-below-ptat.md`` with its
+       estimated size (about 1.9 % at each end if the heads drifted like the
+       bodies, not simulated).
+     - The passives crossings of ``make crossings`` in
+       ``doc/notes/crossings.md``, where the head share stays near 57 % at
+       every resistor corner, so no run can show the missing coefficient.
+   * - V3
+     - At 300 samples the trimmed code reaches one code from each end of the
+       range.
+     - Medium
+     - After the core was drawn, the mirror's PMOS copies and the sinks were
+       doubled in area (``doc/notes/trim-cover-mismatch.md``), and one Rbase
+       unit was removed to keep the range centred after the unit length
+       change (``doc/notes/unit-length-drc.md``).
+     - ``make mismatch`` on the extracted core (``doc/notes/mismatch.md``):
+       codes 1 to 30 are still used, one from each end, but the worst cover
+       is 1.44 % at ss_cold and 1.68 % at ff_hot, against 0.5 % before, and
+       no sample is outside trim_cover or trimmed_error.
 
 2 What was run
 ==============
 
 Every row above was run at all three corners in the sign-off run, except the
 ss_cold operating point of R4, which comes from
-``signoff sim signoff/oliwid.toml core_point --corner ss_cold --schematic``.
-The crossings outside the corners (slow and cold, fast and hot at low supply)
-and the extracted core have not been run.
+``signoff sim signoff/oliwid.toml core_point --corner ss_cold --schematic``,
+and the loop gain of R5, whose runs are named in its row. The 300-sample
+runs come from ``make mismatch`` and the crossed corners from
+``make crossings``, both outside CI. Only the core is drawn; the trim, mirror
+and test blocks are simulated from their schematics with estimated wire loads
+between blocks.

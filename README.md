@@ -64,33 +64,52 @@ from the script and never committed. The picture below is drawn from it by
 
 ## 2 Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the
-sign-off run `signoff run signoff/oliwid.toml` that `.ci/run` makes in a fresh
-clone. The tt column gives the worst
-value at the typical corner (over 30 mismatch samples where the row has them),
-the next column the worst over tt, ss_cold and ff_hot. The limits are the
+Every figure below comes from the sign-off run `signoff run signoff/oliwid.toml`
+at commit 12ea015, in which the core is the extracted layout and the trim,
+mirror and test blocks are their schematics, except the loop_gain row. That
+row's bench read device names that the drawn core does not have, so it failed
+to run there, and its figures come from
+`signoff sim signoff/oliwid.toml loop --corner CORNER` at commit 18be186,
+after the bench was changed. The tt column gives the worst value at the
+typical corner (over 30 mismatch samples where the row has them), the next
+column the worst over tt, ss_cold and ff_hot. The limits are the
 specification's, as locked in `signoff/oliwid.limits.toml`.
 
 | Row                  | Limit       | tt        | Worst corner        | Status  |
 |----------------------|-------------|-----------|---------------------|---------|
-| trimmed_error        | ≤ 4 %       | 2.38 %    | 2.38 % (tt)         | met     |
-| trim_cover           | ≥ 0 %       | 19.7 %    | 1.63 % (ss_cold)    | met     |
-| trim_lsb             | ≤ 2 %       | 1.94 %    | 2.03 % (ff_hot)     | pending |
-| ptat_error           | ≤ 4 %       | 2.40 %    | 2.45 % (ss_cold)    | met     |
-| ptat_error_stretch   | ≤ 2 %       | 2.40 %    | 2.45 % (ss_cold)    | missed, stretch |
-| supply               | ≤ 1 %       | 0.09 %    | 0.20 % (ff_hot)     | met     |
+| trimmed_error        | ≤ 4 %       | 1.24 %    | 1.70 % (ss_cold)    | met     |
+| trim_cover           | ≥ 0 %       | 20.9 %    | 2.56 % (ss_cold)    | met     |
+| trim_lsb             | ≤ 2 %       | 1.95 %    | 2.04 % (ff_hot)     | pending |
+| ptat_error           | ≤ 4 %       | 2.40 %    | 2.46 % (ss_cold)    | met     |
+| ptat_error_stretch   | ≤ 2 %       | 2.40 %    | 2.46 % (ss_cold)    | missed, stretch |
+| supply               | ≤ 1 %       | 0.09 %    | 0.18 % (ff_hot)     | met     |
 | compliance           | ≤ 2 %       | not run   | 0.06 % (ss_cold)    | met     |
-| startup_settle       | ≤ 50 µs     | 11.0 µs   | 12.2 µs (ss_cold)   | met     |
-| startup_alive        | ≥ 50 %      | 95.3 %    | 80.2 % (ss_cold)    | met     |
-| supply_current       | ≤ 12 µA     | 7.59 µA   | tt only             | met     |
-| loop_gain            | ≤ −4 dB     | −5.44 dB  | −4.83 dB (ff_hot)   | met     |
-| function_typical     | ≤ 4 %       | 0.38 %    | tt only             | met     |
-| function             | ≤ 8 %       | 0.38 %    | 1.43 % (ff_hot)     | met     |
+| startup_settle       | ≤ 50 µs     | 14.1 µs   | 16.3 µs (ss_cold)   | met     |
+| startup_alive        | ≥ 50 %      | 76.0 %    | 64.4 % (ss_cold)    | met     |
+| supply_current       | ≤ 12 µA     | 7.57 µA   | tt only             | met     |
+| loop_gain            | ≤ −4 dB     | −5.43 dB  | −4.83 dB (ff_hot)   | met     |
+| function_typical     | ≤ 4 %       | 0.23 %    | tt only             | met     |
+| function             | ≤ 8 %       | 0.23 %    | 1.70 % (ss_cold)    | met     |
 | model_agreement      | ≤ 3 %       | not built | not built           | pending |
 
-The compliance row is set at ss_cold alone, and the supply current and
-function_typical rows at tt alone. Every item that is not met or not built is
-listed with its reason in `signoff/pending`, which CI prints.
+The start-up rows take the worse of a supply ramp and an en edge at codes 0,
+16 and 31. The compliance row is set at ss_cold alone, and the supply current
+and function_typical rows at tt alone. Every item that is not met or not built
+is listed with its reason in `signoff/pending`, which CI prints.
+
+The drawn core has its own sign-off, `signoff run signoff/oliwid_core.toml`,
+which passes with zero DRC errors in Magic's full rules and the kit's KLayout
+deck, an LVS match of 386 devices and 10 ports, a capacitance-only extraction
+(2665 fF of wiring), its one row and its planted layout fault (one M2 drain
+drawn onto M1's net, which LVS refuses). The row holds the core's loop
+current at code 16 between 1.638 µA (ss_cold) and 2.391 µA (ff_hot) at 25 °C,
+inside the 1.558 to 2.511 µA that codes 0 to 31 can trim to 2.0 µA. Those
+figures come from that run at commit 18be186.
+
+At 300 mismatch samples (`make mismatch`, `doc/notes/mismatch.md`) the
+trimmed error stays below 2.07 %, the cover above 1.44 % and the PTAT error
+below 3.26 % at every corner, and the codes run from 1 to 30. The crossed
+corners outside the locked ones are recorded in `doc/notes/crossings.md`.
 
 ## 3 Use
 
