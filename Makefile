@@ -135,8 +135,8 @@ crossings: setup check-netlists layout
 	  run trim/$$corner $(CROSSINGS_CONFIG) trim --corner $$corner --at temp=25; \
 	  run ptat/$$corner $(CROSSINGS_CONFIG) ptat --corner $$corner; \
 	done; \
-	echo "rows missed, stretch rows included:"; \
-	grep ', missed' build/crossings/crossings.log || true; \
+	echo "rows missed or not measured, stretch rows included (rows locked at 25 C are also printed at other temperatures):"; \
+	grep ', missed\|, not measured' build/crossings/crossings.log || true; \
 	echo "runs whose operating point fell back to a transient one:"; \
 	grep -l 'Transient op started' build/crossings/*/*/spec/*/*/*.log || true; \
 	exit $$status

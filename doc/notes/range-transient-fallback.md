@@ -11,4 +11,5 @@ Fix. The range deck sets `optran 1 1 1 1u 2m 0`, so a fallback runs for 2 ms.
 Re-run with ngspice on the kept deck of one of those samples (sample 12),
 the setting gave a largest step of 2.00 % instead of 5.65 %, and gmin
 stepping then converged at every code. On the current design no range run of
-the crossings or of the 300-sample runs at ff_hot fell back at all.
+`make crossings` (1107 logs) or of the 300-sample run at ff_hot fell back at
+all, so no current run exercises the setting.
