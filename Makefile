@@ -9,7 +9,7 @@ PYTHON  ?= python3
 
 BENCHES := trim range ptat supply compliance startup idd loop function core_point
 
-.PHONY: all setup netlists check-netlists layout layout-png test main sim mismatch signoff clean $(BENCHES)
+.PHONY: all setup netlists check-netlists layout layout-png test model-test model-sweep main sim mismatch signoff clean $(BENCHES)
 
 all: check-netlists test
 
@@ -55,8 +55,22 @@ layout-png: build/gds/oliwid_core.gds
 # ---------------------------------------------------------------------------
 # Tests and the main job
 # ---------------------------------------------------------------------------
-test: setup
+test: setup model-test
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+
+model-test:
+	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
+	@command -v vvp >/dev/null || { echo "vvp is missing"; exit 1; }
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/tb_oliwid.vvp tests/model/tb_oliwid.sv model/oliwid.sv
+	vvp -n build/model/tb_oliwid.vvp
+
+# model curves over every code and -40 to 85 C, from the parameters of one model bench run
+MODEL_PARAMS ?= build/signoff/oliwid.sim.model/spec/model/tt/model_params.json
+
+model-sweep:
+	@mkdir -p build/model
+	$(PYTHON) benches/model.py sweep --params $(MODEL_PARAMS) --out build/model/sweep.csv
 
 main: setup check-netlists layout
 	signoff sim $(CONFIG) function --corner tt

@@ -1,0 +1,116 @@
+// ---------------------------------------------------------------------------
+// oliwid.sv   Real-number model of the Oliwid bias generator
+// ---------------------------------------------------------------------------
+
+module oliwid #(
+    // fitted at one corner by benches/model.py
+    parameter real I_READ    = 2.0e-6,   // A, sink at the read code, VDD_READ and 25 C
+    parameter real P         = 1.52,     // loop law I ~ R^-p at the read code
+    parameter real Q         = 0.0,      // rise of p with the current
+    parameter real M         = 1.0,      // temperature exponent, I ~ T^m
+    parameter real K_VDD     = 0.0,      // 1/V, relative change with the supply
+    parameter real TEST_GAIN = 1.0,      // TEST copy against one sink
+
+    // operating temperature
+    parameter real TEMP_C    = 25.0,
+
+    // resistor string, as in python/oliwid_calc/design.toml
+    parameter real RBASE     = 50582.1,
+    parameter real RLSB      = 609.6,
+    parameter real RSW_0     = 5.9,
+    parameter real RSW_1     = 11.8,
+    parameter real RSW_2     = 23.5,
+    parameter real RSW_3     = 47.1,
+    parameter real RSW_4     = 94.1,
+
+    parameter int  READ_CODE = 16,
+    parameter real VDD_READ  = 1.8,
+    parameter real T_READ_C  = 25.0
+) (
+    input  real  vdd,
+    input  real  vss,
+    input  logic en,
+    input  logic trim0,
+    input  logic trim1,
+    input  logic trim2,
+    input  logic trim3,
+    input  logic trim4,
+    input  logic tmode,
+    output real  iout0,
+    output real  iout1,
+    output real  iout2,
+    output real  iout3,
+    output real  iout4,
+    output real  iout5,
+    output real  iout6,
+    output real  iout7,
+    output real  test
+);
+
+    localparam real KELVIN = 273.15;
+
+    // -----------------------------------------------------------------------
+    // Widlar resistance at a code
+    // -----------------------------------------------------------------------
+    function automatic real resistance(input int word);
+        real total;
+        total = RBASE;
+        total += (word & 1)  ? RSW_0 : 1.0  * RLSB;
+        total += (word & 2)  ? RSW_1 : 2.0  * RLSB;
+        total += (word & 4)  ? RSW_2 : 4.0  * RLSB;
+        total += (word & 8)  ? RSW_3 : 8.0  * RLSB;
+        total += (word & 16) ? RSW_4 : 16.0 * RLSB;
+        return total;
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Loop current of a known, enabled part
+    // -----------------------------------------------------------------------
+    function automatic real loop_current(input real supply, input int word);
+        real stretch;
+        stretch = $ln(resistance(READ_CODE) / resistance(word));
+        return I_READ * $exp(P * stretch + Q * stretch * stretch)
+             * $pow((TEMP_C + KELVIN) / (T_READ_C + KELVIN), M)
+             * (1.0 + K_VDD * (supply - VDD_READ));
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Enable, trim word and test mode
+    // -----------------------------------------------------------------------
+    // A real cannot hold x, so an unknown enable or trim word shows as NaN on
+    // every output. An unknown tmode reaches TEST alone, because the sinks do
+    // not depend on it. A low enable turns every output off whatever the rest.
+    localparam real NAN = 0.0 / 0.0;
+
+    logic [4:0] code;
+    logic       word_known;
+    real        sink;
+    real        copy;
+
+    assign code       = {trim4, trim3, trim2, trim1, trim0};
+    assign word_known = (^code !== 1'bx);
+
+    assign sink = (en === 1'b0)                 ? 0.0
+                : (en !== 1'b1 || !word_known)  ? NAN
+                : loop_current(vdd - vss, code);
+
+    assign copy = (en === 1'b0)                 ? 0.0
+                : (sink != sink)                ? NAN
+                : (tmode === 1'b1)              ? TEST_GAIN * sink
+                : (tmode === 1'b0)              ? 0.0
+                : NAN;
+
+    // -----------------------------------------------------------------------
+    // Outputs, sink current into each pin
+    // -----------------------------------------------------------------------
+    assign iout0 = sink;
+    assign iout1 = sink;
+    assign iout2 = sink;
+    assign iout3 = sink;
+    assign iout4 = sink;
+    assign iout5 = sink;
+    assign iout6 = sink;
+    assign iout7 = sink;
+    assign test  = copy;
+
+endmodule
