@@ -2,13 +2,13 @@
 # ---------------------------------------------------------------------------
 # model.py   Fit of the real-number model and its agreement
 # ---------------------------------------------------------------------------
-"""Fits model/oliwid.sv to the transistors at one corner and compares both.
+"""Usage:
 
     python3 benches/model.py agreement
     python3 benches/model.py sweep --params FILE --out CSV
 
-agreement runs under signoff as a command bench and prints error_pct. sweep
-runs the model alone over every code, supply end and -40 to 85 C.
+agreement runs under signoff as a command bench. Any failed simulation,
+missing value or Icarus error exits non-zero.
 """
 
 import argparse
@@ -28,12 +28,12 @@ import trimmed                                   # noqa: E402
 from trimmed import BenchError, SINKS           # noqa: E402
 from oliwid_calc import law                     # noqa: E402
 
-MODEL      = ROOT / "model/oliwid.sv"
-READ_CODE  = 16
-VDD_READ   = 1.8
-TEMP_READ  = 25.0
-VDD_ENDS   = (1.62, 1.98)
-FIT_CODES  = (0, 31)
+MODEL       = ROOT / "model/oliwid.sv"
+READ_CODE   = 16
+VDD_READ    = 1.8
+TEMP_READ   = 25.0
+VDD_ENDS    = (1.62, 1.98)
+FIT_CODES   = (0, 31)
 CHECK_CODES = (1, 5, 8, 12, 15, 19, 23, 27, 30)
 CHECK_VDDS  = (1.62, 1.8, 1.98)
 SWEEP_TEMPS = tuple(range(-40, 86, 5))
