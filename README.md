@@ -90,7 +90,11 @@ specification's, as locked in `signoff/oliwid.limits.toml`.
 | loop_gain            | ≤ −4 dB     | −5.43 dB  | −4.83 dB (ff_hot)   | met     |
 | function_typical     | ≤ 4 %       | 0.23 %    | tt only             | met     |
 | function             | ≤ 8 %       | 0.23 %    | 1.70 % (ss_cold)    | met     |
-| model_agreement      | ≤ 3 %       | not built | not built           | pending |
+| model_agreement      | ≤ 3 %       | 0.037 %   | 0.042 % (ff_hot)    | met     |
+
+The model_agreement figures come from
+`signoff sim signoff/oliwid.toml model --corner CORNER` at commit 7f28f7f, on
+the same netlists. The model and its fit are described in section 3.
 
 The start-up rows take the worse of a supply ramp and an en edge at codes 0,
 16 and 31. The compliance row is set at ss_cold alone, and the supply current
@@ -111,10 +115,90 @@ trimmed error stays below 2.07 %, the cover above 1.44 % and the PTAT error
 below 3.26 % at every corner, and the codes run from 1 to 30. The crossed
 corners outside the locked ones are recorded in `doc/notes/crossings.md`.
 
-## 3 Use
+## 3 Model
+
+`model/oliwid.sv` is a real-number model of the top cell in SystemVerilog for
+Icarus Verilog (`iverilog -g2012`). Its module `oliwid` has the pins of
+`cells/oliwid.spice`. vdd and vss are real inputs, en, tmode and the trim bits
+are 4-state inputs, and every output is the current in amperes that the pin
+sinks. The model follows the loop law of the calculator rather than a table:
+
+    I = I_READ · exp(P·x + Q·x²) · (T / 298.15 K)^M · (1 + K_VDD · (vdd − vss − 1.8 V))
+    x = ln[R(16) / R(code)]
+
+R(code) is the resistance of `python/oliwid_calc/law.py`, with the resistor
+string of `design.toml`. The Q term lets the exponent rise with the current,
+because M1 moves further out of weak inversion at the high codes. With Q held
+at zero the same fit points agree to 0.60 % at tt, 0.42 % at ss_cold and
+0.82 % at ff_hot. The temperature is the parameter TEMP_C. The eight sinks are
+equal, and TEST carries TEST_GAIN times one sink.
+
+The outputs follow the pins as in the table below. A real cannot hold x, so an
+unknown input shows as NaN. An unknown tmode reaches TEST alone, because the
+sinks do not depend on it.
+
+| en     | trim word       | tmode  | iout0 … iout7 | test          |
+|--------|-----------------|--------|---------------|---------------|
+| 1      | known           | 0      | I             | 0             |
+| 1      | known           | 1      | I             | TEST_GAIN · I |
+| 1      | known           | x or z | I             | NaN           |
+| 1      | a bit x or z    | any    | NaN           | NaN           |
+| 0      | any             | any    | 0             | 0             |
+| x or z | any             | any    | NaN           | NaN           |
+
+The model bench (`benches/model.py agreement`) fits the parameters at each
+corner from the transistors, with the core extracted. It simulates codes 0, 16
+and 31 at 1.8 V and the corner's temperature, code 16 at 1.62 and 1.98 V, and
+code 16 at 1.8 V and 25 °C. P and Q are solved exactly from codes 0 and 31,
+K_VDD from the two supply ends and M from 25 °C and the corner's temperature.
+The tt corner sits at 25 °C, so its M is taken from 85 °C. The fitted values
+are written to `model_params.json` in the run folder. The bench then runs the
+model in Icarus and the transistors at 27 points that the fit did not use
+(codes 1, 5, 8, 12, 15, 19, 23, 27 and 30 at 1.62, 1.8 and 1.98 V, at the
+corner's temperature), and prints the worst relative difference of any sink or
+TEST as `model.error_pct`.
+
+The fitted parameters and the agreement at each corner are listed below.
+
+| Parameter   | Unit | tt       | ss_cold  | ff_hot   |
+|-------------|------|----------|----------|----------|
+| I_READ      | µA   | 1.9341   | 1.6349   | 2.3832   |
+| P           |      | 1.526    | 1.422    | 1.648    |
+| Q           |      | 0.260    | 0.184    | 0.352    |
+| M           |      | 0.929    | 0.866    | 0.967    |
+| K_VDD       | %/V  | 0.307    | 0.429    | 0.269    |
+| TEST_GAIN   |      | 1.00041  | 1.00051  | 1.00044  |
+| TEMP_C      | °C   | 25       | −40      | 85       |
+| error_pct   | %    | 0.037    | 0.029    | 0.042    |
+
+`make model-sweep` runs the model alone over every code, 1.62, 1.8 and 1.98 V
+and −40 to 85 °C in 5 °C steps, from one bench run's `model_params.json`
+(`MODEL_PARAMS`, by default the tt run of `make sim BENCH=model`), and writes
+`build/model/sweep.csv` for the datasheet's curves. Note that P, Q and K_VDD
+are fitted at one temperature and M from two, so the curves away from those
+temperatures are the model's alone and have not been compared with the
+transistors.
+
+`make model-test`, which `make test` runs first, compiles
+`tests/model/tb_oliwid.sv` with the model at its default parameters. The
+testbench prints a PASS or FAIL line for each of its 21 checks and ends in
+`$fatal` on any failure. It checks that the current rises strictly from code 0
+to 31, that the sinks are equal, that en low turns off every output, that
+tmode adds one copy on TEST and leaves the sinks alone, and that x or z on en
+or a trim bit gives NaN. Its power-up test starts with en, the trim word and
+tmode undriven and fails if any output is still unknown once they are driven.
+
+The planted fault `tests/faults/trim_msb_pins_swapped.patch` swaps trim3 and
+trim4 at the trim block's instance in `cells/oliwid.spice`. Under it the model
+bench reads 21.6 % at tt, 20.3 % at ss_cold and 23.2 % at ff_hot, so the
+model_agreement row fails, as its [[fault]] entry requires. The faults group
+(`signoff run signoff/oliwid.toml --only faults`) passed with it at commit
+8220882.
+
+## 4 Use
 
 The project needs the sign-off command `signoff` on the PATH, besides ngspice,
-Magic, Netgen, KLayout, Python 3.11 and make. `signoff run` ends with one verdict line, and only
+Magic, Netgen, KLayout, Icarus Verilog, Python 3.11 and make. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list, which is the state of this release.
 
@@ -136,6 +220,8 @@ Other targets:
 | `make layout-png`               | draws `doc/oliwid_core_layout.png` from that GDS        |
 | `make mismatch`                 | trim, range and ptat at 300 samples at every corner     |
 | `make crossings`                | each block's shortest bench at the crossed corners      |
+| `make model-test`               | the model's Icarus testbench, also run by `make test`   |
+| `make model-sweep`              | the model over every code, supply end and temperature   |
 | `bash .ci/run`                  | what CI runs                                            |
 
 The calculator takes one reading of TEST, in amperes, taken at code 16 with
@@ -146,7 +232,7 @@ TEST held at 0.9 V, and prints the code:
 A reading that no code can bring to 2.0 µA, or one that is missing, garbled,
 zero or negative, is refused with a message and a non-zero exit.
 
-## 4 Files
+## 5 Files
 
 | Path                           | Contents                                                        |
 |--------------------------------|-----------------------------------------------------------------|
@@ -154,13 +240,16 @@ zero or negative, is refused with a message and a non-zero exit.
 | `cells/oliwid_core_res.spice`  | the resistor string, typed out by `scripts/gen_core_res.py`     |
 | `layout/`                      | the Magic scripts of the drawn core and its resistor string     |
 | `scripts/`                     | the string's generator, the layout plot and the mismatch summary |
-| `benches/`                     | ngspice decks and the trimmed benches (`trimmed.py`)            |
+| `model/`                       | the real-number model of the top cell                           |
+| `benches/`                     | ngspice decks, the trimmed benches (`trimmed.py`) and the model bench (`model.py`) |
 | `python/oliwid_calc/`          | the trim calculator and its design constants                    |
 | `signoff/`                     | the sign-off configuration, the locked limits and the pending list |
 | `doc/notes/`                   | design failures with their cause and fix                        |
-| `tests/`                       | tests of the calculator and of the trimmed benches' figures     |
+| `tests/`                       | tests of the calculator and of the benches' figures             |
+| `tests/model/`                 | the model's self-checking Icarus testbench                      |
 | `tests/faults/`                | planted faults, each a patch that the sign-off applies to a copy |
 
 The IP has no clocked or decoded logic. Every input drives switch gates
-through CMOS buffers inside the analog blocks, so there is no logic bench,
-reset test or timing run.
+through CMOS buffers inside the analog blocks, so there is no logic of its
+own to verify and no timing run. The power-up test of the model's testbench
+stands in for a reset test.
