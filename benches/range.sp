@@ -117,6 +117,9 @@ foreach k 0 1 2 3 4 5 6 7
   end
 end
 
+* every sink at every code, index 8 x code + sink, to a file in the run folder
+print sink > range_codes.txt
+
 let cover_pct = 100 * cover
 let lsb_pct = 100 * step
 let i_code0_ua = 1e6 * sink[0]

@@ -79,6 +79,9 @@ set enable_worst = 0
 set peak_worst = 0
 set valid = 1
 set first = 1
+* the ramp waveforms go to files in the run folder, one for each code
+set wr_singlescale
+set wr_vecnames
 
 * ---------------------------------------------------------------------------
 * Codes 0, 16 and 31: the ends of the trim range and the read code
@@ -104,6 +107,7 @@ foreach code 0 16 31
   end
   set first = 0
   tran 20n 200u 0 100n uic
+  wrdata ramp_code$code.txt v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 
   let ptat = 2.0e-6 * (@ren[temp] + 273.15) / 298.15
 

@@ -272,10 +272,11 @@ def mode_ptat():
     print(f"error_pct = {ptat_error_pct(sweep):.4f}")
 
 
-def swept_change(name, steps, held=False):
+def swept_change(name, steps, held=False, axis=None):
     """Trim, then compare every sink over a sweep with its value before the sweep.
 
-    steps holds the control lines that set each point of the sweep.
+    steps holds the control lines that set each point of the sweep. With axis,
+    a (name, values) pair, the swept currents also go to NAME.csv in the run folder.
     """
     reading, code = read_and_trim()
     temp_c = float(os.environ["SIGNOFF_TEMP"])
@@ -286,7 +287,18 @@ def swept_change(name, steps, held=False):
     nominal, swept = rows(log, "nominal")[0], rows(log, "swept")
     if len(swept) != len(steps):
         raise BenchError(f"the {name} sweep lost a point")
+    if axis:
+        write_curve(name, axis, swept)
     return max(spread_pct([point[sink] for point in swept], nominal[sink]) for sink in range(SINKS))
+
+
+def write_curve(name, axis, swept):
+    label, points = axis
+    header = ",".join([label] + [f"iout{k}_a" for k in range(SINKS)])
+    lines = [f"{point:.4f}," + ",".join(f"{current:.6e}" for current in currents)
+             for point, currents in zip(points, swept, strict=True)]
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    (folder / f"{name}.csv").write_text("\n".join([header] + lines) + "\n")
 
 
 def mode_supply():
@@ -299,7 +311,7 @@ def mode_supply():
 def mode_compliance():
     volts = [0.4 + 0.1 * step for step in range(12)]
     steps = ["".join(f"alter vo{k} dc={level:.2f}\n" for k in range(SINKS)) for level in volts]
-    print(f"change_pct = {swept_change('compliance', steps, held=True):.4f}")
+    print(f"change_pct = {swept_change('compliance', steps, held=True, axis=('vout_v', volts)):.4f}")
 
 
 def mode_ratio():

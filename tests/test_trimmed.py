@@ -118,3 +118,18 @@ def test_reread_must_match():
     trimmed.reread_check("reading_a = 1.9215e-6\n", 1.9215e-6)
     with pytest.raises(trimmed.BenchError):
         trimmed.reread_check("reading_a = 1.93e-6\n", 1.9215e-6)
+
+
+def test_curve_keeps_each_point_with_its_sinks(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    swept = [[1.0e-6 + k * 1e-9 for k in range(trimmed.SINKS)], [2.0e-6 - k * 1e-9 for k in range(trimmed.SINKS)]]
+    trimmed.write_curve("compliance", ("vout_v", [0.4, 1.5]), swept)
+    lines = (tmp_path / "compliance.csv").read_text().split()
+    assert lines[0].split(",")[:2] == ["vout_v", "iout0_a"]
+    assert [float(word) for word in lines[2].split(",")][:3] == pytest.approx([1.5, 2.0e-6, 2.0e-6 - 1e-9])
+
+
+def test_curve_refuses_a_lost_point(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        trimmed.write_curve("compliance", ("vout_v", [0.4, 1.5]), [[1.0e-6] * trimmed.SINKS])
