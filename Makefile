@@ -9,7 +9,7 @@ PYTHON  ?= python3
 
 BENCHES := trim range ptat supply compliance startup idd loop function core_point
 
-.PHONY: all setup netlists check-netlists layout layout-png test main sim mismatch signoff clean $(BENCHES)
+.PHONY: all setup netlists check-netlists layout layout-png test main sim mismatch signoff plots clean $(BENCHES)
 
 all: check-netlists test
 
@@ -146,6 +146,19 @@ crossings: setup check-netlists layout
 # ---------------------------------------------------------------------------
 signoff: setup check-netlists layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
+
+# ---------------------------------------------------------------------------
+# Datasheet plots, from a finished run of signoff/oliwid.toml
+# ---------------------------------------------------------------------------
+# The plots name the commit that made the run; give RUN_COMMIT when the run
+# is older than the checkout.
+RUN        ?= build/signoff/oliwid
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+
+plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib \
+	  || $(PYTHON) -m pip install --quiet --break-system-packages matplotlib
+	$(PYTHON) scripts/plot_datasheet.py --run $(RUN) --commit $(RUN_COMMIT) --out doc
 
 clean:
 	rm -rf build
