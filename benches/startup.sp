@@ -107,7 +107,7 @@ foreach code 0 16 31
   end
   set first = 0
   tran 20n 200u 0 100n uic
-  wrdata ramp_code$code.txt v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+  wrdata ramp_code{$code}.txt v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 
   let ptat = 2.0e-6 * (@ren[temp] + 273.15) / 298.15
 
