@@ -111,6 +111,12 @@ trimmed error stays below 2.07 %, the cover above 1.44 % and the PTAT error
 below 3.26 % at every corner, and the codes run from 1 to 30. The crossed
 corners outside the locked ones are recorded in `doc/notes/crossings.md`.
 
+`signoff/oliwid.toml` carries one planted circuit fault, the cascode gate of
+sink 3 tied to vbpc in place of vbnc (`tests/faults/mirror_sink_cascode_on_vbpc.patch`),
+which the function_typical row catches at tt. The datasheet, `doc/datasheet.rst`,
+gathers these figures with their runs and sources, and its plots are drawn by
+`make plots` from a finished sign-off run.
+
 ## 3 Use
 
 The project needs the sign-off command `signoff` on the PATH, besides ngspice,
@@ -136,6 +142,7 @@ Other targets:
 | `make layout-png`               | draws `doc/oliwid_core_layout.png` from that GDS        |
 | `make mismatch`                 | trim, range and ptat at 300 samples at every corner     |
 | `make crossings`                | each block's shortest bench at the crossed corners      |
+| `make plots`                    | draws the datasheet's plots in `doc/` from `build/signoff/oliwid` |
 | `bash .ci/run`                  | what CI runs                                            |
 
 The calculator takes one reading of TEST, in amperes, taken at code 16 with
@@ -153,7 +160,8 @@ zero or negative, is refused with a message and a non-zero exit.
 | `cells/`                       | the four leaf blocks and the top level, hand-written SPICE      |
 | `cells/oliwid_core_res.spice`  | the resistor string, typed out by `scripts/gen_core_res.py`     |
 | `layout/`                      | the Magic scripts of the drawn core and its resistor string     |
-| `scripts/`                     | the string's generator, the layout plot and the mismatch summary |
+| `scripts/`                     | the string's generator, the layout and datasheet plots and the mismatch summary |
+| `doc/datasheet.rst`            | the datasheet, with every figure's run and source              |
 | `benches/`                     | ngspice decks and the trimmed benches (`trimmed.py`)            |
 | `python/oliwid_calc/`          | the trim calculator and its design constants                    |
 | `signoff/`                     | the sign-off configuration, the locked limits and the pending list |
