@@ -195,6 +195,12 @@ model_agreement row fails, as its [[fault]] entry requires. The faults group
 (`signoff run signoff/oliwid.toml --only faults`) passed with it at commit
 8220882.
 
+A second planted circuit fault ties the cascode gate of sink 3 to vbpc in
+place of vbnc (`tests/faults/mirror_sink_cascode_on_vbpc.patch`), which the
+function_typical row catches at tt. The datasheet, `doc/datasheet.rst`,
+gathers these figures with their runs and sources, and its plots are drawn by
+`make plots` from a finished sign-off run.
+
 ## 4 Use
 
 The project needs the sign-off command `signoff` on the PATH, besides ngspice,
@@ -222,6 +228,7 @@ Other targets:
 | `make crossings`                | each block's shortest bench at the crossed corners      |
 | `make model-test`               | the model's Icarus testbench, also run by `make test`   |
 | `make model-sweep`              | the model over every code, supply end and temperature   |
+| `make plots`                    | draws the datasheet's plots in `doc/` from `build/signoff/oliwid` |
 | `bash .ci/run`                  | what CI runs                                            |
 
 The calculator takes one reading of TEST, in amperes, taken at code 16 with
@@ -239,9 +246,10 @@ zero or negative, is refused with a message and a non-zero exit.
 | `cells/`                       | the four leaf blocks and the top level, hand-written SPICE      |
 | `cells/oliwid_core_res.spice`  | the resistor string, typed out by `scripts/gen_core_res.py`     |
 | `layout/`                      | the Magic scripts of the drawn core and its resistor string     |
-| `scripts/`                     | the string's generator, the layout plot and the mismatch summary |
+| `scripts/`                     | the string's generator, the layout and datasheet plots and the mismatch summary |
 | `model/`                       | the real-number model of the top cell                           |
 | `benches/`                     | ngspice decks, the trimmed benches (`trimmed.py`) and the model bench (`model.py`) |
+| `doc/datasheet.rst`            | the datasheet, with every figure's run and source              |
 | `python/oliwid_calc/`          | the trim calculator and its design constants                    |
 | `signoff/`                     | the sign-off configuration, the locked limits and the pending list |
 | `doc/notes/`                   | design failures with their cause and fix                        |
