@@ -168,11 +168,12 @@ signoff: setup check-netlists layout
 # is older than the checkout.
 RUN        ?= build/signoff/oliwid
 RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+PLOTS_OUT  ?= doc
 
 plots:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib \
 	  || $(PYTHON) -m pip install --quiet --break-system-packages matplotlib
-	$(PYTHON) scripts/plot_datasheet.py --run $(RUN) --commit $(RUN_COMMIT) --out doc
+	$(PYTHON) scripts/plot_datasheet.py --run $(RUN) --commit $(RUN_COMMIT) --out $(PLOTS_OUT)
 
 clean:
 	rm -rf build

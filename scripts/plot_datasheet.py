@@ -110,29 +110,36 @@ def model_listed():
     return any(bench.get("name") == "model" for bench in benches)
 
 
-def model_curve(run, corner):
-    """Model current against code at 25 C, from the model bench's own parameters at the corner.
+CORNER_VDD = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 
-    The model bench is not built yet. Once signoff/oliwid.toml lists it, a missing
-    parameter file or an unreadable sweep is an error, never a missing curve. The
-    parameter file's place and the sweep's columns (code, temp_c, current_a) follow
-    benches/model.py and must be checked against it when it lands.
-    """
-    if not model_listed():
-        return None
-    params = sorted((run / "spec/model").glob(f"{corner}*/*.json"))
-    if not params:
-        raise SourceError(f"the model bench is listed but {run / 'spec/model'} holds no parameters for {corner}")
-    done = subprocess.run([sys.executable, str(ROOT / "benches/model.py"), "sweep", str(params[0])],
-                          capture_output=True, text=True, cwd=ROOT)
+
+def model_sweep(run, corner):
+    """The model over every code, supply end and temperature, from the model bench's parameters at the corner."""
+    params = sorted((run / "spec/model").glob(f"{corner}*/model_params.json"))
+    if len(params) != 1:
+        raise SourceError(f"{run / 'spec/model'} holds {len(params)} parameter files of {corner}, not one")
+    out = run / "spec/model" / f"{corner}_sweep.csv"
+    done = subprocess.run([sys.executable, str(ROOT / "benches/model.py"), "sweep", "--params", str(params[0]),
+                           "--out", str(out)], capture_output=True, text=True, cwd=ROOT)
     if done.returncode != 0:
-        raise SourceError(f"benches/model.py sweep {params[0]} failed: {done.stderr.strip()[:200]}")
+        raise SourceError(f"benches/model.py sweep of {params[0]} failed: {done.stderr.strip()[:200]}")
     try:
-        points = {(int(row["code"]), float(row["temp_c"])): float(row["current_a"])
-                  for row in csv.DictReader(done.stdout.splitlines())}
-        return [points[(code, 25.0)] * 1e6 for code in range(32)]
+        with out.open() as handle:
+            return {(float(row["temp_c"]), float(row["vdd"]), int(row["code"])): float(row["iout_a"])
+                    for row in csv.DictReader(handle)}
     except (KeyError, ValueError) as error:
-        raise SourceError(f"unreadable sweep from benches/model.py: {error}") from None
+        raise SourceError(f"unreadable sweep {out}: {error}") from None
+
+
+def model_curve(run, corner):
+    """Model sink current against code at 25 C and the corner's supply."""
+    if not model_listed():
+        raise SourceError("signoff/oliwid.toml lists no model bench")
+    points = model_sweep(run, corner)
+    try:
+        return [points[(25.0, CORNER_VDD[corner], code)] * 1e6 for code in range(32)]
+    except KeyError as error:
+        raise SourceError(f"the model sweep of {corner} has no point {error}") from None
 
 
 # ---------------------------------------------------------------------------
@@ -216,15 +223,13 @@ def plot_range(run, commit, source, values):
             axes.plot(codes, [sum(sinks) / SINKS for sinks in currents], color=COLOURS[corner], linewidth=0.6,
                       alpha=0.4, label=f"{corner}, {len(folders)} samples" if index == 0 else None)
 
-        # model curves go here once the model bench is listed
-        model = model_curve(run, corner)
-        if model is not None:
-            axes.plot(codes, model, "k:", linewidth=1.2, label=f"model, {corner}")
+        axes.plot(codes, model_curve(run, corner), color="black", linestyle=":", linewidth=1.2,
+                  label=f"model, {corner}" if corner == CORNERS[0] else None)
     axes.axhline(TARGET_UA, color="grey", linewidth=0.8)
     axes.axvline(READ_CODE, color="grey", linewidth=0.8, linestyle=":")
     axes.set_xlabel("Trim code")
     axes.set_ylabel("Sink current at 25 °C, mean of eight (µA)")
-    status = "" if model_listed() else " (model not yet built)"
+    status = ", transistors and model (dotted)"
     step_where, step = worst(values, "trim_lsb")
     cover_where, cover = worst(values, "trim_cover", largest=False)
     axes.set_title(f"Sink current against trim code, 25 °C{status}\nlargest step {step:.2f} % ({step_where}), "
@@ -332,7 +337,31 @@ def plot_startup(run, commit, source, values):
 # Main
 # ---------------------------------------------------------------------------
 
-PLOTS = {"ptat": plot_ptat, "range": plot_range, "compliance": plot_compliance, "startup": plot_startup}
+# ---------------------------------------------------------------------------
+# Model over every code and temperature
+# ---------------------------------------------------------------------------
+
+def plot_model(run, commit, source, values):
+    points = model_sweep(run, "tt")
+    temps = sorted({temp for temp, vdd, code in points if vdd == CORNER_VDD["tt"]})
+    figure, axes = new_figure()
+    colours = plt.get_cmap("viridis")
+    for code in range(32):
+        axes.plot(temps, [points[(temp, CORNER_VDD["tt"], code)] * 1e6 for temp in temps], color=colours(code / 31),
+                  linewidth=0.8, label=f"code {code}" if code in (0, 16, 31) else None)
+    axes.set_xlabel("Temperature (°C)")
+    axes.set_ylabel("Sink current (µA)")
+    axes.set_title("Sink current against temperature at every trim code, tt, 1.8 V, real-number model", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.text(0.01, 0.01, f"Model: model/oliwid.sv with the parameters that the model bench fitted at tt to the "
+                f"transistors ({source}).\nRun: signoff run signoff/oliwid.toml at {commit}, bench model "
+                f"({run.name}/spec/model), then benches/model.py sweep.", fontsize=7, va="bottom")
+    return figure
+
+
+PLOTS = {"ptat": plot_ptat, "range": plot_range, "compliance": plot_compliance, "startup": plot_startup,
+         "model": plot_model}
 
 
 def main(arguments):
