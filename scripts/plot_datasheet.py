@@ -354,8 +354,8 @@ def plot_model(run, commit, source, values):
     axes.set_title("Sink current against temperature at every trim code, tt, 1.8 V, real-number model", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    figure.text(0.01, 0.01, f"Model: model/oliwid.sv with the parameters that the model bench fitted at tt to the "
-                f"transistors ({source}).\nRun: signoff run signoff/oliwid.toml at {commit}, bench model "
+    figure.text(0.01, 0.01, f"Model: model/oliwid.sv, parameters fitted at tt by the model bench to the transistors."
+                f"\nTransistors: {source}.\nRun: signoff run signoff/oliwid.toml at {commit}, bench model "
                 f"({run.name}/spec/model), then benches/model.py sweep.", fontsize=7, va="bottom")
     return figure
 
