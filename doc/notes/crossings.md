@@ -333,7 +333,7 @@ effect on the trimmed current. The sixth bit above is the fix.
 
 The following were not run at the crossings:
 
-- the supply, idd, loop and function benches, and the model bench, which is not built
+- the supply, idd, loop and function benches, and the model bench, which did not exist at commit 642bc3f
 - the trim and PTAT benches at the −40 and 85 °C corners, since both set their own temperatures
 - mismatch samples for the core, compliance, TEST ratio, start-up and PTAT benches, and more than 30 samples for the range and trim benches
 - core_point on the extracted core, since it reads device parameters by their schematic names
