@@ -81,9 +81,9 @@ main: setup check-netlists layout
 sim: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# make ptat CORNER=ss_cold; core_point and loop read device parameters, so they run the schematic
+# make ptat CORNER=ss_cold; core_point reads device parameters, so it runs the schematic
 $(BENCHES): setup layout
-	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(filter core_point loop,$@),--schematic)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(filter core_point,$@),--schematic)
 
 # ---------------------------------------------------------------------------
 # Mismatch at 300 samples, outside CI
