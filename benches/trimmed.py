@@ -79,6 +79,12 @@ def spread_pct(values, reference):
     return max(abs(value / reference - 1) for value in values) * 100
 
 
+def span_pct(values):
+    """(max - min) / min of a swept current, in percent."""
+    _need(values)
+    return (max(values) / min(values) - 1) * 100
+
+
 def _need(currents):
     if not currents:
         raise BenchError("no current to judge")
@@ -272,11 +278,13 @@ def mode_ptat():
     print(f"error_pct = {ptat_error_pct(sweep):.4f}")
 
 
-def swept_change(name, steps, held=False, axis=None):
+def swept_change(name, steps, held=False, axis=None, span=False):
     """Trim, then compare every sink over a sweep with its value before the sweep.
 
     steps holds the control lines that set each point of the sweep. With axis,
-    a (name, values) pair, the swept currents also go to NAME.csv in the run folder.
+    a (name, values) pair, the swept currents also go to NAME.csv in the run
+    folder. With span, each sink is judged by (max - min) / min over the sweep
+    alone, since the point before the sweep lies inside it.
     """
     reading, code = read_and_trim()
     temp_c = float(os.environ["SIGNOFF_TEMP"])
@@ -289,6 +297,8 @@ def swept_change(name, steps, held=False, axis=None):
         raise BenchError(f"the {name} sweep lost a point")
     if axis:
         write_curve(name, axis, swept)
+    if span:
+        return max(span_pct([point[sink] for point in swept]) for sink in range(SINKS))
     return max(spread_pct([point[sink] for point in swept], nominal[sink]) for sink in range(SINKS))
 
 
@@ -305,7 +315,7 @@ def mode_supply():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     volts = [1.62 + 0.04 * step for step in range(10)]
     steps = [f"alterparam vsup={level:.3f}\nreset\nset temp={temp_c}\n" for level in volts]
-    print(f"change_pct = {swept_change('supply', steps):.4f}")
+    print(f"change_pct = {swept_change('supply', steps, span=True):.4f}")
 
 
 def mode_compliance():

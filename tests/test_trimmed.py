@@ -67,6 +67,25 @@ def test_spread_known_answer():
     assert trimmed.spread_pct([0.98e-6, 1.01e-6, 1.0e-6], 1.0e-6) == pytest.approx(2.0)
 
 
+def test_span_known_answer():
+    assert trimmed.span_pct([1.0e-6, 1.01e-6, 1.02e-6]) == pytest.approx(2.0)
+    assert trimmed.span_pct([2.0e-6, 1.0e-6]) == pytest.approx(100.0)
+
+
+def test_span_in_both_orders():
+    assert trimmed.span_pct([0.99e-6, 1.0e-6, 1.0098e-6]) == pytest.approx(2.0)
+    assert trimmed.span_pct([1.0098e-6, 1.0e-6, 0.99e-6]) == pytest.approx(2.0)
+
+
+def test_span_refuses_no_reading():
+    with pytest.raises(trimmed.BenchError):
+        trimmed.span_pct([])
+    with pytest.raises(trimmed.BenchError):
+        trimmed.span_pct([1.0e-6, float("nan")])
+    with pytest.raises(trimmed.BenchError):
+        trimmed.span_pct([1.0e-6, 0.0])
+
+
 def test_copy_error_known_answer():
     assert trimmed.copy_error_pct(2.04e-6, [2.0e-6, 2.04e-6]) == pytest.approx(2.0)
     assert trimmed.copy_error_pct(1.96e-6, [2.0e-6]) == pytest.approx(2.0)
