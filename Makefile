@@ -27,11 +27,14 @@ setup:
 # ---------------------------------------------------------------------------
 netlists:
 	$(PYTHON) scripts/gen_core_res.py
+	$(PYTHON) scripts/gen_mirror_bank.py
 
 check-netlists:
 	@mkdir -p build/gen
 	$(PYTHON) scripts/gen_core_res.py --out build/gen/oliwid_core_res.spice
 	cmp build/gen/oliwid_core_res.spice cells/oliwid_core_res.spice
+	$(PYTHON) scripts/gen_mirror_bank.py --out build/gen/oliwid_mirror_bank.spice
+	cmp build/gen/oliwid_mirror_bank.spice cells/oliwid_mirror_bank.spice
 
 # ---------------------------------------------------------------------------
 # Layout of the core, built from its script; the GDS is never committed

@@ -1,8 +1,10 @@
 * ---------------------------------------------------------------------------
-* oliwid_mirror.spice   Reference copy and nine cascoded column sinks
+* oliwid_mirror.spice   Reference copy, trim bank and nine cascoded sinks
 * ---------------------------------------------------------------------------
 
-.subckt oliwid_mirror vdd vss vbp vbpc vbnc vtc iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test
+.include oliwid_mirror_bank.spice
+
+.subckt oliwid_mirror vdd vss vbp vbpc vbnc vtc dn k0 k1 k2 k3 k4 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test
 
 * ---------------------------------------------------------------------------
 * PMOS copy of the loop current into the reference diode
@@ -32,6 +34,20 @@ xm5c_3 nref vbpc x5 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 * reference: one sink unit with its cascode, diode taken from the cascode drain
 xref yref nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xrefc nref vbnc yref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---------------------------------------------------------------------------
+* Trim bank
+* ---------------------------------------------------------------------------
+* Quarter copy of the loop into the bank's diode of 34 units, so each unit
+* carries I/136. The groups that oliwid_trim turns on take 31 - code units
+* from the reference, which evens out the steps of the resistor trim.
+xm7_0 x7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm7_1 x7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm7_2 x7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm7_3 x7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* one cascode finger for four, as M5 has
+xm7c dn vbpc x7 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbank dn nref k0 k1 k2 k3 k4 vss oliwid_mirror_bank
 
 * ---------------------------------------------------------------------------
 * NMOS cascode bias

@@ -171,10 +171,12 @@ proc oliwid_core_res::draw {} {
     set law [exec python3 [file join [file dirname $script] .. scripts gen_core_res.py] --counts]
     dict with law {}
 
+    # An odd segment gets one more slot in each half, and the last slot of
+    # its lower half is shorted; only bit 0 can be odd.
     set halves {}
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
-        if {($lsb << $bit) % 2} { error "oliwid_core_res: segment of bit $bit has an odd unit count" }
-        lappend halves $bit [expr {($lsb << $bit) / 2}]
+        set odd($bit) [expr {($lsb << $bit) % 2}]
+        lappend halves $bit [expr {(($lsb << $bit) + 1) / 2}]
     }
     set half [tcl::mathop::+ {*}[dict values $halves]]
 
@@ -229,7 +231,7 @@ proc oliwid_core_res::draw {} {
     # turn, a block below it, so every segment shares Rbase's centroid.
     # Rbase takes an odd number of rows and columns, so it is symmetric
     # about the centre row and its ends land on opposite sides.
-    set rows    6
+    set rows    5
     set columns [expr {($half + $rows - 1) / $rows}]
     set width   [expr {($columns + 2) * $geo(segment,pitch) - $gap}]
     set brows   3
@@ -303,6 +305,10 @@ proc oliwid_core_res::draw {} {
         set last [expr {$first + $count - 1}]
         chain segment $first $count 1
         chain segment $first $count -1
+        if {$odd($bit)} {
+            lassign [snake segment $last] col row
+            rect metal1 {*}[unit segment $col $row] -1
+        }
         set tap [expr {$bit ? "t$bit" : "vss"}]
         drop t[expr {$bit + 1}] $first entry 1
         drop link$bit $last exit 1
