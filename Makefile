@@ -156,6 +156,41 @@ crossings: setup check-netlists layout
 	exit $$status
 
 # ---------------------------------------------------------------------------
+# PTAT line with res_high_po head coefficients, outside CI
+# ---------------------------------------------------------------------------
+HEADS_CONFIG   := sensitivity/oliwid_heads.toml
+HEADS_VARIANTS := shipped kit body
+HEADS_JOBS     ?= 1
+HEADS_OUT      ?= build/heads
+HEADS_FLAGS    ?=
+
+.PHONY: ptat-heads
+
+# The resistor models are written from the kit's file at every run and never
+# kept. A missed ptat row is a result here and is tabulated, not stopped on;
+# a run without its figures, or one that simulated the wrong models, fails
+# the summary and with it the target.
+ptat-heads: setup check-netlists layout
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@rm -rf $(HEADS_OUT)
+	@mkdir -p $(HEADS_OUT)
+	$(PYTHON) scripts/head_tc_model.py --out build/heads/models
+	@for heads in $(HEADS_VARIANTS); do \
+	  echo "signoff sim $(HEADS_CONFIG) head_tc --corner tt -D heads=$$heads $(HEADS_FLAGS) -j $(HEADS_JOBS)" | tee -a $(HEADS_OUT)/heads.log; \
+	  signoff sim $(HEADS_CONFIG) head_tc --corner tt -D heads=$$heads $(HEADS_FLAGS) -j $(HEADS_JOBS) \
+	    --out $(HEADS_OUT)/$$heads/head_tc >> $(HEADS_OUT)/heads.log 2>&1 \
+	    || echo "head_tc ended with an error: $$heads" | tee -a $(HEADS_OUT)/heads.log; \
+	  for corner in $(CORNERS); do \
+	    echo "signoff sim $(HEADS_CONFIG) ptat --corner $$corner -D heads=$$heads $(HEADS_FLAGS) -j $(HEADS_JOBS)" | tee -a $(HEADS_OUT)/heads.log; \
+	    signoff sim $(HEADS_CONFIG) ptat --corner $$corner -D heads=$$heads $(HEADS_FLAGS) -j $(HEADS_JOBS) \
+	      --out $(HEADS_OUT)/$$heads/ptat.$$corner >> $(HEADS_OUT)/heads.log 2>&1 \
+	      || echo "ptat ended with an error or a missed row: $$heads $$corner" | tee -a $(HEADS_OUT)/heads.log; \
+	  done; \
+	done
+	$(PYTHON) scripts/ptat_heads.py $(HEADS_OUT) --variants $(HEADS_VARIANTS) --corners $(CORNERS) > $(HEADS_OUT)/summary.md
+	cat $(HEADS_OUT)/summary.md
+
+# ---------------------------------------------------------------------------
 # Sign-off
 # ---------------------------------------------------------------------------
 signoff: setup check-netlists layout

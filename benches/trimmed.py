@@ -151,9 +151,27 @@ def sinks_control(label, held=False):
     return "\n".join(lines) + "\n"
 
 
+RESISTOR_MODELS = re.compile(r'(?im)^\.include\s+"?(?:\S*/)?models_resistors\.spice"?[ \t]*$')
+
+
+def resistor_variant(header):
+    """The header with a variant of the kit's resistor models, from [spice] include, in place of the kit's own.
+
+    ngspice keeps the first of two subcircuits of one name and numparam then
+    garbles its parameters, so the variant must replace the kit's file, not follow it.
+    """
+    includes = list(RESISTOR_MODELS.finditer(header))
+    if len(includes) < 2:
+        return header
+    if len(includes) > 2:
+        raise BenchError("the header includes more than one variant of the resistor models")
+    kit, variant = includes
+    return header[:kit.start()] + variant.group(0) + header[kit.end():variant.start()] + header[variant.end():]
+
+
 def circuit():
     """The models, the cells as signoff gives them, and the top level that wires them."""
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    header = resistor_variant(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text())
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     top = (ROOT / "cells/oliwid.spice").read_text()
     # The leaf cells come from signoff's netlist alone, drawn or not.
