@@ -126,12 +126,11 @@ their schematics, unless the row says otherwise.
        carry no temperature coefficient in the models; the result rests on
        that model.
      - Medium
-     - The dependence is stated in ``doc/notes/vr-below-ptat.md`` with its
-       estimated size (about 1.9 % at each end if the heads drifted like the
-       bodies, not simulated).
-     - The passives crossings of ``make crossings`` in
-       ``doc/notes/crossings.md``, where the head share stays near 57 % at
-       every resistor corner, so no run can show the missing coefficient.
+     - The dependence is stated in ``doc/notes/vr-below-ptat.md`` and the
+       datasheet, and simulated in ``doc/notes/ptat-head-coefficient.md``.
+     - ``make ptat-heads`` on the extracted core: ``ptat.error_pct`` of
+       4.34 % to 4.64 % with the head coefficients of the kit's model text
+       and 4.72 % to 4.81 % with the body's, against 2.31 % to 2.46 %.
    * - V3
      - At 300 samples the trimmed code reaches one code from each end of the
        range.

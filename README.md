@@ -226,6 +226,7 @@ Other targets:
 | `make layout-png`               | draws `doc/oliwid_core_layout.png` from that GDS        |
 | `make mismatch`                 | trim, range and ptat at 300 samples at every corner     |
 | `make crossings`                | each block's shortest bench at the crossed corners      |
+| `make ptat-heads`               | ptat with res_high_po head coefficients, three corners  |
 | `make model-test`               | the model's Icarus testbench, also run by `make test`   |
 | `make model-sweep`              | the model over every code, supply end and temperature   |
 | `make plots`                    | draws the datasheet's plots in `doc/` from `build/signoff/oliwid` |

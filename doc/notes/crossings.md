@@ -228,7 +228,9 @@ the head share stays between 56.4 % and 57.4 % and R's temperature coefficient
 is nearly the same at every crossing. The passives crossing therefore changes
 the PTAT figures only through the loop current, and with it M1's inversion
 coefficient and κ, and by 0.1 % or less through the supply. It cannot show a
-head coefficient, because the models have none to turn on.
+head coefficient, because the combined models enable none. The head
+coefficients that the kit's model text keeps in comments are simulated
+separately in `ptat-head-coefficient.md`.
 
 The table below gives the untrimmed loop current at code 18 from the core
 bench's own temperature sweep (schematic), as its deviation from the PTAT line
@@ -273,8 +275,13 @@ raises R's coefficient by 0.57e-4 /K, lifts the current at −40 °C by about
 −40 °C already runs above the line, so a head coefficient of about +2.7e-4 /K
 would use up the 1.49 % left to the 4 % limit at ff_high_1v98_cold. Heads that
 drift like the body (+5.14e-4 /K) would put that set near 5.4 %. These figures
-are estimated from the coefficients and were not simulated. A negative head
-coefficient would straighten the line.
+are estimated from the coefficients and were not simulated at the crossings.
+At the locked corners `make ptat-heads` simulates both cases on the extracted
+core (`ptat-head-coefficient.md`). With the body's coefficients on the heads
+the error is 4.72 % to 4.81 %. The head coefficients of the kit's model text
+(tc1 = −4.3e-4 /K, tc2 = +12e-6 /K²) do not straighten the line, because their
+tc2 term dominates below about 48 °C, and the current ends 4.34 % to 4.64 %
+below its line at −40 °C.
 
 ## 7 Misses and proposed fixes
 

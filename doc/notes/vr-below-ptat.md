@@ -34,10 +34,12 @@ further but raises p, and with it the largest trim step, above the 2 % limit
 
 The PTAT result rests on a property of the combined models: the head of a
 res_high_po unit has no temperature coefficient there, while the body has
-+5.1e-4 /K. If the heads on silicon drift like the bodies, R's coefficient
-grows by about 2.9e-4 /K, and the current tilts by about 1.9 % at each end of
-−40 to 85 °C against the PTAT line. That figure is estimated from the
-coefficients above and has not been simulated, since the models offer no
-head coefficient to turn on. With today's worst 2.45 % it could exceed the
-4 % PTAT limit. The passives crossing in `crossings.md` shows how far the
++5.1e-4 /K. The kit's model text keeps head coefficients in comments that it
+does not enable, and `make ptat-heads` simulates them and the body's
+coefficients on the heads, on the extracted core at tt, ss_cold and ff_hot
+(`ptat-head-coefficient.md`). With heads that drift like the bodies the error
+is 4.72 % to 4.81 %, more than the 1.9 % a side estimated from the
+coefficients. With the coefficients of the model text it is 4.34 % to 4.64 %,
+with the current below its line at −40 °C. Both miss the 4 % PTAT limit at
+every corner. The passives crossing in `crossings.md` shows how far the
 resistor corner alone moves the line.
