@@ -68,18 +68,19 @@ optran 1 1 1 1u 2m 0
 * ---------------------------------------------------------------------------
 * Code sweep
 * ---------------------------------------------------------------------------
-* All 32 codes run in one session to keep the mismatch draw fixed.
+* All 32 codes run in one session to keep the mismatch draw fixed. The pin
+* sources are altered in place, which needs no reset of the circuit.
 let target = 2.0e-6
+let supply = @vvdd[dc]
 let sink = vector(256)
 let code = 0
 while code < 32
   let rest = code
   foreach bit 0 1 2 3 4
-    let level = rest - 2 * floor(rest / 2)
-    alterparam bit$bit = $&level
+    let level = supply * (rest - 2 * floor(rest / 2))
+    alter vtrim$bit dc = $&level
     let rest = floor(rest / 2)
   end
-  reset
   op
 
   * loop check
