@@ -18,27 +18,32 @@ sys.path.insert(0, str(ROOT / "python"))
 from oliwid_calc import (  # noqa: E402
     ConstantsError,
     RangeError,
+    bank_share,
     check_constants,
     current_ratios,
     load_constants,
     reading_limits,
     resistance,
+    stretch,
     trim_code,
 )
 
 # Fixed copy of the placeholder constants, so that the known answers below
 # stay valid when design.toml takes the schematic's values.
 PLACEHOLDER = {
-    "rbase":     27000.0,
-    "rlsb":      380.0,
-    "rsw_0":     40.0,
-    "rsw_1":     40.0,
-    "rsw_2":     40.0,
-    "rsw_3":     40.0,
-    "rsw_4":     40.0,
-    "p":         1.20,
-    "read_code": 16,
-    "target":    2.0e-6,
+    "rbase":        27000.0,
+    "rlsb":         380.0,
+    "rsw_0":        40.0,
+    "rsw_1":        40.0,
+    "rsw_2":        40.0,
+    "rsw_3":        40.0,
+    "rsw_4":        40.0,
+    "p":            1.20,
+    "q":            0.25,
+    "bank_units":   31,
+    "bank_divisor": 136,
+    "read_code":    16,
+    "target":       2.0e-6,
 }
 
 ENVIRONMENT = {**os.environ, "PYTHONPATH": str(ROOT / "python")}
@@ -79,26 +84,79 @@ def test_resistance_known(code, ohms):
     assert resistance(code, PLACEHOLDER) == pytest.approx(ohms, abs=1e-9)
 
 
-def test_ratios_known():
+def hand_log_ratio(code):
+    """The law typed out for the placeholder constants, apart from law.py."""
+    ohms = 27000.0
+    for bit in range(5):
+        ohms += 40.0 if code >> bit & 1 else (1 << bit) * 380.0
+    x = math.log(32740.0 / ohms)
+    return 1.20 * x + 0.25 * x * x + math.log((105 + code) / 121)
+
+
+@pytest.mark.parametrize("code, ratio", [
+    (0,  0.7133148),
+    (1,  0.7272300),
+    (5,  0.7888951),
+    (16, 1.0),
+    (18, 1.0441484),
+    (30, 1.3833562),
+    (31, 1.4161084),
+])
+def test_ratios_known(code, ratio):
     ratios = current_ratios(PLACEHOLDER)
     assert len(ratios) == 32
-    assert ratios[16] == 1.0
-    assert ratios[0]  == pytest.approx(0.8161407, rel=1e-6)
-    assert ratios[1]  == pytest.approx(0.8248108, rel=1e-6)
-    assert ratios[18] == pytest.approx(1.0270434, rel=1e-6)
-    assert ratios[31] == pytest.approx(1.2491418, rel=1e-6)
+    assert ratios[code] == pytest.approx(ratio, rel=1e-6)
+    assert ratios[code] == pytest.approx(math.exp(hand_log_ratio(code)), rel=1e-12)
+
+
+def test_bank_term_known():
+    assert bank_share(0, PLACEHOLDER)  == pytest.approx(105 / 136, rel=1e-12)
+    assert bank_share(16, PLACEHOLDER) == pytest.approx(121 / 136, rel=1e-12)
+    assert bank_share(31, PLACEHOLDER) == 1.0
+
+    # without the bank the same string gives the bare loop law
+    bare = current_ratios(dict(PLACEHOLDER, bank_divisor=1e15))
+    assert bare[0]  == pytest.approx(0.7133148 * 121 / 105, rel=1e-6)
+    assert bare[31] == pytest.approx(1.4161084 * 121 / 136, rel=1e-6)
+
+
+def test_stretch_known():
+    assert stretch(16, PLACEHOLDER) == 0.0
+    assert stretch(0, PLACEHOLDER)  == pytest.approx(math.log(32740 / 38780), rel=1e-12)
+    assert stretch(31, PLACEHOLDER) == pytest.approx(math.log(32740 / 27200), rel=1e-12)
 
 
 @pytest.mark.parametrize("reading, code", [
-    (2.450e-6, 0),
-    (2.370e-6, 3),
-    (2.200e-6, 9),
-    (1.947e-6, 18),
-    (1.730e-6, 26),
-    (1.600e-6, 31),
+    (2.750e-6, 1),
+    (2.600e-6, 4),
+    (2.450e-6, 7),
+    (2.370e-6, 8),
+    (2.200e-6, 12),
+    (1.947e-6, 17),
+    (1.730e-6, 23),
+    (1.600e-6, 26),
+    (1.500e-6, 28),
+    (1.470e-6, 29),
 ])
 def test_code_known(reading, code):
     assert trim_code(reading, PLACEHOLDER) == code
+
+    offset = math.log(2.0e-6 / reading)
+    distances = [abs(hand_log_ratio(other) - offset) for other in range(32)]
+    assert distances.index(min(distances)) == code
+
+
+# Readings where the nearest code changes, from the law by hand: the
+# geometric mean of the targets of the two codes.
+@pytest.mark.parametrize("lower, boundary", [
+    (0,  2.776857e-6),
+    (15, 2.026604e-6),
+    (16, 1.979323e-6),
+    (30, 1.428942e-6),
+])
+def test_code_boundary_known(lower, boundary):
+    assert trim_code(boundary * (1 + 2e-6), PLACEHOLDER) == lower
+    assert trim_code(boundary * (1 - 2e-6), PLACEHOLDER) == lower + 1
 
 
 def test_code_boundary_is_geometric():
@@ -112,21 +170,73 @@ def test_code_boundary_is_geometric():
     assert trim_code((geometric + arithmetic) / 2, PLACEHOLDER) == 31
 
 
+def test_nearer_code_wins_in_both_orders():
+    ratios = current_ratios(PLACEHOLDER)
+    for lower in (0, 7, 15, 16, 23, 30):
+        middle = math.sqrt(ratios[lower] * ratios[lower + 1])
+        near_lower  = 2.0e-6 / (middle / 1.001)
+        near_higher = 2.0e-6 / (middle * 1.001)
+        assert trim_code(near_lower, PLACEHOLDER) == lower
+        assert trim_code(near_higher, PLACEHOLDER) == lower + 1
+
+
 def test_limits_known():
     lowest, highest = reading_limits(PLACEHOLDER)
-    assert lowest  == pytest.approx(1.589210e-6, rel=1e-6)
-    assert highest == pytest.approx(2.463540e-6, rel=1e-6)
+    assert lowest  == pytest.approx(1.395893e-6, rel=1e-6)
+    assert highest == pytest.approx(2.831027e-6, rel=1e-6)
+
+
+def test_limits_known_readings():
+    assert trim_code(1.395893e-6 * (1 + 1e-5), PLACEHOLDER) == 31
+    assert trim_code(2.831027e-6 * (1 - 1e-5), PLACEHOLDER) == 0
+    with pytest.raises(RangeError, match="code 31 end"):
+        trim_code(1.395893e-6 * (1 - 1e-5), PLACEHOLDER)
+    with pytest.raises(RangeError, match="code 0 end"):
+        trim_code(2.831027e-6 * (1 + 1e-5), PLACEHOLDER)
 
 
 def test_target_scales_reading():
     assert trim_code(1.90e-6, PLACEHOLDER, target=1.90e-6) == 16
-    assert trim_code(1.947e-6 * 0.9, PLACEHOLDER, target=1.8e-6) == 18
+    assert trim_code(1.947e-6 * 0.9, PLACEHOLDER, target=1.8e-6) == 17
 
 
 def test_switch_as_resistive_as_segment_refused():
     constants = dict(PLACEHOLDER, rsw_0=400.0)
     with pytest.raises(ConstantsError, match="R must fall"):
         check_constants(constants)
+
+
+def test_falling_current_refused():
+    # with q = -6 the slope of the loop law turns negative near code 31
+    with pytest.raises(ConstantsError, match="I must rise strictly"):
+        check_constants(dict(PLACEHOLDER, q=-6.0))
+    check_constants(dict(PLACEHOLDER, q=-2.0))
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"bank_units": 30},      "bank_units must be the integer 31"),
+    ({"bank_units": 31.0},    "bank_units must be the integer 31"),
+    ({"bank_units": True},    "bank_units must be the integer 31"),
+    ({"bank_divisor": 31},    "bank_divisor must exceed bank_units"),
+    ({"bank_divisor": -136},  "bank_divisor must exceed bank_units"),
+    ({"bank_divisor": "136"}, "bank_divisor must be a finite number"),
+    ({"q": float("nan")},     "q must be a finite number"),
+    ({"q": None},             "q must be a finite number"),
+    ({"p": -1.52},            "p must be positive"),
+    ({"read_code": 32},       "read_code must be an integer from 0 to 31"),
+])
+def test_bad_constants_refused(changes, words):
+    with pytest.raises(ConstantsError, match=words):
+        check_constants(dict(PLACEHOLDER, **changes))
+
+
+def test_missing_and_unknown_keys_refused():
+    for key in ("q", "bank_units", "bank_divisor"):
+        constants = {name: value for name, value in PLACEHOLDER.items() if name != key}
+        with pytest.raises(ConstantsError, match=f"missing key '{key}'"):
+            check_constants(constants)
+    with pytest.raises(ConstantsError, match="unknown key 'bank_unit'"):
+        check_constants(dict(PLACEHOLDER, bank_unit=31))
 
 
 # ---------------------------------------------------------------------------
@@ -145,6 +255,14 @@ def test_ratios_rise_with_code():
     ratios = current_ratios(constants)
     assert ratios[constants["read_code"]] == 1.0
     assert all(upper > lower for lower, upper in zip(ratios, ratios[1:]))
+
+
+def test_design_steps_even():
+    # the bank's steps shrink with the code where the string's grow
+    ratios = current_ratios()
+    steps = [upper / lower - 1 for lower, upper in zip(ratios, ratios[1:])]
+    assert 0.015 < min(steps) and max(steps) < 0.019
+    assert max(steps) / min(steps) < 1.05
 
 
 def test_target_gives_read_code():
@@ -199,14 +317,14 @@ def test_range_ends_command_line():
 def test_reading_formats(text):
     result = run("--constants", str(CASES / "placeholder.toml"), text)
     assert result.returncode == 0
-    assert result.stdout == "code = 18\nbits = 1 0 0 1 0\n"
+    assert result.stdout == "code = 17\nbits = 1 0 0 0 1\n"
     assert result.stderr == ""
 
 
 def test_stdin_reading():
     placeholder = str(CASES / "placeholder.toml")
     result = run("--constants", placeholder, "-", stdin="1.73uA\n")
-    assert result.stdout == "code = 26\nbits = 1 1 0 1 0\n"
+    assert result.stdout == "code = 23\nbits = 1 0 1 1 1\n"
     assert_refused(run("--constants", placeholder, "-", stdin=""), "empty reading")
     assert_refused(run("--constants", placeholder, "-", stdin="1.7u\n2.0u\n"), "not a current")
 
@@ -214,7 +332,7 @@ def test_stdin_reading():
 def test_target_option():
     result = run("--constants", str(CASES / "placeholder.toml"), "--target", "1.8uA",
                  f"{1.947e-6 * 0.9!r}")
-    assert result.stdout == "code = 18\nbits = 1 0 0 1 0\n"
+    assert result.stdout == "code = 17\nbits = 1 0 0 0 1\n"
 
 
 @pytest.mark.parametrize("text, words", [
@@ -245,17 +363,25 @@ def test_bad_arguments():
 
 def test_out_of_range_placeholder():
     placeholder = str(CASES / "placeholder.toml")
-    assert_refused(run("--constants", placeholder, "2.9u"), "code 0 end", "17.72 % above")
-    assert_refused(run("--constants", placeholder, "1.5u"), "code 31 end", "5.61 % below")
+    assert_refused(run("--constants", placeholder, "2.9u"), "code 0 end", "2.44 % above")
+    assert_refused(run("--constants", placeholder, "1.3u"), "code 31 end", "6.87 % below")
+    assert run("--constants", placeholder, "2.83u").stdout.startswith("code = 0\n")
+    assert run("--constants", placeholder, "1.396u").stdout.startswith("code = 31\n")
 
 
 @pytest.mark.parametrize("name, words", [
-    ("absent.toml",       ["not found"]),
-    ("missing_p.toml",    ["missing key 'p'"]),
-    ("zero_p.toml",       ["p must be positive"]),
-    ("negative_rsw.toml", ["rsw_2 must not be negative"]),
-    ("text_rlsb.toml",    ["rlsb must be a finite number"]),
-    ("broken.toml",       ["not valid TOML"]),
+    ("absent.toml",          ["not found"]),
+    ("missing_p.toml",       ["missing key 'p'"]),
+    ("missing_q.toml",       ["missing key 'q'"]),
+    ("missing_bank.toml",    ["missing key 'bank_units', 'bank_divisor'"]),
+    ("zero_p.toml",          ["p must be positive"]),
+    ("text_q.toml",          ["q must be a finite number"]),
+    ("negative_rsw.toml",    ["rsw_2 must not be negative"]),
+    ("text_rlsb.toml",       ["rlsb must be a finite number"]),
+    ("fraction_bank.toml",   ["bank_units must be the integer 31"]),
+    ("small_divisor.toml",   ["bank_divisor must exceed bank_units"]),
+    ("falling_current.toml", ["I must rise strictly"]),
+    ("broken.toml",          ["not valid TOML"]),
 ])
 def test_bad_constants_file(name, words):
     path = CASES / name

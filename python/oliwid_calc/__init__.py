@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from .law import (
+    BANK_KEYS,
     BITS,
     DESIGN_FILE,
     KEYS,
@@ -10,20 +11,22 @@ from .law import (
     CalcError,
     ConstantsError,
     RangeError,
+    bank_share,
     check_constants,
     code_bits,
     current_ratios,
     load_constants,
     reading_limits,
     resistance,
+    stretch,
     trim_code,
 )
 from .cli import main, parse_current
 
 __all__ = [
-    "BITS", "DESIGN_FILE", "KEYS", "LAST_CODE",
+    "BANK_KEYS", "BITS", "DESIGN_FILE", "KEYS", "LAST_CODE",
     "CalcError", "ConstantsError", "RangeError",
-    "check_constants", "code_bits", "current_ratios", "load_constants",
-    "reading_limits", "resistance", "trim_code",
+    "bank_share", "check_constants", "code_bits", "current_ratios", "load_constants",
+    "reading_limits", "resistance", "stretch", "trim_code",
     "main", "parse_current",
 ]

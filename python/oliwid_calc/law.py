@@ -13,7 +13,8 @@ BITS      = 5
 LAST_CODE = (1 << BITS) - 1
 
 RESISTANCE_KEYS = ("rbase", "rlsb") + tuple(f"rsw_{bit}" for bit in range(BITS))
-KEYS            = RESISTANCE_KEYS + ("p", "read_code", "target")
+BANK_KEYS       = ("bank_units", "bank_divisor")
+KEYS            = RESISTANCE_KEYS + ("p", "q") + BANK_KEYS + ("read_code", "target")
 
 
 class CalcError(ValueError):
@@ -50,7 +51,7 @@ def check_constants(values):
         raise ConstantsError("unknown key " + ", ".join(repr(key) for key in unknown))
 
     checked = {}
-    for key in RESISTANCE_KEYS + ("p", "target"):
+    for key in RESISTANCE_KEYS + ("p", "q", "bank_divisor", "target"):
         if not _is_number(values[key]):
             raise ConstantsError(f"{key} must be a finite number, got {values[key]!r}")
         checked[key] = float(values[key])
@@ -69,12 +70,30 @@ def check_constants(values):
                              f"got {read_code!r}")
     checked["read_code"] = read_code
 
+    # bank
+    units = values["bank_units"]
+    if isinstance(units, bool) or not isinstance(units, int) or units != LAST_CODE:
+        raise ConstantsError(f"bank_units must be the integer {LAST_CODE}, one unit for each "
+                             f"step of the code, got {units!r}")
+    checked["bank_units"] = units
+    if checked["bank_divisor"] <= units:
+        raise ConstantsError(f"bank_divisor must exceed bank_units ({units}), or the bank would "
+                             f"take the whole reference at code 0, got {checked['bank_divisor']:g}")
+
     # A switch as resistive as its segment would make the current fall
     # with a rising code, and the range check assumes it never does.
     for code in range(LAST_CODE):
         if _resistance(code + 1, checked) >= _resistance(code, checked):
             raise ConstantsError(f"R must fall as the code rises, but R({code + 1}) "
                                  f">= R({code})")
+
+    # A strongly negative q can bend the law back at the ends of the range.
+    logs = _log_ratios(checked)
+    for code in range(LAST_CODE):
+        if logs[code + 1] <= logs[code]:
+            raise ConstantsError(f"I must rise strictly with the code, but I({code + 1}) "
+                                 f"<= I({code}) with p = {checked['p']:g} and "
+                                 f"q = {checked['q']:g}")
     return checked
 
 
@@ -127,10 +146,33 @@ def resistance(code, constants=None):
     return _resistance(code, _resolve(constants))
 
 
+def _bank_share(code, constants):
+    return 1 - (constants["bank_units"] - code) / constants["bank_divisor"]
+
+
+def _log_ratio(code, constants):
+    read = constants["read_code"]
+    stretch = math.log(_resistance(read, constants) / _resistance(code, constants))
+    return (constants["p"] * stretch + constants["q"] * stretch * stretch
+            + math.log(_bank_share(code, constants) / _bank_share(read, constants)))
+
+
 def _log_ratios(constants):
-    log_read = math.log(_resistance(constants["read_code"], constants))
-    return [constants["p"] * (log_read - math.log(_resistance(code, constants)))
-            for code in range(LAST_CODE + 1)]
+    return [_log_ratio(code, constants) for code in range(LAST_CODE + 1)]
+
+
+def stretch(code, constants=None):
+    """ln R(read code) / R(code), the variable of the loop law."""
+    _check_code(code)
+    constants = _resolve(constants)
+    return math.log(_resistance(constants["read_code"], constants)
+                    / _resistance(code, constants))
+
+
+def bank_share(code, constants=None):
+    """Share of the loop current that reaches the sinks at a code."""
+    _check_code(code)
+    return _bank_share(code, _resolve(constants))
 
 
 def current_ratios(constants=None):

@@ -2,13 +2,16 @@
 # broken.toml   Constants file that is not valid TOML
 # ---------------------------------------------------------------------------
 
-rbase     = 27000.0 ohm
-rlsb      = 380.0
-rsw_0     = 40.0
-rsw_1     = 40.0
-rsw_2     = 40.0
-rsw_3     = 40.0
-rsw_4     = 40.0
-p         = 1.20
-read_code = 16
-target    = 2.0e-6
+rbase        = 27000.0 ohm
+rlsb         = 380.0
+rsw_0        = 40.0
+rsw_1        = 40.0
+rsw_2        = 40.0
+rsw_3        = 40.0
+rsw_4        = 40.0
+p            = 1.20
+q            = 0.25
+bank_units   = 31
+bank_divisor = 136
+read_code    = 16
+target       = 2.0e-6

@@ -1,0 +1,16 @@
+# ---------------------------------------------------------------------------
+# missing_q.toml   Constants without the curvature of the loop law
+# ---------------------------------------------------------------------------
+
+rbase        = 27000.0
+rlsb         = 380.0
+rsw_0        = 40.0
+rsw_1        = 40.0
+rsw_2        = 40.0
+rsw_3        = 40.0
+rsw_4        = 40.0
+p            = 1.20
+bank_units   = 31
+bank_divisor = 136
+read_code    = 16
+target       = 2.0e-6
