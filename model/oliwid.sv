@@ -4,28 +4,35 @@
 
 module oliwid #(
     // fitted at one corner by benches/model.py
-    parameter real I_READ    = 2.0e-6,   // A, sink at the read code, VDD_READ and 25 C
-    parameter real P         = 1.52,     // loop law I ~ R^-p at the read code
-    parameter real Q         = 0.0,      // rise of p with the current
-    parameter real M         = 1.0,      // temperature exponent, I ~ T^m
-    parameter real K_VDD     = 0.0,      // 1/V, relative change with the supply
-    parameter real TEST_GAIN = 1.0,      // TEST copy against one sink
+    parameter real I_READ       = 2.0e-6,   // A, sink at the read code, VDD_READ and T_READ_C
+    parameter real P            = 1.52,     // loop law I ~ R^-p at the read code and T_READ_C
+    parameter real Q            = 0.26,     // rise of p with the current
+    parameter real P_T          = 0.0,      // 1/K, change of P with temperature
+    parameter real P_TT         = 0.0,      // 1/K^2
+    parameter real Q_T          = 0.0,      // 1/K, change of Q with temperature
+    parameter real Q_TT         = 0.0,      // 1/K^2
+    parameter real M            = 1.0,      // temperature exponent, I ~ T^m near T_READ_C
+    parameter real M_CURVE      = 0.0,      // change of m with ln T
+    parameter real K_VDD        = 0.0,      // 1/V, relative change with the supply
+    parameter real TEST_GAIN    = 1.0,      // TEST copy against one sink
 
     // operating temperature
-    parameter real TEMP_C    = 25.0,
+    parameter real TEMP_C       = 25.0,
 
-    // resistor string, as in python/oliwid_calc/design.toml
-    parameter real RBASE     = 50582.1,
-    parameter real RLSB      = 609.6,
-    parameter real RSW_0     = 5.9,
-    parameter real RSW_1     = 11.8,
-    parameter real RSW_2     = 23.5,
-    parameter real RSW_3     = 47.1,
-    parameter real RSW_4     = 94.1,
+    // resistor string and bank, as in python/oliwid_calc/design.toml
+    parameter real RBASE        = 49791.6,
+    parameter real RLSB         = 304.8,
+    parameter real RSW_0        = 9.9,
+    parameter real RSW_1        = 15.8,
+    parameter real RSW_2        = 27.5,
+    parameter real RSW_3        = 51.1,
+    parameter real RSW_4        = 98.1,
+    parameter int  BANK_UNITS   = 31,
+    parameter real BANK_DIVISOR = 136.0,
 
-    parameter int  READ_CODE = 16,
-    parameter real VDD_READ  = 1.8,
-    parameter real T_READ_C  = 25.0
+    parameter int  READ_CODE    = 16,
+    parameter real VDD_READ     = 1.8,
+    parameter real T_READ_C     = 25.0
 ) (
     input  real  vdd,
     input  real  vss,
@@ -64,13 +71,31 @@ module oliwid #(
     endfunction
 
     // -----------------------------------------------------------------------
-    // Loop current of a known, enabled part
+    // Share of the loop current left to the sinks by the bank
     // -----------------------------------------------------------------------
-    function automatic real loop_current(input real supply, input int word);
+    function automatic real bank_share(input int word);
+        return 1.0 - real'(BANK_UNITS - word) / BANK_DIVISOR;
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Sink current of a known, enabled part
+    // -----------------------------------------------------------------------
+    function automatic real sink_current(input real supply, input int word);
         real stretch;
-        stretch = $ln(resistance(READ_CODE) / resistance(word));
-        return I_READ * $exp(P * stretch + Q * stretch * stretch)
-             * $pow((TEMP_C + KELVIN) / (T_READ_C + KELVIN), M)
+        real warm;
+        real kelvin_ratio;
+        real exponent;
+        real curvature;
+
+        stretch      = $ln(resistance(READ_CODE) / resistance(word));
+        warm         = TEMP_C - T_READ_C;
+        kelvin_ratio = $ln((TEMP_C + KELVIN) / (T_READ_C + KELVIN));
+        exponent     = P + P_T * warm + P_TT * warm * warm;
+        curvature    = Q + Q_T * warm + Q_TT * warm * warm;
+
+        return I_READ * $exp(exponent * stretch + curvature * stretch * stretch)
+             * bank_share(word) / bank_share(READ_CODE)
+             * $exp((M + M_CURVE * kelvin_ratio) * kelvin_ratio)
              * (1.0 + K_VDD * (supply - VDD_READ));
     endfunction
 
@@ -92,7 +117,7 @@ module oliwid #(
 
     assign sink = (en === 1'b0)                 ? 0.0
                 : (en !== 1'b1 || !word_known)  ? NAN
-                : loop_current(vdd - vss, code);
+                : sink_current(vdd - vss, code);
 
     assign copy = (en === 1'b0)                 ? 0.0
                 : (sink != sink)                ? NAN

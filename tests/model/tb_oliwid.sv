@@ -15,12 +15,36 @@ module tb_oliwid;
     int failures;
     int checks;
 
+    real        bank_iout [8];
+    real        bank_test;
+    real        cold_iout [8];
+    real        cold_test;
+
     oliwid dut (
         .vdd(vdd), .vss(vss), .en(en), .tmode(tmode),
         .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4]),
         .iout0(iout[0]), .iout1(iout[1]), .iout2(iout[2]), .iout3(iout[3]),
         .iout4(iout[4]), .iout5(iout[5]), .iout6(iout[6]), .iout7(iout[7]),
         .test(test)
+    );
+
+    // loop law held flat, so that the bank alone sets the code law
+    oliwid #(.P(0.0), .Q(0.0)) bank_dut (
+        .vdd(vdd), .vss(vss), .en(en), .tmode(tmode),
+        .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4]),
+        .iout0(bank_iout[0]), .iout1(bank_iout[1]), .iout2(bank_iout[2]), .iout3(bank_iout[3]),
+        .iout4(bank_iout[4]), .iout5(bank_iout[5]), .iout6(bank_iout[6]), .iout7(bank_iout[7]),
+        .test(bank_test)
+    );
+
+    // away from the read temperature, with every temperature term set
+    oliwid #(.TEMP_C(-40.0), .P_T(8.0e-4), .P_TT(-1.0e-6), .Q_T(1.0e-3), .Q_TT(2.0e-6),
+             .M(0.95), .M_CURVE(0.1)) cold_dut (
+        .vdd(vdd), .vss(vss), .en(en), .tmode(tmode),
+        .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4]),
+        .iout0(cold_iout[0]), .iout1(cold_iout[1]), .iout2(cold_iout[2]), .iout3(cold_iout[3]),
+        .iout4(cold_iout[4]), .iout5(cold_iout[5]), .iout6(cold_iout[6]), .iout7(cold_iout[7]),
+        .test(cold_test)
     );
 
     // -----------------------------------------------------------------------
@@ -70,8 +94,13 @@ module tb_oliwid;
     real previous;
     real sink_off;
     real expected;
+    real at_top;
+    real stretch;
+    real warm;
+    real kelvin_ratio;
     bit  rising;
     bit  equal;
+    bit  bank_law;
 
     initial begin
         failures = 0;
@@ -107,15 +136,54 @@ module tb_oliwid;
         trim = 5'd16;
         #1;
         verify(iout[0] == 2.0e-6, "2.0 uA at the read code with the default parameters");
+
+        // R(16) = 49791.6 + 98.1 + 15 * 304.8 and R(31) = 49791.6 + 202.4 ohm
         trim = 5'd31;
         #1;
-        expected = 2.0e-6 * $pow(59820.2 / 50764.5, 1.52);
-        verify($abs(iout[0] / expected - 1.0) < 1.0e-9, "code 31 follows [R(16)/R(31)]^p");
+        stretch  = $ln(54461.7 / 49994.0);
+        expected = 2.0e-6 * $exp(1.52 * stretch + 0.26 * stretch * stretch) * 136.0 / 121.0;
+        verify($abs(iout[0] / expected - 1.0) < 1.0e-9, "code 31 follows the loop law and the bank");
+        at_top = iout[0];
+
+        // R(0) = 49791.6 + 31 * 304.8 ohm
+        trim = 5'd0;
+        #1;
+        stretch  = $ln(54461.7 / 59240.4);
+        expected = 2.0e-6 * $exp(1.52 * stretch + 0.26 * stretch * stretch) * 105.0 / 121.0;
+        verify($abs(iout[0] / expected - 1.0) < 1.0e-9, "code 0 follows the loop law and the bank");
+
+        // bank alone
+        bank_law = 1'b1;
+        for (int code = 0; code < 32; code++) begin
+            trim = code[4:0];
+            #1;
+            bank_law &= $abs(bank_iout[0] / (2.0e-6 * (105.0 + code) / 121.0) - 1.0) < 1.0e-12;
+        end
+        verify(bank_law, "with p and q at zero the sinks follow (105 + c) / 121");
+
+        // temperature law at -40 C, 65 K below the read temperature
+        trim = 5'd0;
+        #1;
+        stretch      = $ln(54461.7 / 59240.4);
+        warm         = -65.0;
+        kelvin_ratio = $ln(233.15 / 298.15);
+        expected     = 2.0e-6 * 105.0 / 121.0
+                     * $exp((1.52 + 8.0e-4 * warm - 1.0e-6 * warm * warm) * stretch
+                          + (0.26 + 1.0e-3 * warm + 2.0e-6 * warm * warm) * stretch * stretch)
+                     * $exp((0.95 + 0.1 * kelvin_ratio) * kelvin_ratio);
+        verify($abs(cold_iout[0] / expected - 1.0) < 1.0e-9,
+               "code 0 at -40 C follows the temperature terms of p, q and m");
+        trim = 5'd16;
+        #1;
+        verify($abs(cold_iout[0] / (2.0e-6 * $exp((0.95 + 0.1 * kelvin_ratio) * kelvin_ratio)) - 1.0)
+               < 1.0e-9, "read code at -40 C follows the temperature law alone");
+        trim = 5'd31;
+        #1;
 
         // supply
         vdd = 1.98;
         #1;
-        verify(iout[0] == expected, "default model has no supply term");
+        verify(iout[0] == at_top, "default model has no supply term");
         vdd = 1.8;
 
         // test mode
