@@ -28,18 +28,27 @@ import trimmed                                   # noqa: E402
 from trimmed import BenchError, SINKS           # noqa: E402
 from oliwid_calc import law                     # noqa: E402
 
-MODEL       = ROOT / "model/oliwid.sv"
-READ_CODE   = 16
-VDD_READ    = 1.8
-TEMP_READ   = 25.0
-VDD_ENDS    = (1.62, 1.98)
-FIT_CODES   = (0, 31)
-CHECK_CODES = (1, 5, 8, 12, 15, 19, 23, 27, 30)
-CHECK_VDDS  = (1.62, 1.8, 1.98)
-SWEEP_TEMPS = tuple(range(-40, 86, 5))
+MODEL        = ROOT / "model/oliwid.sv"
+KELVIN       = 273.15
+READ_CODE    = 16
+VDD_READ     = 1.8
+TEMP_READ    = 25.0
+VDD_ENDS     = (1.62, 1.98)
+
+# Fit
+FIT_CODES    = (0, 31)
+FIT_TEMPS    = (-20.0, 25.0, 70.0)
+
+# Checks, at temperatures that the fit does not use and over both ends
+END_TEMPS    = (-40.0, 85.0)
+MIDDLE_TEMPS = (0.0, 55.0)
+CHECK_CODES  = (1, 5, 8, 12, 15, 19, 23, 27, 30)
+SUPPLY_CODES = (1, 15, 30)
+SUPPLY_TEMPS = (-40.0, 0.0, 25.0, 55.0, 85.0)
+SWEEP_TEMPS  = tuple(range(-40, 86, 5))
 
 # Parameters of the loop law that the fit sets; the rest come from the design constants
-FITTED = ("I_READ", "P", "Q", "M", "K_VDD", "TEST_GAIN", "TEMP_C")
+FITTED = ("I_READ", "P", "Q", "P_T", "P_TT", "Q_T", "Q_TT", "M", "M_CURVE", "K_VDD", "TEST_GAIN", "TEMP_C")
 
 
 # ---------------------------------------------------------------------------
@@ -77,62 +86,100 @@ def simulate(points, name):
 
 def stretch(code, constants):
     """ln R(read code) / R(code), the variable of the loop law."""
-    return math.log(law.resistance(READ_CODE, constants) / law.resistance(code, constants))
+    return law.stretch(code, constants)
 
 
-def fit_points(corner_temp):
-    """Fit points, and the temperature that sets the exponent m.
+def bank_ratio(code, constants):
+    """Share of the loop current at the sinks, against that at the read code."""
+    return law.bank_share(code, constants) / law.bank_share(READ_CODE, constants)
 
-    At a corner that sits at 25 C the exponent is taken from 85 C instead.
-    """
-    temp_m = corner_temp if abs(corner_temp - TEMP_READ) > 1 else 85.0
-    points = {"read": (READ_CODE, VDD_READ, TEMP_READ),
-              "temp": (READ_CODE, VDD_READ, temp_m),
-              "centre": (READ_CODE, VDD_READ, corner_temp),
-              "low": (READ_CODE, VDD_ENDS[0], corner_temp),
-              "high": (READ_CODE, VDD_ENDS[1], corner_temp)}
-    for code in FIT_CODES:
-        points[f"code{code}"] = (code, VDD_READ, corner_temp)
-    return points, temp_m
+
+def fit_points():
+    """Fit points by name: codes 0, 16 and 31 at each fit temperature, and the supply ends at 25 C."""
+    points = {}
+    for temp_c in FIT_TEMPS:
+        points[f"read{temp_c:g}"] = (READ_CODE, VDD_READ, temp_c)
+        for code in FIT_CODES:
+            points[f"code{code}_{temp_c:g}"] = (code, VDD_READ, temp_c)
+    points["low"] = (READ_CODE, VDD_ENDS[0], TEMP_READ)
+    points["high"] = (READ_CODE, VDD_ENDS[1], TEMP_READ)
+    return points
+
+
+def check_points():
+    """Check points as (code, vdd, temp_c): every code at both ends, then the middle and the supply ends."""
+    points = [(code, VDD_READ, temp_c) for temp_c in END_TEMPS for code in range(law.LAST_CODE + 1)]
+    points += [(code, VDD_READ, temp_c) for temp_c in MIDDLE_TEMPS for code in CHECK_CODES]
+    points += [(code, vdd, temp_c) for temp_c in SUPPLY_TEMPS for code in SUPPLY_CODES for vdd in VDD_ENDS]
+    return points
 
 
 def mean(values):
     return sum(values) / len(values)
 
 
-def fit(measured, corner_temp, temp_m, constants):
+def solve(rows, values):
+    """Exact solution of a small linear system by Gaussian elimination."""
+    size = len(rows)
+    matrix = [list(row) + [value] for row, value in zip(rows, values)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
+        if abs(matrix[pivot][column]) < 1e-12:
+            raise BenchError("the fit points give no independent solution")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for row in range(size):
+            if row != column:
+                factor = matrix[row][column] / matrix[column][column]
+                matrix[row] = [left - factor * right for left, right in zip(matrix[row], matrix[column])]
+    return [matrix[row][size] / matrix[row][row] for row in range(size)]
+
+
+def fit(measured, corner_temp, constants):
     """Model parameters from the fit points' sink and TEST currents.
 
-    ln I(code) / I(read code) = P x + Q x^2 with x = ln R(16)/R(code), solved
-    exactly from codes 0 and 31, because the local exponent rises with the
-    loop current as M1 leaves weak inversion.
+    At each fit temperature, ln I(code)/I(read code) less the bank term is
+    P x + Q x^2 with x = ln R(16)/R(code), solved exactly from codes 0 and
+    31, because the local exponent rises with the loop current as M1 leaves
+    weak inversion. P and Q are then quadratic in T through the three fit
+    temperatures, and ln I(16, T)/I(16, 25 C) is M u + M_CURVE u^2 with
+    u = ln T/298.15 K.
     """
-    kelvin = 273.15
-    read = mean(measured["read"][0])
-    centre_sinks, centre_test = measured["centre"]
-    centre = mean(centre_sinks)
+    read_sinks, read_test = measured[f"read{TEMP_READ:g}"]
+    read = mean(read_sinks)
 
-    slope_m = math.log(mean(measured["temp"][0]) / read) / math.log((temp_m + kelvin) / (TEMP_READ + kelvin))
+    stretches = [stretch(code, constants) for code in FIT_CODES]
+    exponents, curvatures = [], []
+    for temp_c in FIT_TEMPS:
+        centre = mean(measured[f"read{temp_c:g}"][0])
+        logs = [math.log(mean(measured[f"code{code}_{temp_c:g}"][0]) / centre / bank_ratio(code, constants))
+                for code in FIT_CODES]
+        exponent, curvature = solve([(x, x * x) for x in stretches], logs)
+        exponents.append(exponent)
+        curvatures.append(curvature)
 
-    (x0, x1), (y0, y1) = [[stretch(code, constants) for code in FIT_CODES],
-                          [math.log(mean(measured[f"code{code}"][0]) / centre) for code in FIT_CODES]]
-    determinant = x0 * x1 * x1 - x1 * x0 * x0
-    if abs(determinant) < 1e-12:
-        raise BenchError("codes 0 and 31 give no independent fit of the loop law")
-    exponent = (y0 * x1 * x1 - y1 * x0 * x0) / determinant
-    curvature = (x0 * y1 - x1 * y0) / determinant
+    warm = [(1.0, temp_c - TEMP_READ, (temp_c - TEMP_READ) ** 2) for temp_c in FIT_TEMPS]
+    p, p_t, p_tt = solve(warm, exponents)
+    q, q_t, q_tt = solve(warm, curvatures)
+
+    others = [temp_c for temp_c in FIT_TEMPS if temp_c != TEMP_READ]
+    ratios = [math.log((temp_c + KELVIN) / (TEMP_READ + KELVIN)) for temp_c in others]
+    logs = [math.log(mean(measured[f"read{temp_c:g}"][0]) / read) for temp_c in others]
+    slope_m, curve_m = solve([(u, u * u) for u in ratios], logs)
 
     low, high = mean(measured["low"][0]), mean(measured["high"][0])
-    k_vdd = (high - low) / (VDD_ENDS[1] - VDD_ENDS[0]) / centre
+    k_vdd = (high - low) / (VDD_ENDS[1] - VDD_ENDS[0]) / read
 
-    return {"I_READ": read, "P": exponent, "Q": curvature, "M": slope_m, "K_VDD": k_vdd,
-            "TEST_GAIN": centre_test / centre, "TEMP_C": float(corner_temp)}
+    return {"I_READ": read, "P": p, "Q": q, "P_T": p_t, "P_TT": p_tt, "Q_T": q_t, "Q_TT": q_tt,
+            "M": slope_m, "M_CURVE": curve_m, "K_VDD": k_vdd, "TEST_GAIN": read_test / read,
+            "TEMP_C": float(corner_temp)}
 
 
 def design_parameters(constants):
-    """Resistor string of the model, from the calculator's constants."""
+    """Resistor string and bank of the model, from the calculator's constants."""
     values = {"RBASE": constants["rbase"], "RLSB": constants["rlsb"]}
     values.update({f"RSW_{bit}": constants[f"rsw_{bit}"] for bit in range(law.BITS)})
+    values["BANK_UNITS"] = constants["bank_units"]
+    values["BANK_DIVISOR"] = constants["bank_divisor"]
     return values
 
 
@@ -162,7 +209,8 @@ def overrides(parameters, temp_c=None):
     values = dict(parameters)
     if temp_c is not None:
         values["TEMP_C"] = float(temp_c)
-    return ", ".join(f".{key}({float(number)!r})" for key, number in values.items())
+    return ", ".join(f".{key}({number})" if isinstance(number, int) else f".{key}({float(number)!r})"
+                     for key, number in values.items())
 
 
 def instance(parameters, tag, temp_c=None):
@@ -202,11 +250,16 @@ def icarus(source, folder, name):
 
 
 def model_points(parameters, points, folder):
-    """Model sinks and TEST at each (code, vdd) at the parameters' own temperature."""
+    """Model sinks and TEST at each (code, vdd, temp_c), one instance for each temperature."""
+    temps = sorted({temp_c for _, _, temp_c in points})
+    tags = {temp_c: f"t{index}" for index, temp_c in enumerate(temps)}
     steps = []
-    for index, (code, vdd) in enumerate(points):
-        steps += [f"        vdd = {vdd!r};", f"        code = 5'd{code};", "        #1;", display(f"point{index}", "m")]
-    source = TESTBENCH.format(wires=wires("m"), instances=instance(parameters, "m"), steps="\n".join(steps))
+    for index, (code, vdd, temp_c) in enumerate(points):
+        steps += [f"        vdd = {vdd!r};", f"        code = 5'd{code};", "        #1;",
+                  display(f"point{index}", tags[temp_c])]
+    source = TESTBENCH.format(wires="\n".join(wires(tag) for tag in tags.values()),
+                              instances="".join(instance(parameters, tag, temp_c) for temp_c, tag in tags.items()),
+                              steps="\n".join(steps))
     output = icarus(source, folder, "model_points")
     results = []
     for index in range(len(points)):
@@ -222,16 +275,28 @@ def model_points(parameters, points, folder):
 # Agreement
 # ---------------------------------------------------------------------------
 
-def error_pct(transistors, model):
-    """Worst relative difference of any sink or TEST, in percent."""
+def point_errors(transistors, model):
+    """Worst relative difference of any sink or TEST at each point."""
     if not transistors or len(transistors) != len(model):
         raise BenchError("the transistor and model points do not pair up")
-    worst = 0.0
+    errors = []
     for (sinks, copy), (model_sinks, model_copy) in zip(transistors, model):
         trimmed._need(sinks + [copy] + model_sinks + [model_copy])
         pairs = list(zip(sinks, model_sinks)) + [(copy, model_copy)]
-        worst = max(worst, max(abs(modelled / measured - 1) for measured, modelled in pairs))
-    return worst * 100
+        errors.append(max(abs(modelled / measured - 1) for measured, modelled in pairs))
+    return errors
+
+
+def error_pct(transistors, model):
+    """Worst relative difference of any sink or TEST over every point, in percent."""
+    return max(point_errors(transistors, model)) * 100
+
+
+def write_checks(path, points, transistors, model, errors):
+    lines = ["temp_c,vdd,code,transistor_a,model_a,error_pct"]
+    for (code, vdd, temp_c), (sinks, _), (model_sinks, _), error in zip(points, transistors, model, errors):
+        lines.append(f"{temp_c:g},{vdd},{code},{mean(sinks):.6e},{mean(model_sinks):.6e},{error * 100:.4f}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def mode_agreement():
@@ -239,18 +304,26 @@ def mode_agreement():
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     constants = law.load_constants()
 
-    points, temp_m = fit_points(corner_temp)
+    points = fit_points()
     names = list(points)
     measured = dict(zip(names, simulate([points[name] for name in names], "model_fit")))
-    parameters = fit(measured, corner_temp, temp_m, constants)
+    parameters = fit(measured, corner_temp, constants)
     parameters.update(design_parameters(constants))
     (folder / "model_params.json").write_text(json.dumps(parameters, indent=2) + "\n")
     for key in FITTED:
         print(f"fit_{key.lower()} = {parameters[key]:.6g}")
 
-    checks = [(code, vdd) for code in CHECK_CODES for vdd in CHECK_VDDS]
-    transistors = simulate([(code, vdd, corner_temp) for code, vdd in checks], "model_check")
+    checks = check_points()
+    transistors = simulate(checks, "model_check")
     model = model_points(parameters, checks, folder)
+    errors = point_errors(transistors, model)
+    write_checks(folder / "model_check.csv", checks, transistors, model, errors)
+
+    worst = errors.index(max(errors))
+    code, vdd, temp_c = checks[worst]
+    print(f"worst_code = {code}")
+    print(f"worst_vdd = {vdd:g}")
+    print(f"worst_temp_c = {temp_c:g}")
     print(f"error_pct = {error_pct(transistors, model):.4f}")
 
 

@@ -6,6 +6,7 @@ import importlib.util
 import json
 import math
 import pathlib
+import re
 
 import pytest
 
@@ -13,14 +14,23 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
 model = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(model)
+law = model.law
 
-KNOWN = {"I_READ": 1.9e-6, "P": 1.5, "Q": 0.3, "M": 0.9, "K_VDD": 0.004, "TEST_GAIN": 1.002}
+KNOWN = {"I_READ": 1.9e-6, "P": 1.5, "Q": 0.3, "P_T": 9.0e-4, "P_TT": -2.0e-6, "Q_T": 1.1e-3,
+         "Q_TT": 3.0e-6, "M": 0.9, "M_CURVE": 0.15, "K_VDD": 0.004, "TEST_GAIN": 1.002}
 
 
 def law_current(parameters, code, vdd, temp_c, constants):
-    stretch = model.stretch(code, constants)
-    return (parameters["I_READ"] * math.exp(parameters["P"] * stretch + parameters["Q"] * stretch ** 2)
-            * ((temp_c + 273.15) / 298.15) ** parameters["M"]
+    """The model's law typed out apart from the bench, bank term included."""
+    ohms = {c: law.resistance(c, constants) for c in (code, 16)}
+    stretch = math.log(ohms[16] / ohms[code])
+    warm = temp_c - 25
+    exponent = parameters["P"] + parameters["P_T"] * warm + parameters["P_TT"] * warm ** 2
+    curvature = parameters["Q"] + parameters["Q_T"] * warm + parameters["Q_TT"] * warm ** 2
+    kelvin_ratio = math.log((temp_c + 273.15) / 298.15)
+    bank = (1 - (31 - code) / 136) / (1 - 15 / 136)
+    return (parameters["I_READ"] * math.exp(exponent * stretch + curvature * stretch ** 2) * bank
+            * math.exp((parameters["M"] + parameters["M_CURVE"] * kelvin_ratio) * kelvin_ratio)
             * (1 + parameters["K_VDD"] * (vdd - 1.8)))
 
 
@@ -67,23 +77,52 @@ def test_error_refuses_missing_or_garbled(transistors, modelled):
 
 @pytest.mark.parametrize("corner_temp", [-40.0, 25.0, 85.0])
 def test_fit_recovers_a_known_law(corner_temp):
-    constants = model.law.load_constants()
-    points, temp_m = model.fit_points(corner_temp)
+    constants = law.load_constants()
+    points = model.fit_points()
     measured = {}
     for name, (code, vdd, temp_c) in points.items():
         sink = law_current(KNOWN, code, vdd, temp_c, constants)
         measured[name] = point(sink, KNOWN["TEST_GAIN"] * sink)
-    fitted = model.fit(measured, corner_temp, temp_m, constants)
+    fitted = model.fit(measured, corner_temp, constants)
     for key, expected in KNOWN.items():
-        assert fitted[key] == pytest.approx(expected, rel=1e-9, abs=1e-12), key
+        assert fitted[key] == pytest.approx(expected, rel=1e-7, abs=1e-12), key
     assert fitted["TEMP_C"] == corner_temp
 
 
-def test_fit_points_leave_the_check_points_out():
-    points, temp_m = model.fit_points(25.0)
-    assert temp_m == 85.0
-    codes = {code for code, _, _ in points.values()}
-    assert not codes & set(model.CHECK_CODES)
+def test_fit_sees_the_bank():
+    # a part without the bank term must not fit with the curvature it would need
+    constants = law.load_constants()
+    measured = {}
+    for name, (code, vdd, temp_c) in model.fit_points().items():
+        sink = law_current(KNOWN, code, vdd, temp_c, constants) / ((1 - (31 - code) / 136) / (1 - 15 / 136))
+        measured[name] = point(sink)
+    fitted = model.fit(measured, 25.0, constants)
+    assert abs(fitted["P"] - KNOWN["P"]) > 0.05
+
+
+def test_check_points_leave_the_fit_out():
+    fit_points = set(model.fit_points().values())
+    fit_temps = {temp_c for _, _, temp_c in fit_points}
+    checks = model.check_points()
+    assert not fit_points & set(checks)
+    assert len(set(checks)) == len(checks)
+
+    temps = {temp_c for _, _, temp_c in checks}
+    assert {-40.0, 0.0, 55.0, 85.0} <= temps - fit_temps
+
+    # every code at two temperatures that the fit does not use
+    for temp_c in (-40.0, 85.0):
+        assert {code for code, vdd, at in checks if at == temp_c and vdd == 1.8} == set(range(32))
+
+    # both supply ends away from the fit temperatures
+    assert {(vdd, temp_c) for _, vdd, temp_c in checks if vdd != 1.8} >= {
+        (1.62, -40.0), (1.98, -40.0), (1.62, 85.0), (1.98, 85.0)}
+
+
+def test_fit_solves_exactly():
+    assert model.solve([(2.0, 1.0), (1.0, 3.0)], [5.0, 10.0]) == pytest.approx([1.0, 3.0])
+    with pytest.raises(model.BenchError):
+        model.solve([(1.0, 2.0), (2.0, 4.0)], [1.0, 2.0])
 
 
 # ---------------------------------------------------------------------------
@@ -91,19 +130,48 @@ def test_fit_points_leave_the_check_points_out():
 # ---------------------------------------------------------------------------
 
 def test_model_follows_the_law(tmp_path):
-    constants = model.law.load_constants()
+    constants = law.load_constants()
     parameters = dict(KNOWN, TEMP_C=-40.0)
     parameters.update(model.design_parameters(constants))
-    checks = [(0, 1.62), (16, 1.8), (31, 1.98), (19, 1.8)]
+    checks = [(0, 1.62, -40.0), (16, 1.8, 25.0), (31, 1.98, 85.0), (19, 1.8, 0.0), (3, 1.8, -40.0)]
     results = model.model_points(parameters, checks, tmp_path)
-    for (code, vdd), (sinks, copy) in zip(checks, results):
-        expected = law_current(KNOWN, code, vdd, -40.0, constants)
+    for (code, vdd, temp_c), (sinks, copy) in zip(checks, results):
+        expected = law_current(KNOWN, code, vdd, temp_c, constants)
         assert sinks == pytest.approx([expected] * 8, rel=1e-5)
         assert copy == pytest.approx(KNOWN["TEST_GAIN"] * expected, rel=1e-5)
 
 
+def swapped(code):
+    """The code that a part with trim3 and trim4 transposed at its trim block sees."""
+    return code & 0b00111 | (code >> 3 & 1) << 4 | (code >> 4 & 1) << 3
+
+
+def test_agreement_catches_swapped_msb_pins(tmp_path):
+    constants = law.load_constants()
+    measured = {}
+    for name, (code, vdd, temp_c) in model.fit_points().items():
+        measured[name] = point(law_current(KNOWN, swapped(code), vdd, temp_c, constants))
+    parameters = model.fit(measured, 25.0, constants)
+    parameters.update(model.design_parameters(constants))
+
+    checks = model.check_points()
+    transistors = [point(law_current(KNOWN, swapped(code), vdd, temp_c, constants))
+                   for code, vdd, temp_c in checks]
+    modelled = model.model_points(parameters, checks, tmp_path)
+    assert model.error_pct(transistors, modelled) > 10
+
+    # the same part without the swap agrees
+    measured = {name: point(law_current(KNOWN, code, vdd, temp_c, constants))
+                for name, (code, vdd, temp_c) in model.fit_points().items()}
+    parameters = dict(model.fit(measured, 25.0, constants), **model.design_parameters(constants))
+    transistors = [point(law_current(KNOWN, code, vdd, temp_c, constants)) for code, vdd, temp_c in checks]
+    modelled = model.model_points(parameters, checks, tmp_path)
+    assert model.error_pct(transistors, modelled) < 1e-3
+
+
 def test_sweep_writes_every_point(tmp_path):
     parameters = dict(KNOWN, TEMP_C=25.0)
+    parameters.update(model.design_parameters(law.load_constants()))
     params = tmp_path / "params.json"
     params.write_text(json.dumps(parameters))
     out = tmp_path / "sweep.csv"
@@ -120,3 +188,13 @@ def test_sweep_refuses_missing_or_garbled_parameters(tmp_path, text):
     params.write_text(text)
     assert model.main(["sweep", "--params", str(params), "--out", str(tmp_path / "sweep.csv")]) == 1
     assert not (tmp_path / "sweep.csv").exists()
+
+
+def test_model_defaults_match_the_design_constants():
+    source = (ROOT / "model/oliwid.sv").read_text()
+    constants = law.load_constants()
+    defaults = dict(model.design_parameters(constants), P=constants["p"], Q=constants["q"])
+    for key, expected in defaults.items():
+        found = re.search(rf"parameter\s+(?:real|int)\s+{key}\s*=\s*([-+0-9.eE]+)", source)
+        assert found, key
+        assert float(found.group(1)) == pytest.approx(expected, rel=1e-12), key
