@@ -121,17 +121,23 @@ corners outside the locked ones are recorded in `doc/notes/crossings.md`.
 Icarus Verilog (`iverilog -g2012`). Its module `oliwid` has the pins of
 `cells/oliwid.spice`. vdd and vss are real inputs, en, tmode and the trim bits
 are 4-state inputs, and every output is the current in amperes that the pin
-sinks. The model follows the loop law of the calculator rather than a table:
+sinks. The model follows the trim law of the calculator rather than a table:
 
-    I = I_READ · exp(P·x + Q·x²) · (T / 298.15 K)^M · (1 + K_VDD · (vdd − vss − 1.8 V))
-    x = ln[R(16) / R(code)]
+    I = I_READ · exp(P(T)·x + Q(T)·x²) · k(code) / k(16) · exp(M·u + M_CURVE·u²) · (1 + K_VDD · (vdd − vss − 1.8 V))
+    x = ln[R(16) / R(code)],   k(code) = 1 − (31 − code) / 136,   u = ln(T / 298.15 K)
+    P(T) = P + P_T · (T − 25 °C) + P_TT · (T − 25 °C)²,   Q(T) likewise with Q, Q_T and Q_TT
 
 R(code) is the resistance of `python/oliwid_calc/law.py`, with the resistor
-string of `design.toml`. The Q term lets the exponent rise with the current,
-because M1 moves further out of weak inversion at the high codes. With Q held
-at zero the same fit points agree to 0.60 % at tt, 0.42 % at ss_cold and
-0.82 % at ff_hot. The temperature is the parameter TEMP_C. The eight sinks are
-equal, and TEST carries TEST_GAIN times one sink.
+string of `design.toml`, and k(code) is the share of the loop current that the
+reference bank leaves to the sinks. The Q term lets the exponent rise with the
+current, because M1 moves further out of weak inversion at the high codes.
+Both P and Q rise with temperature (P by about 0.13 from −40 to 85 °C at tt),
+and the local temperature exponent of code 16 rises from 0.93 to 0.96. With
+P and Q linear in T and a single M, all fitted at 25 °C and one end of the
+range, the model was up to 0.97 % off at the other end (ss_cold, against a
+grid of 304 operating points a corner on the same cells), so P and Q are
+quadratic in T and M has a curvature term. The temperature is the parameter
+TEMP_C. The eight sinks are equal, and TEST carries TEST_GAIN times one sink.
 
 The outputs follow the pins as in the table below. A real cannot hold x, so an
 unknown input shows as NaN. An unknown tmode reaches TEST alone, because the
@@ -147,53 +153,81 @@ sinks do not depend on it.
 | x or z | any             | any    | NaN           | NaN           |
 
 The model bench (`benches/model.py agreement`) fits the parameters at each
-corner from the transistors, with the core extracted. It simulates codes 0, 16
-and 31 at 1.8 V and the corner's temperature, code 16 at 1.62 and 1.98 V, and
-code 16 at 1.8 V and 25 °C. P and Q are solved exactly from codes 0 and 31,
-K_VDD from the two supply ends and M from 25 °C and the corner's temperature.
-The tt corner sits at 25 °C, so its M is taken from 85 °C. The fitted values
-are written to `model_params.json` in the run folder. The bench then runs the
-model in Icarus and the transistors at 27 points that the fit did not use
-(codes 1, 5, 8, 12, 15, 19, 23, 27 and 30 at 1.62, 1.8 and 1.98 V, at the
-corner's temperature), and prints the worst relative difference of any sink or
-TEST as `model.error_pct`.
+corner from the transistors at −20, 25 and 70 °C, whatever the corner's own
+temperature. It simulates codes 0, 16 and 31 at 1.8 V at each fit temperature
+and code 16 at 1.62 and 1.98 V at 25 °C. P and Q are solved exactly from codes
+0 and 31 at each fit temperature, with the bank term taken out, and P_T, P_TT,
+Q_T and Q_TT follow from the three. M and M_CURVE come from code 16 at −20
+and 70 °C against 25 °C, and K_VDD from the two supply ends. The fitted values
+are written to `model_params.json` in the run folder.
 
-The fitted parameters and the agreement at each corner are listed below.
+The bench then runs the model in Icarus and the transistors at 112 points
+that the fit did not use, listed below, and prints the worst relative
+difference of any sink or TEST as `model.error_pct`, with the point where it
+occurs (`worst_code`, `worst_vdd` and `worst_temp_c`). Every point is written
+to `model_check.csv` in the run folder.
 
-| Parameter   | Unit | tt       | ss_cold  | ff_hot   |
-|-------------|------|----------|----------|----------|
-| I_READ      | µA   | 1.9341   | 1.6349   | 2.3832   |
-| P           |      | 1.526    | 1.422    | 1.648    |
-| Q           |      | 0.260    | 0.184    | 0.352    |
-| M           |      | 0.929    | 0.866    | 0.967    |
-| K_VDD       | %/V  | 0.307    | 0.429    | 0.269    |
-| TEST_GAIN   |      | 1.00041  | 1.00051  | 1.00044  |
-| TEMP_C      | °C   | 25       | −40      | 85       |
-| error_pct   | %    | 0.037    | 0.029    | 0.042    |
+| Temperature           | Supply           | Codes                               |
+|-----------------------|------------------|-------------------------------------|
+| −40 and 85 °C         | 1.8 V            | every code, 0 to 31                 |
+| 0 and 55 °C           | 1.8 V            | 1, 5, 8, 12, 15, 19, 23, 27 and 30  |
+| −40, 0, 25, 55, 85 °C | 1.62 and 1.98 V  | 1, 15 and 30                        |
+
+Both ends of the temperature range are checked at every corner, so the
+corner's own temperature and the opposite end are always among the points.
+The bench takes about 2 minutes a corner on the schematic.
+
+The fitted parameters and the agreement are listed below. They come from
+`signoff sim signoff/oliwid.toml model --schematic` at each corner with the
+cells of the bank law's schematic prototype (commit 9775bad). These runs are
+not on the drawn core, which has not been rebuilt for that law.
+
+| Parameter   | Unit    | tt                 | ss_cold            | ff_hot             |
+|-------------|---------|--------------------|--------------------|--------------------|
+| I_READ      | µA      | 1.9895             | 1.6739             | 2.4671             |
+| P           |         | 1.5837             | 1.5344             | 1.6525             |
+| P_T         | 1e-3/K  | 1.0305             | 0.8322             | 1.2242             |
+| P_TT        | 1e-6/K² | −2.614             | −2.621             | −1.938             |
+| Q           |         | 0.3122             | 0.2931             | 0.3356             |
+| Q_T         | 1e-3/K  | 1.1219             | 0.9459             | 1.2418             |
+| Q_TT        | 1e-6/K² | −0.992             | −1.776             | −0.308             |
+| M           |         | 0.9434             | 0.9097             | 0.9919             |
+| M_CURVE     |         | 0.0692             | 0.0783             | 0.0601             |
+| K_VDD       | %/V     | 0.285              | 0.282              | 0.239              |
+| TEST_GAIN   |         | 1.00029            | 1.00026            | 1.00032            |
+| TEMP_C      | °C      | 25                 | −40                | 85                 |
+| error_pct   | %       | 0.093              | 0.094              | 0.185              |
+| worst point |         | 30, 1.62 V, −40 °C | 30, 1.62 V, −40 °C | 30, 1.62 V, −40 °C |
+
+The worst point is set by K_VDD, which is fitted at 25 °C and code 16 and
+rises towards the cold end and the high codes.
 
 `make model-sweep` runs the model alone over every code, 1.62, 1.8 and 1.98 V
 and −40 to 85 °C in 5 °C steps, from one bench run's `model_params.json`
 (`MODEL_PARAMS`, by default the tt run of `make sim BENCH=model`), and writes
-`build/model/sweep.csv` for the datasheet's curves. Note that P, Q and K_VDD
-are fitted at one temperature and M from two, so the curves away from those
-temperatures are the model's alone and have not been compared with the
-transistors.
+`build/model/sweep.csv` for the datasheet's curves.
 
 `make model-test`, which `make test` runs first, compiles
-`tests/model/tb_oliwid.sv` with the model at its default parameters. The
-testbench prints a PASS or FAIL line for each of its 21 checks and ends in
-`$fatal` on any failure. It checks that the current rises strictly from code 0
-to 31, that the sinks are equal, that en low turns off every output, that
-tmode adds one copy on TEST and leaves the sinks alone, and that x or z on en
-or a trim bit gives NaN. Its power-up test starts with en, the trim word and
-tmode undriven and fails if any output is still unknown once they are driven.
+`tests/model/tb_oliwid.sv` with the model at its default parameters, which
+are those of `design.toml`. The testbench prints a PASS or FAIL line for each
+of its 25 checks and ends in `$fatal` on any failure. It checks that the
+current rises strictly from code 0 to 31, that codes 0 and 31 follow the loop
+law and the bank, that the bank alone gives (105 + code)/121 with P and Q at
+zero, that the temperature terms act as written at −40 °C, that the sinks are
+equal, that en low turns off every output, that tmode adds one copy on TEST
+and leaves the sinks alone, and that x or z on en or a trim bit gives NaN. Its
+power-up test starts with en, the trim word and tmode undriven and fails if
+any output is still unknown once they are driven.
 
 The planted fault `tests/faults/trim_msb_pins_swapped.patch` swaps trim3 and
-trim4 at the trim block's instance in `cells/oliwid.spice`. Under it the model
-bench reads 21.6 % at tt, 20.3 % at ss_cold and 23.2 % at ff_hot, so the
-model_agreement row fails, as its [[fault]] entry requires. The faults group
-(`signoff run signoff/oliwid.toml --only faults`) passed with it at commit
-8220882.
+trim4 at the trim block's instance in `cells/oliwid.spice`. With the same swap
+in the instance line of the prototype cells, the model bench reads 24.1 % at
+tt, 23.7 % at ss_cold and 24.6 % at ff_hot (worst at code 15, 1.98 V, 85 °C),
+so the model_agreement row fails, as its [[fault]] entry requires. The patch
+carries the context lines of the series-law cells, so it must be refreshed
+when the trim block gains its bank ports. `tests/test_model.py` also feeds the
+fit and the checks a law with the two bits transposed and requires the
+agreement to read above 10 %.
 
 A second planted circuit fault ties the cascode gate of sink 3 to vbpc in
 place of vbnc (`tests/faults/mirror_sink_cascode_on_vbpc.patch`), which the
