@@ -11,7 +11,9 @@ Oliwid design review
 
 The table below keeps each finding of the review of the plan (R0 to R6),
 each case of the second review that held (S1, S2) and each finding of the
-review of the first circuit (V1 to V3). Every figure named under "Covered by"
+review of the first circuit (V1 to V3), and the findings of the review of
+the drawn core and the model (T0, W1 to W5) and of the plan of the trim law
+with a reference bank (T1 to T6). Every figure named under "Covered by"
 comes from the sign-off run ``signoff run signoff/oliwid.toml`` at commit
 12ea015, in which the core is the extracted layout and the other blocks are
 their schematics, unless the row says otherwise.
@@ -143,6 +145,113 @@ their schematics, unless the row says otherwise.
        codes 1 to 30 are still used, one from each end, but the worst cover
        is 1.44 % at ss_cold and 1.68 % at ff_hot, against 0.5 % before, and
        no sample is outside trim_cover or trimmed_error.
+   * - T0
+     - The series trim law puts its largest step where R is least and p is
+       greatest: 2.04 % at ff_hot over 30 samples, 2.07 % over 300.
+     - High
+     - The code also switches a reference bank in the sink mirror that takes
+       31 − code units of I/136 from the reference, so the steps of the
+       resistor, which grow with the code, and those of the bank, which shrink
+       with it, add to a nearly even step. Rlsb is halved to three units and
+       Rbase is 126 units (``doc/notes/trim-law.md``).
+     - ``range.lsb_pct`` and ``range.cover_pct`` at 30 samples in CI, at 300
+       samples by ``make mismatch`` and at the crossings by
+       ``make crossings``.
+   * - T1
+     - A three-unit Rlsb cannot be drawn, since the layout script splits every
+       segment into two equal halves about Rbase.
+     - Major
+     - The script gives an odd segment one more slot in each half and shorts
+       the last slot of its lower half, so bit 0 has two units above Rbase
+       and one below it; the segment block has five rows. The proposed
+       7.64 µm unit is not one of the kit's res_high_po widths
+       (``doc/notes/odd-lsb-layout.md``).
+     - DRC and LVS of ``signoff/oliwid_core.toml``, ``make check-netlists``
+       and ``tests/test_core_res.py``.
+   * - T2
+     - The carry from 15 to 16 has σ ≈ 0.076 % against the plan's 0.06 %,
+       since each 5.73 µm unit has σ ≈ 1.6 % with its head and each bank unit
+       1.2 %; the largest step over 30 samples is 1.93 % at ff_hot and
+       1.95 % at ss_low_1v98_cold (schematic).
+     - Minor
+     - None in the circuit. A bank of twice the area would cut the bank's
+       part to 0.04 % but slow the charge of its diode at start-up, which
+       already sets the start-up time. The 2 % limit holds with that margin,
+       and the goal of 1.8 % is missed (``doc/notes/trim-step-at-ff-hot.md``).
+     - ``range.lsb_pct`` at 30 samples in CI and at 300 samples by
+       ``make mismatch``.
+   * - T3
+     - The supply current rises by 1.7 µA, not 0.5 µA, because the loop runs
+       136/(105 + code) times the sink current as well as feeding the bank's
+       diode; 9.27 µA at tt on the schematic.
+     - Minor
+     - None; the limit of 12 µA holds. The note gives the measured figure.
+     - ``idd.supply_ua`` at tt.
+   * - T4
+     - The code 0 end is thin at ss with low resistors: cover of at least
+       0.63 % over 30 samples at ss_low_1v98_cold, 25 °C, against a goal of
+       1 % at every crossing.
+     - Minor
+     - None. A shift of the range towards code 0 takes the same margin from
+       the code 31 end at ff with high resistors, and a smaller bank divisor,
+       which extends only the code 0 end, raises the largest step by about
+       0.03 %. The case is kept in the crossings record.
+     - ``range.cover_pct`` at ss_low_1v98_cold and ff_high_1v62_cold,
+       30 samples, in ``make crossings``.
+   * - T5
+     - The calculator's law, fitted at the locked corners, puts code 0 up to
+       1.1 % above the sinks at ss_low, more than the half step by which the
+       calculator extends its range, so a trimmable part can be refused.
+     - Minor
+     - The calculator accepts readings up to a margin for the spread of its
+       law beyond the half step at each end, and returns the end code there.
+     - ``trim.error_pct`` at ss_low_1v98_cold in ``make crossings``, and a
+       calculator test at the edge.
+   * - T6
+     - The plan's record did not match its prototype: no tap resistance in
+       the top netlist, a tap share of 8.8 % quoted as 14 %, and no fit script.
+     - Minor
+     - The tap resistors are in ``cells/oliwid.spice``, the note is corrected,
+       and ``scripts/trim_law.py`` holds the fit.
+     - ``range.lsb_pct`` on the committed netlist.
+   * - W1
+     - The model is compared with the transistors only at the temperature of
+       its fit, where it reads 0.04 %; elsewhere it is 2.44 % off.
+     - Medium
+     - P and Q follow the temperature, and the model bench checks at
+       temperatures that its fit did not use.
+     - ``model.error_pct`` at every corner.
+   * - W2
+     - The PTAT line holds only while the res_high_po heads have no
+       temperature coefficient.
+     - Medium
+     - ``make ptat-heads`` builds model variants from the kit's own file at
+       run time and runs ``ptat`` with them (``doc/notes/ptat-head-coefficient.md``).
+       The new string does not raise the head share of R.
+     - The recorded runs of ``make ptat-heads``: 4.34 % to 4.64 % with the
+       head coefficients of the kit's model text and 4.72 % to 4.81 % with
+       the body's, against 2.31 % to 2.46 % as shipped (extracted core,
+       commit e446403, before the new law).
+   * - W3
+     - The segment taps carry loop current through wires that have no
+       resistance in the netlist.
+     - Medium
+     - 1.9 Ω for each tap (30 µm of 2 µm metal2) stands in
+       ``cells/oliwid.spice`` beside the wire loads and in the calculator's
+       switch resistances.
+     - ``range.lsb_pct``.
+   * - W4
+     - The core's own row ran with an ideal short in place of the trim block.
+     - Low
+     - ``benches/core_loop.sp`` instantiates ``oliwid_trim`` at code 16 with
+       the tap wires of the top level.
+     - ``core_loop.loop_ua`` in ``signoff/oliwid_core.toml``.
+   * - W5
+     - The supply row was taken against the corner's own supply, so it read
+       0.085 % where the sweep spans 0.154 %.
+     - Low
+     - The supply row reports (max − min)/min over its sweep.
+     - ``supply.change_pct``.
 
 2 What was run
 ==============

@@ -22,11 +22,11 @@ module oliwid #(
     // resistor string and bank, as in python/oliwid_calc/design.toml
     parameter real RBASE        = 49791.6,
     parameter real RLSB         = 304.8,
-    parameter real RSW_0        = 9.9,
-    parameter real RSW_1        = 15.8,
-    parameter real RSW_2        = 27.5,
-    parameter real RSW_3        = 51.1,
-    parameter real RSW_4        = 98.1,
+    parameter real RSW_0        = 7.8,
+    parameter real RSW_1        = 15.6,
+    parameter real RSW_2        = 27.3,
+    parameter real RSW_3        = 50.9,
+    parameter real RSW_4        = 97.9,
     parameter int  BANK_UNITS   = 31,
     parameter real BANK_DIVISOR = 136.0,
 

@@ -42,6 +42,7 @@ PLACEHOLDER = {
     "q":            0.25,
     "bank_units":   31,
     "bank_divisor": 136,
+    "law_margin":   0.0,
     "read_code":    16,
     "target":       2.0e-6,
 }
@@ -245,8 +246,9 @@ def test_missing_and_unknown_keys_refused():
 
 def edge_readings(constants):
     logs = [math.log(ratio) for ratio in current_ratios(constants)]
-    low  = logs[0] - (logs[1] - logs[0]) / 2
-    high = logs[31] + (logs[31] - logs[30]) / 2
+    widen = math.log(1 + constants["law_margin"])
+    low  = logs[0] - (logs[1] - logs[0]) / 2 - widen
+    high = logs[31] + (logs[31] - logs[30]) / 2 + widen
     return constants["target"] * math.exp(-high), constants["target"] * math.exp(-low)
 
 
@@ -298,6 +300,29 @@ def test_range_ends():
         trim_code(lowest * (1 - 1e-6))
     with pytest.raises(RangeError, match="code 0 end"):
         trim_code(highest * (1 + 1e-6))
+
+
+def test_law_margin_widens_both_ends():
+    narrow = {**PLACEHOLDER, "law_margin": 0.0}
+    wide = {**PLACEHOLDER, "law_margin": 0.012}
+    narrow_low, narrow_high = reading_limits(narrow)
+    wide_low, wide_high = reading_limits(wide)
+    assert wide_low == pytest.approx(narrow_low / 1.012, rel=1e-12)
+    assert wide_high == pytest.approx(narrow_high * 1.012, rel=1e-12)
+
+    # inside the margin the end code, past it a refusal, at both ends
+    assert trim_code(narrow_high * 1.006, wide) == 0
+    assert trim_code(narrow_low / 1.006, wide) == 31
+    with pytest.raises(RangeError, match="code 0 end"):
+        trim_code(narrow_high * 1.006, narrow)
+    with pytest.raises(RangeError, match="code 31 end"):
+        trim_code(narrow_low / 1.006, narrow)
+
+
+@pytest.mark.parametrize("margin", [-0.001, 0.05, 0.2, "1 %", True])
+def test_law_margin_out_of_domain(margin):
+    with pytest.raises(ConstantsError, match="law_margin"):
+        check_constants({**PLACEHOLDER, "law_margin": margin})
 
 
 def test_range_ends_command_line():

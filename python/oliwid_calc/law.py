@@ -14,7 +14,11 @@ LAST_CODE = (1 << BITS) - 1
 
 RESISTANCE_KEYS = ("rbase", "rlsb") + tuple(f"rsw_{bit}" for bit in range(BITS))
 BANK_KEYS       = ("bank_units", "bank_divisor")
-KEYS            = RESISTANCE_KEYS + ("p", "q") + BANK_KEYS + ("read_code", "target")
+
+# A margin beyond a few percent would hand out end codes that miss the target
+# by more than the trimmed limit allows.
+MARGIN_LIMIT    = 0.05
+KEYS            = RESISTANCE_KEYS + ("p", "q") + BANK_KEYS + ("law_margin", "read_code", "target")
 
 
 class CalcError(ValueError):
@@ -51,7 +55,7 @@ def check_constants(values):
         raise ConstantsError("unknown key " + ", ".join(repr(key) for key in unknown))
 
     checked = {}
-    for key in RESISTANCE_KEYS + ("p", "q", "bank_divisor", "target"):
+    for key in RESISTANCE_KEYS + ("p", "q", "bank_divisor", "law_margin", "target"):
         if not _is_number(values[key]):
             raise ConstantsError(f"{key} must be a finite number, got {values[key]!r}")
         checked[key] = float(values[key])
@@ -62,6 +66,10 @@ def check_constants(values):
     for key in ("rbase", "rlsb", "p", "target"):
         if checked[key] <= 0:
             raise ConstantsError(f"{key} must be positive, got {checked[key]:g}")
+
+    if not 0 <= checked["law_margin"] < MARGIN_LIMIT:
+        raise ConstantsError(f"law_margin must be from 0 to below {MARGIN_LIMIT:g}, "
+                             f"got {checked['law_margin']:g}")
 
     read_code = values["read_code"]
     if isinstance(read_code, bool) or not isinstance(read_code, int) \
@@ -198,9 +206,11 @@ def _check_current(value, name):
     return float(value)
 
 
-def _edges(log_ratios):
-    low  = log_ratios[0] - (log_ratios[1] - log_ratios[0]) / 2
-    high = log_ratios[LAST_CODE] + (log_ratios[LAST_CODE] - log_ratios[LAST_CODE - 1]) / 2
+def _edges(log_ratios, margin):
+    """Half a step past each end code, widened by the law's spread over corners."""
+    widen = math.log1p(margin)
+    low  = log_ratios[0] - (log_ratios[1] - log_ratios[0]) / 2 - widen
+    high = log_ratios[LAST_CODE] + (log_ratios[LAST_CODE] - log_ratios[LAST_CODE - 1]) / 2 + widen
     return low, high
 
 
@@ -208,7 +218,7 @@ def reading_limits(constants=None, target=None):
     """Lowest and highest readings in amperes that still get a code."""
     constants = _resolve(constants)
     target = constants["target"] if target is None else _check_current(target, "target")
-    low, high = _edges(_log_ratios(constants))
+    low, high = _edges(_log_ratios(constants), constants["law_margin"])
     return target * math.exp(-high), target * math.exp(-low)
 
 
@@ -223,7 +233,7 @@ def trim_code(reading, constants=None, target=None):
     target = constants["target"] if target is None else _check_current(target, "target")
 
     log_ratios = _log_ratios(constants)
-    low, high = _edges(log_ratios)
+    low, high = _edges(log_ratios, constants["law_margin"])
     offset = math.log(target) - math.log(reading)
 
     if offset < low:

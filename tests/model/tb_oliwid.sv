@@ -137,10 +137,10 @@ module tb_oliwid;
         #1;
         verify(iout[0] == 2.0e-6, "2.0 uA at the read code with the default parameters");
 
-        // R(16) = 49791.6 + 98.1 + 15 * 304.8 and R(31) = 49791.6 + 202.4 ohm
+        // R(16) = 49791.6 + 97.9 + 15 * 304.8 and R(31) = 49791.6 + 199.5 ohm
         trim = 5'd31;
         #1;
-        stretch  = $ln(54461.7 / 49994.0);
+        stretch  = $ln(54461.5 / 49991.1);
         expected = 2.0e-6 * $exp(1.52 * stretch + 0.26 * stretch * stretch) * 136.0 / 121.0;
         verify($abs(iout[0] / expected - 1.0) < 1.0e-9, "code 31 follows the loop law and the bank");
         at_top = iout[0];
@@ -148,7 +148,7 @@ module tb_oliwid;
         // R(0) = 49791.6 + 31 * 304.8 ohm
         trim = 5'd0;
         #1;
-        stretch  = $ln(54461.7 / 59240.4);
+        stretch  = $ln(54461.5 / 59240.4);
         expected = 2.0e-6 * $exp(1.52 * stretch + 0.26 * stretch * stretch) * 105.0 / 121.0;
         verify($abs(iout[0] / expected - 1.0) < 1.0e-9, "code 0 follows the loop law and the bank");
 
@@ -164,7 +164,7 @@ module tb_oliwid;
         // temperature law at -40 C, 65 K below the read temperature
         trim = 5'd0;
         #1;
-        stretch      = $ln(54461.7 / 59240.4);
+        stretch      = $ln(54461.5 / 59240.4);
         warm         = -65.0;
         kelvin_ratio = $ln(233.15 / 298.15);
         expected     = 2.0e-6 * 105.0 / 121.0

@@ -11,5 +11,6 @@ rsw_3        = 40.0
 rsw_4        = 40.0
 p            = 1.20
 q            = 0.25
+law_margin   = 0.0
 read_code    = 16
 target       = 2.0e-6

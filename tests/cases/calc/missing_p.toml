@@ -12,5 +12,6 @@ rsw_4        = 40.0
 q            = 0.25
 bank_units   = 31
 bank_divisor = 136
+law_margin   = 0.0
 read_code    = 16
 target       = 2.0e-6

@@ -13,5 +13,6 @@ p            = 1.20
 q            = 0.25
 bank_units   = 31
 bank_divisor = 31
+law_margin   = 0.0
 read_code    = 16
 target       = 2.0e-6
