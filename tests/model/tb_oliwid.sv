@@ -141,7 +141,7 @@ module tb_oliwid;
         trim = 5'd31;
         #1;
         stretch  = $ln(54461.5 / 49991.1);
-        expected = 2.0e-6 * $exp(1.52 * stretch + 0.26 * stretch * stretch) * 136.0 / 121.0;
+        expected = 2.0e-6 * $exp(1.5865 * stretch + 0.3183 * stretch * stretch) * 136.0 / 121.0;
         verify($abs(iout[0] / expected - 1.0) < 1.0e-9, "code 31 follows the loop law and the bank");
         at_top = iout[0];
 
@@ -149,7 +149,7 @@ module tb_oliwid;
         trim = 5'd0;
         #1;
         stretch  = $ln(54461.5 / 59240.4);
-        expected = 2.0e-6 * $exp(1.52 * stretch + 0.26 * stretch * stretch) * 105.0 / 121.0;
+        expected = 2.0e-6 * $exp(1.5865 * stretch + 0.3183 * stretch * stretch) * 105.0 / 121.0;
         verify($abs(iout[0] / expected - 1.0) < 1.0e-9, "code 0 follows the loop law and the bank");
 
         // bank alone
@@ -168,8 +168,8 @@ module tb_oliwid;
         warm         = -65.0;
         kelvin_ratio = $ln(233.15 / 298.15);
         expected     = 2.0e-6 * 105.0 / 121.0
-                     * $exp((1.52 + 8.0e-4 * warm - 1.0e-6 * warm * warm) * stretch
-                          + (0.26 + 1.0e-3 * warm + 2.0e-6 * warm * warm) * stretch * stretch)
+                     * $exp((1.5865 + 8.0e-4 * warm - 1.0e-6 * warm * warm) * stretch
+                          + (0.3183 + 1.0e-3 * warm + 2.0e-6 * warm * warm) * stretch * stretch)
                      * $exp((0.95 + 0.1 * kelvin_ratio) * kelvin_ratio);
         verify($abs(cold_iout[0] / expected - 1.0) < 1.0e-9,
                "code 0 at -40 C follows the temperature terms of p, q and m");
