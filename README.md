@@ -7,8 +7,10 @@ loads' transconductance, and with it the column settling time, holds steady
 across temperature. A cascoded NMOS bank copies the loop current into eight
 column sinks and, in test mode, into a ninth copy on the TEST pin. A
 production tester reads TEST at 25 °C, the calculator in `python/oliwid_calc`
-turns the reading into a 5-bit code, and the code switches segments of the
-Widlar resistor.
+turns the reading into a 5-bit code. The code switches segments of the
+Widlar resistor and, with the same bits, a bank of NMOS units that takes part
+of the reference current of the sink mirror, so that every step of the code
+moves the sinks by nearly the same share.
 
 ## 1 Blocks
 
@@ -21,16 +23,15 @@ with estimated wire loads.
             ┌───────┴─────────┐  ───────────────────────►  ┌────┴──────────────┐
             │ oliwid_core     │                            │ oliwid_mirror     │
             │ start-up        │                            │ PMOS copy → nref  │
-            │ M1 (1×) M2 (8×) │                            │ 9 cascoded sinks  ├──► test
-            │ cascodes, both  │                            └────▲──────────────┘
-            │ Rbase + segments│                                 │ vtc (test cascode gate)
-            └───────┬─────────┘                            ┌────┴──────────────┐
-                    │ t1 … t5 (segment taps)               │ oliwid_test       │◄── tmode, en
-            ┌───────┴─────────┐                            └───────────────────┘
- trim[4:0]─►│ oliwid_trim     │
+            │ M1 (1×) M2 (8×) │                            │ trim bank on nref │
+            │ cascodes, both  │                            │ 9 cascoded sinks  ├──► test
+            │ Rbase + segments│                            └──▲───────▲────────┘
+            └───────┬─────────┘                 dn, k0 … k4   │       │ vtc
+                    │ t1 … t5 (segment taps)  ┌───────────────┘  ┌────┴──────────────┐
+            ┌───────┴─────────┐               │                  │ oliwid_test       │◄── tmode, en
+ trim[4:0]─►│ oliwid_trim     ├───────────────┘                  └───────────────────┘
             └─────────────────┘
 ```
-
 The pins of the top cell `oliwid` are listed below. Every input is a static
 CMOS level in the vdd domain.
 
@@ -46,8 +47,21 @@ CMOS level in the vdd domain.
 
 The design point of the core (M1 near an inversion coefficient of 7, κ = 2.19,
 p = 1.53, an all-res_high_po resistor of 0.51 µm units) is recorded in
-`doc/notes/core-design-point.md`, and the findings of the design review with
-the runs that cover them in `doc/design_review.rst`.
+`doc/notes/core-design-point.md`, the trim law in `doc/notes/trim-law.md`, and
+the findings of the design review with the runs that cover them in
+`doc/design_review.rst`.
+
+The trim law is given below. Rbase is 126 units and Rlsb three units of
+res_high_po, and the reference bank holds 31 units in groups of 1 to 16, each
+group on while its bit is low. A quarter copy of the loop current feeds the
+bank's own diode of 34 units, so each unit takes I/136.
+
+    I_sink(c) = I_loop(c) · (1 − (31 − c)/136)
+    I_loop(c) ∝ R(c)^(−p),   R(c) = Rbase + Σ (1 − b_i)·2^i·Rlsb + Σ b_i·Rsw_i
+
+The steps of the resistor grow with the code and those of the bank shrink
+with it, so their sum is nearly even, 1.71 % to 1.78 % at the locked corners
+without mismatch.
 
 The core, with its resistor string and start-up, is drawn by the Magic script
 `layout/oliwid_core.tcl`, which places the string from
@@ -56,7 +70,10 @@ The core, with its resistor string and start-up, is drawn by the Magic script
 inside a ring of dummies, M3, M4 and the cascode-bias copy are interleaved in
 two rows with dummies at both ends, Rbase and every trim segment share one
 centroid, and the pair and the PMOS rows sit in their own guard rings. The
-drawn core is 233 × 177 µm (41 389 µm² in the LVS report). The GDS is built
+segment of bit 0 has three units, two above Rbase and one below it, with the
+fourth slot shorted (`doc/notes/odd-lsb-layout.md`). The drawn core is
+34 772 µm² in the sign-off's area figure. The trim, mirror (with the bank)
+and test blocks are not drawn. The GDS is built
 from the script and never committed. The picture below is drawn from it by
 `make layout-png` (`scripts/plot_layout.py`).
 
@@ -255,7 +272,7 @@ Other targets:
 |---------------------------------|---------------------------------------------------------|
 | `make sim BENCH=x CORNER=c`     | one bench at one corner, through `signoff sim`          |
 | `make signoff`                  | the whole sign-off of every configuration in `signoff/` |
-| `make netlists`                 | types out `cells/oliwid_core_res.spice` again           |
+| `make netlists`                 | types out the resistor string and the mirror's bank again |
 | `make layout`                   | builds `build/gds/oliwid_core.gds` from the Magic script |
 | `make layout-png`               | draws `doc/oliwid_core_layout.png` from that GDS        |
 | `make mismatch`                 | trim, range and ptat at 300 samples at every corner     |
@@ -278,10 +295,11 @@ zero or negative, is refused with a message and a non-zero exit.
 
 | Path                           | Contents                                                        |
 |--------------------------------|-----------------------------------------------------------------|
-| `cells/`                       | the four leaf blocks and the top level, hand-written SPICE      |
+| `cells/`                       | the four leaf blocks and the top level, hand-written SPICE except the two generated files below |
 | `cells/oliwid_core_res.spice`  | the resistor string, typed out by `scripts/gen_core_res.py`     |
+| `cells/oliwid_mirror_bank.spice` | the reference bank, typed out by `scripts/gen_mirror_bank.py` |
 | `layout/`                      | the Magic scripts of the drawn core and its resistor string     |
-| `scripts/`                     | the string's generator, the layout and datasheet plots and the mismatch summary |
+| `scripts/`                     | the string's and the bank's generators, the trim law calculation, the layout and datasheet plots and the mismatch summary |
 | `model/`                       | the real-number model of the top cell                           |
 | `benches/`                     | ngspice decks, the trimmed benches (`trimmed.py`) and the model bench (`model.py`) |
 | `doc/datasheet.rst`            | the datasheet, with every figure's run and source              |

@@ -29,7 +29,13 @@ The bank unit count, Rbase and Rlsb were chosen by fitting ln I against
 ln R(c) per corner (cubic, residual below 0.003 %) from range runs of 93ea175
 without mismatch at tt, ss_cold, ff_hot and five crossings at 25 °C, and by
 searching whole unit counts for the least worst step with the reach that the
-crossings need (`scripts/trim_law.py`).
+crossings need. `scripts/trim_law.py` repeats that calculation, for example
+
+    python3 scripts/trim_law.py --from 128,6 --to 126,3,136 \
+        --runs tt=RUN ss_cold=RUN ff_hot=RUN ss_low_1v98_cold=RUN ... \
+        --need ff_high_1v62_cold=2.2,0 ss_low_1v98_cold=0,0.9
+
+with RUN the folder of each corner's `range_codes.txt`.
 
 The calculator and the model take the law as
 
@@ -52,10 +58,12 @@ The table below lists the sizes of the new law against those of 93ea175.
 | Bank                   | none                                     | 31 units of the same kind, drains on the reference diode's gate   |
 | Bank gate switches     | none                                     | per bit a transmission gate (0.42/0.15 µm) from the bank diode and a 0.42/0.15 µm pull-down |
 
-A unit is four 1 × 10 µm devices in series, 40 µm² in all. One 0.42 × 20 µm
-device, the first choice, left the operating point at ss, 25 °C without
-convergence (NaN in the device evaluation, then a failed transient fallback),
-and units of 1 × 20 µm or 1 × 10 µm converge in about a second per code.
+A unit is four 1 × 10 µm devices in series, 40 µm² in all, typed out by
+`scripts/gen_mirror_bank.py` into `cells/oliwid_mirror_bank.spice`. One
+0.42 × 20 µm device, the first choice, left the operating point at ss, 25 °C
+without convergence (`bank-unit-convergence.md`). The segment of bit 0 has an
+odd unit count, which the layout script now draws with a shorted slot
+(`odd-lsb-layout.md`).
 
 The bank switches sit at the units' gates, so no switch is in series with any
 current that reaches a sink. Each segment switch is binary-scaled like its
@@ -65,10 +73,11 @@ on-resistance with corner or temperature scales every segment alike.
 ## 4 Switch and wire resistance
 
 The taps t1 to t5 run about 30 µm between the string and the segment
-switches. At 0.14 µm of metal1 that is 27 Ω a tap, up to 14 % of Rlsb, and it
-falls unevenly on the bits. The taps are therefore routed 2 µm wide on metal2
-(about 2 Ω a tap, 15 squares at 0.125 Ω/sq), and that resistance goes into the
-top netlist beside the wire loads and into the calculator's Rsw_i. The bank's
+switches. At 0.14 µm of metal1 that would be 27 Ω a tap, 8.8 % of Rlsb, and it
+would fall unevenly on the bits. The taps are estimated as 2 µm of metal2,
+1.9 Ω a tap (15 squares at 0.125 Ω/sq), and that resistance stands in
+`cells/oliwid.spice` beside the wire loads and in the calculator's Rsw_i
+(7.8, 15.6, 27.3, 50.9 and 97.9 Ω). The wiring between blocks is not drawn. The bank's
 gate lines k0 to k4 and its diode net dn carry no DC current.
 
 ## 5 Expected steps and reach
@@ -93,19 +102,20 @@ gave 1.740 % at tt, 1.715 % at ss_cold and 1.773 % at ff_hot, with cover of
 24.3 %, 7.4 % and 6.6 % (4.8 % and 5.4 % at ss_cold and ff_hot before).
 
 Mismatch adds to the steps at the carries. At 15 to 16 the segment units give
-σ ≈ 0.038 % of the current (93 units of 1.2 % each, times p) and the bank
-units σ ≈ 0.047 % (31 units of about 1.0 % each, times 1/136). With σ ≈ 0.06 %
-the largest step over 30 samples is expected near 1.89 % and over 300 samples
-near 1.95 %. The specification's 2 % holds with that margin. The goal of 1.8 %
-is not expected to hold at 30 samples, since the nominal steps alone reach
-1.77 % at ff_hot.
+σ ≈ 0.046 % of the current (93 units of about 1.6 % each with their heads,
+times p) and the bank units σ ≈ 0.056 % (31 units of about 1.2 % each, times
+1/136). Over 30 samples of the schematic the step from 15 to 16 has
+σ ≈ 0.076 %, and the largest step is 1.93 % at ff_hot and 1.95 % at
+ss_low_1v98_cold. The specification's 2 % holds with that margin. The goal of
+1.8 % cannot hold with mismatch, since the nominal steps alone reach 1.77 %
+at ff_hot.
 
 ## 6 Other effects
 
 | Effect                 | Estimate                                                                                  |
 |------------------------|-------------------------------------------------------------------------------------------|
-| Start-up               | the bank diode charges from I/4; prototype settle 27.1 µs at ss_cold, −40 °C, code 0, against 16.3 µs |
-| Supply current         | +0.5 µA for the bank bias copy, about 8.1 µA at tt                                         |
+| Start-up               | the bank diode charges from I/4; settle 27.1 µs at ss_cold, −40 °C, code 0, against 16.3 µs (schematic) |
+| Supply current         | 9.27 µA at tt against 7.57 µA: the loop runs 136/(105 + c) times the sink current, and the bank's diode takes I/4 |
 | PTAT line              | the bank ratio is a count of identical units and holds over temperature; R keeps one unit length, and its head share falls slightly, since fewer 5.73 µm units are in it |
 | Untrimmed spread       | the bank's gain error (M7 σ ≈ 0.9 %) acts on at most 23 % of the current, ≈ 0.2 % at code 0 |
 | Supply and compliance  | the bank's drains sit on the reference diode and its diode on its own gate, neither of which moves with vdd |
