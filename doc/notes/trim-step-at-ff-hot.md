@@ -20,7 +20,33 @@ Attempt 3 was not adopted. At 5.1 µm the ss_cold margin of the range fell to
 1.0 % without mismatch, and the widths that centre the range again raise p so
 that the ff_hot step returns to 1.96 % to 1.99 % before mismatch.
 
-The row stays pending with attempt 2 in the design (worst 2.03 %, at ff_hot).
-What remains to be tried: less mismatch in the untrimmed current (larger PMOS
-copies and sinks), so that the range can shrink, and a finer Rlsb than the
-101 Ω unit allows, so that M1 can sit at a lower inversion coefficient.
+Attempt 2 stayed in the design, with the row pending (worst 2.03 %, at
+ff_hot), until the law itself was changed.
+
+## Fix
+
+The cause is the series law, not the sizes, so the code now also switches a
+reference bank in the sink mirror whose steps shrink with the code
+(`trim-law.md`). With it the row is met on the extracted core over
+30 samples in the sign-off run of b82d8fe: 1.84 % at tt, 1.81 % at ss_cold
+and 1.88 % at ff_hot.
+
+## Goal of 1.8 %
+
+A goal of 1.8 % at every locked corner and crossing, with the range widened by
+about 2 %, is not met. The table below records the attempts at it.
+
+| Attempt | Law                                                        | Largest step, ff_hot, 25 °C                    | Source |
+|---------|------------------------------------------------------------|------------------------------------------------|--------|
+| 4       | series segments, range widened for the crossings           | 2.18 % nominal (2.44 % at ss_low)              | `scripts/trim_law.py` on range runs of 93ea175, calculation |
+| 5       | segments shunted by switched branches across a sub-string   | 1.86 % nominal, with branches of up to 740 kΩ | the same fits, calculation; not built for its area |
+| 6       | segments with a reference bank, 126 + 3 units, 1/136        | 1.77 % nominal, 1.88 % over 30 samples         | range bench, extracted core, sign-off run of b82d8fe |
+
+Attempt 6 is built. Its nominal steps are within 0.05 % of the floor that an
+even law gives over this range (1.73 % at ff_hot), and mismatch at the carries
+(σ ≈ 0.076 % at 15 to 16) adds the rest. A PMOS copy with switched fingers in
+place of the NMOS bank was not built, because at the weak inversion of the
+PMOS mirror its carry mismatch is about twice the bank's for the same
+area. Halving the carry mismatch would need about four times the bank's area,
+which would slow the charge of its diode at start-up, and wider segment units
+than 5.73 µm, which the kit does not offer.
