@@ -82,36 +82,38 @@ from the script and never committed. The picture below is drawn from it by
 ## 2 Results
 
 Every figure below comes from the sign-off run `signoff run signoff/oliwid.toml`
-at commit 12ea015, in which the core is the extracted layout and the trim,
-mirror and test blocks are their schematics, except the loop_gain row. That
-row's bench read device names that the drawn core does not have, so it failed
-to run there, and its figures come from
-`signoff sim signoff/oliwid.toml loop --corner CORNER` at commit 18be186,
-after the bench was changed. The tt column gives the worst value at the
-typical corner (over 30 mismatch samples where the row has them), the next
-column the worst over tt, ss_cold and ff_hot. The limits are the
+at commit b82d8fe, in which the core is the extracted layout and the trim,
+mirror and test blocks are their schematics. The tt column gives the worst
+value at the typical corner (over 30 mismatch samples where the row has them),
+the next column the worst over tt, ss_cold and ff_hot. The limits are the
 specification's, as locked in `signoff/oliwid.limits.toml`.
 
 | Row                  | Limit       | tt        | Worst corner        | Status  |
 |----------------------|-------------|-----------|---------------------|---------|
-| trimmed_error        | ≤ 4 %       | 1.24 %    | 1.70 % (ss_cold)    | met     |
-| trim_cover           | ≥ 0 %       | 20.9 %    | 2.56 % (ss_cold)    | met     |
-| trim_lsb             | ≤ 2 %       | 1.95 %    | 2.04 % (ff_hot)     | pending |
-| ptat_error           | ≤ 4 %       | 2.40 %    | 2.46 % (ss_cold)    | met     |
-| ptat_error_stretch   | ≤ 2 %       | 2.40 %    | 2.46 % (ss_cold)    | missed, stretch |
-| supply               | ≤ 1 %       | 0.09 %    | 0.18 % (ff_hot)     | met     |
+| trimmed_error        | ≤ 4 %       | 1.75 %    | 2.00 % (ff_hot)     | met     |
+| trim_cover           | ≥ 0 %       | 21.8 %    | 3.53 % (ff_hot)     | met     |
+| trim_lsb             | ≤ 2 %       | 1.84 %    | 1.88 % (ff_hot)     | met     |
+| ptat_error           | ≤ 4 %       | 1.79 %    | 2.24 % (ss_cold)    | met     |
+| ptat_error_stretch   | ≤ 2 %       | 1.79 %    | 2.24 % (ss_cold)    | missed, stretch |
+| supply               | ≤ 1 %       | 0.14 %    | 0.16 % (ss_cold)    | met     |
 | compliance           | ≤ 2 %       | not run   | 0.06 % (ss_cold)    | met     |
-| startup_settle       | ≤ 50 µs     | 14.1 µs   | 16.3 µs (ss_cold)   | met     |
-| startup_alive        | ≥ 50 %      | 76.0 %    | 64.4 % (ss_cold)    | met     |
-| supply_current       | ≤ 12 µA     | 7.57 µA   | tt only             | met     |
-| loop_gain            | ≤ −4 dB     | −5.43 dB  | −4.83 dB (ff_hot)   | met     |
-| function_typical     | ≤ 4 %       | 0.23 %    | tt only             | met     |
-| function             | ≤ 8 %       | 0.23 %    | 1.70 % (ss_cold)    | met     |
-| model_agreement      | ≤ 3 %       | 0.037 %   | 0.042 % (ff_hot)    | met     |
+| startup_settle       | ≤ 50 µs     | 23.0 µs   | 27.5 µs (ss_cold)   | met     |
+| startup_alive        | ≥ 50 %      | 74.8 %    | 62.9 % (ss_cold)    | met     |
+| supply_current       | ≤ 12 µA     | 9.27 µA   | tt only             | met     |
+| loop_gain            | ≤ −4 dB     | −5.39 dB  | −4.78 dB (ff_hot)   | met     |
+| function_typical     | ≤ 4 %       | 0.54 %    | tt only             | met     |
+| function             | ≤ 8 %       | 0.54 %    | 2.68 % (ss_cold)    | met     |
+| model_agreement      | ≤ 3 %       | 0.094 %   | 0.19 % (ff_hot)     | met     |
 
-The model_agreement figures come from
-`signoff sim signoff/oliwid.toml model --corner CORNER` at commit 7f28f7f, on
-the same netlists. The model and its fit are described in section 3.
+The supply row now reports (max − min)/min over its sweep, and the model row
+checks temperatures that the model's fit did not use (section 3). Against the
+series law of 93ea175 the largest step fell from 2.04 % to 1.88 %, the worst
+cover rose from 2.56 % to 3.53 %, the PTAT error fell from 2.46 % to 2.24 %,
+and the supply current rose from 7.57 µA to 9.27 µA and the start-up time
+from 16.3 µs to 27.5 µs, both set by the reference bank
+(`doc/notes/trim-law.md`).
+
+The model and its fit are described in section 3.
 
 The start-up rows take the worse of a supply ramp and an en edge at codes 0,
 16 and 31. The compliance row is set at ss_cold alone, and the supply current
@@ -120,17 +122,20 @@ is listed with its reason in `signoff/pending`, which CI prints.
 
 The drawn core has its own sign-off, `signoff run signoff/oliwid_core.toml`,
 which passes with zero DRC errors in Magic's full rules and the kit's KLayout
-deck, an LVS match of 386 devices and 10 ports, a capacitance-only extraction
-(2665 fF of wiring), its one row and its planted layout fault (one M2 drain
-drawn onto M1's net, which LVS refuses). The row holds the core's loop
-current at code 16 between 1.638 µA (ss_cold) and 2.391 µA (ff_hot) at 25 °C,
-inside the 1.558 to 2.511 µA that codes 0 to 31 can trim to 2.0 µA. Those
-figures come from that run at commit 18be186.
+deck, an LVS match of 291 devices and 10 ports, a capacitance-only extraction
+(2446 fF of wiring), its one row and its planted layout fault (one M2 drain
+drawn onto M1's net, which LVS refuses). The row runs the core with the trim
+block at code 16 and the tap wires of the top level, and holds the core's loop
+current between 1.886 µA (ss_cold) and 2.768 µA (ff_hot) at 25 °C, inside the
+1.742 to 2.953 µA from which codes 0 to 31 can trim the sinks to 2.0 µA. Those
+figures come from that run at commit b82d8fe.
 
-At 300 mismatch samples (`make mismatch`, `doc/notes/mismatch.md`) the
-trimmed error stays below 2.07 %, the cover above 1.44 % and the PTAT error
-below 3.26 % at every corner, and the codes run from 1 to 30. The crossed
-corners outside the locked ones are recorded in `doc/notes/crossings.md`.
+The 300-sample runs and the crossed corners are recorded in
+`doc/notes/mismatch.md` and `doc/notes/crossings.md`. On the bank law the
+range bench was run again at 300 samples at ff_hot, and the range and trim
+benches at 30 samples at the crossings of ss with low resistors and ff with
+high resistors, both at 25 °C. The other 300-sample and crossing figures there
+belong to the series law and were not run again.
 
 ## 3 Model
 
@@ -192,28 +197,26 @@ to `model_check.csv` in the run folder.
 
 Both ends of the temperature range are checked at every corner, so the
 corner's own temperature and the opposite end are always among the points.
-The bench takes about 2 minutes a corner on the schematic.
+The bench takes about 2 minutes a corner.
 
-The fitted parameters and the agreement are listed below. They come from
-`signoff sim signoff/oliwid.toml model --schematic` at each corner with the
-cells of the bank law's schematic prototype (commit 9775bad). These runs are
-not on the drawn core, which has not been rebuilt for that law.
+The fitted parameters and the agreement are listed below. They come from the
+model bench in the sign-off run of b82d8fe, with the core extracted.
 
 | Parameter   | Unit    | tt                 | ss_cold            | ff_hot             |
 |-------------|---------|--------------------|--------------------|--------------------|
-| I_READ      | µA      | 1.9895             | 1.6739             | 2.4671             |
-| P           |         | 1.5837             | 1.5344             | 1.6525             |
-| P_T         | 1e-3/K  | 1.0305             | 0.8322             | 1.2242             |
-| P_TT        | 1e-6/K² | −2.614             | −2.621             | −1.938             |
-| Q           |         | 0.3122             | 0.2931             | 0.3356             |
-| Q_T         | 1e-3/K  | 1.1219             | 0.9459             | 1.2418             |
-| Q_TT        | 1e-6/K² | −0.992             | −1.776             | −0.308             |
-| M           |         | 0.9434             | 0.9097             | 0.9919             |
-| M_CURVE     |         | 0.0692             | 0.0783             | 0.0601             |
-| K_VDD       | %/V     | 0.285              | 0.282              | 0.239              |
+| I_READ      | µA      | 1.9893             | 1.6738             | 2.4668             |
+| P           |         | 1.5828             | 1.5335             | 1.6515             |
+| P_T         | 1e-3/K  | 1.030              | 0.832              | 1.223              |
+| P_TT        | 1e-6/K² | −2.60              | −2.62              | −1.95              |
+| Q           |         | 0.3169             | 0.2965             | 0.3421             |
+| Q_T         | 1e-3/K  | 1.125              | 0.942              | 1.245              |
+| Q_TT        | 1e-6/K² | −0.97              | −1.67              | −0.18              |
+| M           |         | 0.9435             | 0.9098             | 0.9920             |
+| M_CURVE     |         | 0.0695             | 0.0786             | 0.0603             |
+| K_VDD       | %/V     | 0.285              | 0.282              | 0.238              |
 | TEST_GAIN   |         | 1.00029            | 1.00026            | 1.00032            |
 | TEMP_C      | °C      | 25                 | −40                | 85                 |
-| error_pct   | %       | 0.093              | 0.094              | 0.185              |
+| error_pct   | %       | 0.094              | 0.093              | 0.186              |
 | worst point |         | 30, 1.62 V, −40 °C | 30, 1.62 V, −40 °C | 30, 1.62 V, −40 °C |
 
 The worst point is set by K_VDD, which is fitted at 25 °C and code 16 and
