@@ -40,14 +40,7 @@ def deviation_pct(sweep):
     return deviation
 
 
-def printed(text, name):
-    match = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
-    if not match:
-        raise BenchError(f"no {name}")
-    try:
-        return float(match[-1])
-    except ValueError:
-        raise BenchError(f"{name} = {match[-1]} is no number") from None
+printed = trimmed.value
 
 
 def check_models(folder, variant):

@@ -35,7 +35,7 @@ crossings need. `scripts/trim_law.py` repeats that calculation, for example
         --runs tt=RUN ss_cold=RUN ff_hot=RUN ss_low_1v98_cold=RUN ... \
         --need ff_high_1v62_cold=2.2,0 ss_low_1v98_cold=0,0.9
 
-with RUN the folder of each corner's `range_codes.txt`.
+with RUN the folder of each corner's `range_codes.txt`. The script needs numpy.
 
 The calculator and the model take the law as
 
