@@ -345,3 +345,33 @@ The following were not run at the crossings:
 - mismatch samples for the core, compliance, TEST ratio, start-up and PTAT benches, and more than 30 samples for the range and trim benches
 - core_point on the extracted core, since it reads device parameters by their schematic names
 - the range bench's transient fallback, since no operating point of this run needed it
+
+## 9 Trim law with a reference bank
+
+The sections above belong to the series law of 642bc3f. With the reference
+bank (`trim-law.md`), the range and trim benches were run again at 25 °C with
+30 samples at the two crossings where the series law missed its trim rows,
+ss with low resistors at 1.98 V and ff with high resistors at 1.62 V, with
+
+    signoff sim crossings/oliwid_crossings.toml range --corner CORNER --at temp=25
+    signoff sim crossings/oliwid_crossings.toml trim --corner CORNER --at temp=25
+
+on commit a245634 (extracted core; the circuit is that of b82d8fe). The table
+below gives the figures.
+
+| Crossing          | cover_pct      | lsb_pct        | Steps above 1.8 % | error_pct      | Code     | Refused readings |
+|-------------------|----------------|----------------|-------------------|----------------|----------|------------------|
+| ss_low_1v98_cold  | 0.05 to 4.93   | 1.797 to 1.889 | 28 of 30          | 0.257 to 2.293 | 0 to 3   | none             |
+| ff_high_1v62_cold | 1.14 to 6.04   | 1.698 to 1.805 | 1 of 30           | 0.311 to 1.943 | 27 to 30 | none             |
+
+Every part at both crossings can be trimmed, the calculator accepts every
+reading (2.504 µA to 2.650 µA at ss_low, 1.584 µA to 1.672 µA at ff_high), and
+every step stays below 2 %. The cover at ff_high rose from −0.95 % to 1.14 %.
+At ss_low the code 0 end keeps only 0.05 % in sample 5, short of a 1 %
+margin, and 28 of 30 samples have a step above 1.8 %. Both stay open in
+`signoff/pending`.
+
+The other crossings were not run again with the bank: ss with low resistors
+at 1.62 V and ff with high resistors at 1.98 V, which differ from the two
+above by the supply alone, ff with low resistors at 1.62 V and 85 °C, and
+every bench other than range and trim at every crossing.
