@@ -154,9 +154,11 @@ their schematics, unless the row says otherwise.
        resistor, which grow with the code, and those of the bank, which shrink
        with it, add to a nearly even step. Rlsb is halved to three units and
        Rbase is 126 units (``doc/notes/trim-law.md``).
-     - ``range.lsb_pct`` and ``range.cover_pct`` at 30 samples in CI, at 300
-       samples by ``make mismatch`` and at the crossings by
-       ``make crossings``.
+     - ``range.lsb_pct`` and ``range.cover_pct``, 30 samples, in the sign-off
+       run of b82d8fe: steps up to 1.84 %, 1.81 % and 1.88 % at tt, ss_cold and
+       ff_hot, cover at least 21.8 %, 4.75 % and 3.53 %. At 300 samples at
+       ff_hot 1.93 % and 3.53 % (``doc/notes/mismatch.md``), and at the
+       crossings 1.89 % and 1.81 % (``doc/notes/crossings.md`` section 9).
    * - T1
      - A three-unit Rlsb cannot be drawn, since the layout script splits every
        segment into two equal halves about Rbase.
@@ -178,15 +180,15 @@ their schematics, unless the row says otherwise.
        part to 0.04 % but slow the charge of its diode at start-up, which
        already sets the start-up time. The 2 % limit holds with that margin,
        and the goal of 1.8 % is missed (``doc/notes/trim-step-at-ff-hot.md``).
-     - ``range.lsb_pct`` at 30 samples in CI and at 300 samples by
-       ``make mismatch``.
+     - ``range.lsb_pct``: 1.88 % at ff_hot over 30 samples on the extracted
+       core (b82d8fe) and 1.93 % over 300 (5405d46).
    * - T3
      - The supply current rises by 1.7 µA, not 0.5 µA, because the loop runs
        136/(105 + code) times the sink current as well as feeding the bank's
        diode; 9.27 µA at tt on the schematic.
      - Minor
      - None; the limit of 12 µA holds. The note gives the measured figure.
-     - ``idd.supply_ua`` at tt.
+     - ``idd.supply_ua`` at tt: 9.27 µA on the extracted core (b82d8fe).
    * - T4
      - The code 0 end is thin at ss with low resistors: cover of at least
        0.63 % over 30 samples at ss_low_1v98_cold, 25 °C, against a goal of
@@ -196,8 +198,9 @@ their schematics, unless the row says otherwise.
        the code 31 end at ff with high resistors, and a smaller bank divisor,
        which extends only the code 0 end, raises the largest step by about
        0.03 %. The case is kept in the crossings record.
-     - ``range.cover_pct`` at ss_low_1v98_cold and ff_high_1v62_cold,
-       30 samples, in ``make crossings``.
+     - ``range.cover_pct`` at 25 °C, 30 samples, extracted core (a245634):
+       0.05 % at ss_low_1v98_cold and 1.14 % at ff_high_1v62_cold. Listed in
+       ``signoff/pending``.
    * - T5
      - The calculator's law, fitted at the locked corners, puts code 0 up to
        1.1 % above the sinks at ss_low, more than the half step by which the
@@ -205,8 +208,9 @@ their schematics, unless the row says otherwise.
      - Minor
      - The calculator accepts readings up to a margin for the spread of its
        law beyond the half step at each end, and returns the end code there.
-     - ``trim.error_pct`` at ss_low_1v98_cold in ``make crossings``, and a
-       calculator test at the edge.
+     - ``trim.error_pct`` at ss_low_1v98_cold, 25 °C, 30 samples (a245634):
+       every reading accepted, worst 2.29 %; ``tests/test_calc.py`` checks the
+       margin at both ends.
    * - T6
      - The plan's record did not match its prototype: no tap resistance in
        the top netlist, a tap share of 8.8 % quoted as 14 %, and no fit script.
@@ -220,7 +224,8 @@ their schematics, unless the row says otherwise.
      - Medium
      - P and Q follow the temperature, and the model bench checks at
        temperatures that its fit did not use.
-     - ``model.error_pct`` at every corner.
+     - ``model.error_pct`` at 112 points a corner: 0.094 %, 0.093 % and
+       0.19 % at tt, ss_cold and ff_hot (b82d8fe).
    * - W2
      - The PTAT line holds only while the res_high_po heads have no
        temperature coefficient.
@@ -239,19 +244,20 @@ their schematics, unless the row says otherwise.
      - 1.9 Ω for each tap (30 µm of 2 µm metal2) stands in
        ``cells/oliwid.spice`` beside the wire loads and in the calculator's
        switch resistances.
-     - ``range.lsb_pct``.
+     - ``range.lsb_pct`` on the netlist with the tap resistors (b82d8fe).
    * - W4
      - The core's own row ran with an ideal short in place of the trim block.
      - Low
      - ``benches/core_loop.sp`` instantiates ``oliwid_trim`` at code 16 with
        the tap wires of the top level.
-     - ``core_loop.loop_ua`` in ``signoff/oliwid_core.toml``.
+     - ``core_loop.loop_ua`` in ``signoff/oliwid_core.toml``: 1.886 µA to
+       2.768 µA against 1.742 µA to 2.953 µA (b82d8fe).
    * - W5
      - The supply row was taken against the corner's own supply, so it read
        0.085 % where the sweep spans 0.154 %.
      - Low
      - The supply row reports (max − min)/min over its sweep.
-     - ``supply.change_pct``.
+     - ``supply.change_pct``: 0.16 % at worst (ss_cold, −40 °C, b82d8fe).
 
 2 What was run
 ==============
