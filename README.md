@@ -243,18 +243,16 @@ power-up test starts with en, the trim word and tmode undriven and fails if
 any output is still unknown once they are driven.
 
 The planted fault `tests/faults/trim_msb_pins_swapped.patch` swaps trim3 and
-trim4 at the trim block's instance in `cells/oliwid.spice`. With the same swap
-in the instance line of the prototype cells, the model bench reads 24.1 % at
-tt, 23.7 % at ss_cold and 24.6 % at ff_hot (worst at code 15, 1.98 V, 85 °C),
-so the model_agreement row fails, as its [[fault]] entry requires. The patch
-carries the context lines of the series-law cells, so it must be refreshed
-when the trim block gains its bank ports. `tests/test_model.py` also feeds the
-fit and the checks a law with the two bits transposed and requires the
-agreement to read above 10 %.
+trim4 at the trim block's instance in `cells/oliwid.spice`, and with them two
+segments and two bank groups. Under it the model bench reads 23.7 % to 24.6 %
+in the sign-off run of b82d8fe, so the model_agreement row fails, as its
+[[fault]] entry requires. `tests/test_model.py` also feeds the fit and the
+checks a law with the two bits transposed and requires the agreement to read
+above 10 %.
 
 A second planted circuit fault ties the cascode gate of sink 3 to vbpc in
 place of vbnc (`tests/faults/mirror_sink_cascode_on_vbpc.patch`), which the
-function_typical row catches at tt. The datasheet, `doc/datasheet.rst`,
+function_typical row catches at tt (46.35 % in the same run). The datasheet, `doc/datasheet.rst`,
 gathers these figures with their runs and sources, and its plots are drawn by
 `make plots` from a finished sign-off run.
 
@@ -311,6 +309,7 @@ zero or negative, is refused with a message and a non-zero exit.
 | `doc/datasheet.rst`            | the datasheet, with every figure's run and source              |
 | `python/oliwid_calc/`          | the trim calculator and its design constants                    |
 | `signoff/`                     | the sign-off configuration, the locked limits and the pending list |
+| `crossings/`, `sensitivity/`   | configurations of the crossed corners and of the head-coefficient runs, outside CI |
 | `doc/notes/`                   | design failures with their cause and fix                        |
 | `tests/`                       | tests of the calculator and of the benches' figures             |
 | `tests/model/`                 | the model's self-checking Icarus testbench                      |
