@@ -157,7 +157,8 @@ their schematics, unless the row says otherwise.
      - ``range.lsb_pct`` and ``range.cover_pct``, 30 samples, in the sign-off
        run of b82d8fe: steps up to 1.84 %, 1.81 % and 1.88 % at tt, ss_cold and
        ff_hot, cover at least 21.8 %, 4.75 % and 3.53 %. At 300 samples at
-       ff_hot 1.93 % and 3.53 % (``doc/notes/mismatch.md``), and at the
+       ff_hot 1.93 % and 3.53 %, at ss_cold 1.86 % and 4.37 %
+       (``doc/notes/mismatch.md``), and at the
        crossings 1.89 % and 1.81 % (``doc/notes/crossings.md`` section 9).
    * - T1
      - A three-unit Rlsb cannot be drawn, since the layout script splits every

@@ -133,7 +133,7 @@ figures come from that run at commit b82d8fe.
 The 300-sample runs and the crossed corners are recorded in
 `doc/notes/mismatch.md` and `doc/notes/crossings.md`. On the bank law the
 range bench was run again at 300 samples at ff_hot (largest step 1.93 %,
-least cover 3.53 %), and the range and trim benches at 30 samples at the
+least cover 3.53 %) and ss_cold (1.86 % and 4.37 %), and the range and trim benches at 30 samples at the
 crossings of ss with low resistors at 1.98 V (step 1.89 %, cover 0.05 %) and
 ff with high resistors at 1.62 V (step 1.81 %, cover 1.14 %), both at 25 °C,
 where every reading was accepted and trimmed within 2.3 %. The other

@@ -64,25 +64,27 @@ mirror and sink area was doubled
 
 The sections above belong to the series law of d9deb71. With the reference
 bank (`trim-law.md`), the range bench was run again at 300 samples at ff_hot,
-where the largest step was missed before, with
-`signoff sim signoff/oliwid.toml range --corner ff_hot --samples 300` on
-commit 5405d46 (extracted core; the circuit is that of b82d8fe). The table
-below compares it with the 30 samples of the sign-off run of b82d8fe.
+where the largest step was missed before, and at ss_cold, where the cover was
+least, with `signoff sim signoff/oliwid.toml range --corner CORNER --samples 300`
+on commit 5405d46 (extracted core; the circuit is that of b82d8fe). The table
+below compares them with the 30 samples of the sign-off run of b82d8fe.
 
 | Row        | Corner | Samples | Worst   | Limit | Samples outside | Samples above 1.8 % |
 |------------|--------|---------|---------|-------|-----------------|---------------------|
 | trim_lsb   | ff_hot | 300     | 1.93 %  | ≤ 2 % | 0               | 178                 |
 | trim_cover | ff_hot | 300     | 3.53 %  | ≥ 0 % | 0               |                     |
+| trim_lsb   | ss_cold| 300     | 1.86 %  | ≤ 2 % | 0               | 16                  |
+| trim_cover | ss_cold| 300     | 4.37 %  | ≥ 0 % | 0               |                     |
 | trim_lsb   | ff_hot | 30      | 1.88 %  | ≤ 2 % | 0               | 19                  |
 | trim_lsb   | ss_cold| 30      | 1.81 %  | ≤ 2 % | 0               | 1                   |
 | trim_lsb   | tt     | 30      | 1.84 %  | ≤ 2 % | 0               | 4                   |
 
 The largest step meets the specification's 2 % in every sample, 0.07 % below
 the limit at worst, and the goal of 1.8 % is missed in 178 of 300 samples at
-ff_hot. The cover at ff_hot stays at 3.53 % or more, against 1.68 % with the
+ff_hot and in 16 of 300 at ss_cold. The cover stays at 3.53 % or more at
+ff_hot and 4.37 % or more at ss_cold, against 1.68 % and 1.44 % with the
 series law.
 
-The 300-sample range run at ss_cold is given in section 4 if it finished. The
-trim and ptat benches were not run at 300 samples with the bank, and the range
-bench not at tt, so the trimmed error, the PTAT error and the trimmed codes at
+The trim and ptat benches were not run at 300 samples with the bank, and the
+range bench not at tt (its run was stopped for time), so the trimmed error, the PTAT error and the trimmed codes at
 300 samples in sections 1 and 2 are still those of the series law.
