@@ -261,7 +261,9 @@ gathers these figures with their runs and sources, and its plots are drawn by
 The project needs the sign-off command `signoff` on the PATH, besides ngspice,
 Magic, Netgen, KLayout, Icarus Verilog, Python 3.11 and make. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list, which is the state of this release.
+on the pending list. At commit 568aeb2 both configurations end SIGNOFF PASS in
+`.ci/run`. The items that `signoff/pending` still lists are the stretch goal,
+which gates nothing, and goals and runs beyond the specification's rows.
 
 On a fresh machine, these two commands do the set-up and run the main job, the
 whole circuit trimmed at tt with the eight sink currents printed, and the
