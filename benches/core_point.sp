@@ -15,6 +15,8 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 vtm tm_src 0 0
 rtm tm_src tmode 1k
+vlow low_src 0 0
+rlow low_src low_range 1k
 vb0 b0_src 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vb1 b1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb2 b2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -38,7 +40,7 @@ vo7 iout7 0 0.9
 btemp tsense 0 v=temper
 rtemp tsense 0 1meg
 
-xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test oliwid
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode low_range iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test oliwid
 
 .control
 set num_threads=1

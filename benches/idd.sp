@@ -12,7 +12,7 @@ Oliwid supply current
 * Device under test
 * ---------------------------------------------------------------------------
 vdd vdd 0 pwl(0 0 10u {vdd})
-xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode low_range
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test oliwid
 
 * ---------------------------------------------------------------------------
@@ -22,6 +22,7 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode
 * their current out of i(vdd).
 ven    pen    0 pwl(0 0 10u {vdd})
 vtmode ptmode 0 0
+vlow   plow   0 0
 vtrim0 ptrim0 0 0
 vtrim1 ptrim1 0 0
 vtrim2 ptrim2 0 0
@@ -29,6 +30,7 @@ vtrim3 ptrim3 0 0
 vtrim4 ptrim4 0 pwl(0 0 10u {vdd})
 ren    pen    en    1k
 rtmode ptmode tmode 1k
+rlow   plow   low_range 1k
 rtrim0 ptrim0 trim0 1k
 rtrim1 ptrim1 trim1 1k
 rtrim2 ptrim2 trim2 1k

@@ -25,11 +25,12 @@ rtrim2 feed2 trim2 1k
 rtrim3 feed3 trim3 1k
 rtrim4 feed4 trim4 1k
 rtmode low tmode 1k
+rlow low low_range 1k
 
 * ---------------------------------------------------------------------------
 * Device, sinks held at 0.9 V
 * ---------------------------------------------------------------------------
-xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode low_range
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test oliwid
 vpin pin 0 0.9
 vm0 pin iout0 0

@@ -13,7 +13,7 @@ Oliwid trim range
 * Device under test
 * ---------------------------------------------------------------------------
 vvdd vdd 0 {vdd}
-xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode low_range
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test oliwid
 
 * ---------------------------------------------------------------------------
@@ -21,6 +21,7 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode
 * ---------------------------------------------------------------------------
 ven    pen    0 {vdd}
 vtmode ptmode 0 0
+vlow   plow   0 0
 vtrim0 ptrim0 0 {bit0*vdd}
 vtrim1 ptrim1 0 {bit1*vdd}
 vtrim2 ptrim2 0 {bit2*vdd}
@@ -28,6 +29,7 @@ vtrim3 ptrim3 0 {bit3*vdd}
 vtrim4 ptrim4 0 {bit4*vdd}
 ren    pen    en    1k
 rtmode ptmode tmode 1k
+rlow   plow   low_range 1k
 rtrim0 ptrim0 trim0 1k
 rtrim1 ptrim1 trim1 1k
 rtrim2 ptrim2 trim2 1k

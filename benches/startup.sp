@@ -33,11 +33,12 @@ rtrim2 ptrim2 trim2 1k
 rtrim3 ptrim3 trim3 1k
 rtrim4 ptrim4 trim4 1k
 rtmode low tmode 1k
+rlow low low_range 1k
 
 * ---------------------------------------------------------------------------
 * Device and column loads
 * ---------------------------------------------------------------------------
-xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode low_range
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test oliwid
 
 * ammeters read the current into each pin

@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT / "python"))
 import oliwid_calc  # noqa: E402
 
 TARGET     = 2.0e-6
+LOW_TARGET = 2.0e-7
 T_REF      = 298.15
 SINKS      = 8
 READ_CODE  = 16
@@ -98,7 +99,7 @@ def _need(currents):
 # ---------------------------------------------------------------------------
 
 FIXTURE = """\
-.param code={code} tmode_level=1 en_level=1
+.param code={code} tmode_level=1 en_level=1 low_level=0
 .param vsup={{vdd}}
 .param vpin={{vsup}}
 vsupply vdd 0 {{vsup}}
@@ -106,6 +107,8 @@ ven en_src 0 {{vpin*en_level}}
 ren en_src en 1k
 vtm tm_src 0 {{vpin*tmode_level}}
 rtm tm_src tmode 1k
+vlow low_src 0 {{vpin*low_level}}
+rlow low_src low_range 1k
 vb0 b0_src 0 {{vpin*(floor(code/1)-2*floor(code/2))}}
 vb1 b1_src 0 {{vpin*(floor(code/2)-2*floor(code/4))}}
 vb2 b2_src 0 {{vpin*(floor(code/4)-2*floor(code/8))}}
@@ -118,7 +121,7 @@ rb3 b3_src trim3 1k
 rb4 b4_src trim4 1k
 vtest test_src 0 0.9
 rtest test_src test 1k
-xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode """ + " ".join(f"iout{k}" for k in range(SINKS)) + """ test oliwid
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode low_range """ + " ".join(f"iout{k}" for k in range(SINKS)) + """ test oliwid
 """
 
 def column_sinks(vpix="1.4"):
@@ -146,6 +149,11 @@ echo "reading_a = $&reading"
 def set_code_control(code, temp_c):
     """Apply the code and leave test mode. A reset restores the deck's own .temp, so the run's is set after it."""
     return f"alterparam code={code}\nalterparam tmode_level=0\nreset\nset temp={temp_c}\n"
+
+
+def range_control(low, temp_c):
+    """Select a range with the supply up; the code and the mismatch draw stay."""
+    return f"alterparam low_level={int(low)}\nreset\nset temp={temp_c}\n"
 
 
 def sinks_control(label, held=False):
@@ -279,45 +287,58 @@ def reread_check(log, reading):
 def mode_trim():
     reading, code = read_and_trim()
     control = read_control() + set_code_control(code, 25) + sinks_control("sinks")
+    control += range_control(True, 25) + sinks_control("low_sinks")
     log = run(deck(control), "trimmed")
     reread_check(log, reading)
     currents = rows(log, "sinks")[0]
+    low = rows(log, "low_sinks")[0]
     print(f"error_pct = {trimmed_error_pct(currents, TARGET):.4f}")
+    print(f"low_error_pct = {trimmed_error_pct(low, LOW_TARGET):.4f}")
 
 
 def mode_ptat():
     reading, code = read_and_trim()
     control = read_control() + set_code_control(code, 25)
-    for temp_c in PTAT_TEMPS:
-        control += f"set temp={temp_c}\n" + sinks_control(f"at{temp_c + 100}")
+    for prefix, low in (("at", False), ("low_at", True)):
+        control += range_control(low, 25)
+        for temp_c in PTAT_TEMPS:
+            control += f"set temp={temp_c}\n" + sinks_control(f"{prefix}{temp_c + 100}")
     log = run(deck(control), "ptat")
     reread_check(log, reading)
-    sweep = {temp_c: rows(log, f"at{temp_c + 100}")[0] for temp_c in PTAT_TEMPS}
-    print(f"error_pct = {ptat_error_pct(sweep):.4f}")
+    for prefix, name in (("at", "error_pct"), ("low_at", "low_error_pct")):
+        sweep = {temp_c: rows(log, f"{prefix}{temp_c + 100}")[0] for temp_c in PTAT_TEMPS}
+        print(f"{name} = {ptat_error_pct(sweep):.4f}")
 
 
 def swept_change(name, steps, held=False, axis=None, span=False):
-    """Trim, then compare every sink over a sweep with its value before the sweep.
+    """Trim, then compare every sink over a sweep with its value before the sweep, in both ranges.
 
     steps holds the control lines that set each point of the sweep. With axis,
-    a (name, values) pair, the swept currents also go to NAME.csv in the run
-    folder. With span, each sink is judged by (max - min) / min over the sweep
-    alone, since the point before the sweep lies inside it.
+    a (name, values) pair, the swept currents also go to NAME.csv and
+    NAME_low.csv in the run folder. With span, each sink is judged by
+    (max - min) / min over the sweep alone, since the point before the sweep
+    lies inside it. Returns the figures of the 2.0 uA and the 200 nA range.
     """
     reading, code = read_and_trim()
     temp_c = float(os.environ["SIGNOFF_TEMP"])
-    control = read_control() + set_code_control(code, temp_c) + sinks_control("nominal", held)
-    control += "".join(step + sinks_control("swept", held) for step in steps)
+    control = read_control() + set_code_control(code, temp_c)
+    for prefix, low in (("", False), ("low_", True)):
+        control += range_control(low, temp_c) + sinks_control(f"{prefix}nominal", held)
+        control += "".join(step + sinks_control(f"{prefix}swept", held) for step in steps)
     log = run(deck(control, held=held), name)
     reread_check(log, reading)
-    nominal, swept = rows(log, "nominal")[0], rows(log, "swept")
-    if len(swept) != len(steps):
-        raise BenchError(f"the {name} sweep lost a point")
-    if axis:
-        write_curve(name, axis, swept)
-    if span:
-        return max(span_pct([point[sink] for point in swept]) for sink in range(SINKS))
-    return max(spread_pct([point[sink] for point in swept], nominal[sink]) for sink in range(SINKS))
+    figures = []
+    for prefix in ("", "low_"):
+        nominal, swept = rows(log, f"{prefix}nominal")[0], rows(log, f"{prefix}swept")
+        if len(swept) != len(steps):
+            raise BenchError(f"the {name} sweep lost a point")
+        if axis:
+            write_curve(name + ("_low" if prefix else ""), axis, swept)
+        if span:
+            figures.append(max(span_pct([point[sink] for point in swept]) for sink in range(SINKS)))
+        else:
+            figures.append(max(spread_pct([point[sink] for point in swept], nominal[sink]) for sink in range(SINKS)))
+    return figures
 
 
 def write_curve(name, axis, swept):
@@ -333,13 +354,17 @@ def mode_supply():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     volts = [1.62 + 0.04 * step for step in range(10)]
     steps = [f"alterparam vsup={level:.3f}\nreset\nset temp={temp_c}\n" for level in volts]
-    print(f"change_pct = {swept_change('supply', steps, span=True):.4f}")
+    high, low = swept_change('supply', steps, span=True)
+    print(f"change_pct = {high:.4f}")
+    print(f"low_change_pct = {low:.4f}")
 
 
 def mode_compliance():
     volts = [0.4 + 0.1 * step for step in range(12)]
     steps = ["".join(f"alter vo{k} dc={level:.2f}\n" for k in range(SINKS)) for level in volts]
-    print(f"change_pct = {swept_change('compliance', steps, held=True, axis=('vout_v', volts)):.4f}")
+    high, low = swept_change('compliance', steps, held=True, axis=('vout_v', volts))
+    print(f"change_pct = {high:.4f}")
+    print(f"low_change_pct = {low:.4f}")
 
 
 def mode_ratio():
@@ -364,10 +389,12 @@ ven en_src 0 pwl(0 0 20u 0 20.02u {{vdd}})
 ren en_src en 1k
 vtm tm_src 0 pwl(0 0 20u 0 20.02u {{vdd}} {switch}u {{vdd}} {switch_end}u 0)
 rtm tm_src tmode 1k
+vlow low_src 0 0
+rlow low_src low_range 1k
 {trim_sources}
 vtest test_src 0 0.9
 rtest test_src test 1k
-xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode {sinks} test oliwid
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode low_range {sinks} test oliwid
 """
 
 

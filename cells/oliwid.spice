@@ -6,13 +6,15 @@
 .include oliwid_trim.spice
 .include oliwid_mirror.spice
 .include oliwid_test.spice
+.include oliwid_range.spice
 
-.subckt oliwid vdd vss en trim0 trim1 trim2 trim3 trim4 tmode iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test
+.subckt oliwid vdd vss en trim0 trim1 trim2 trim3 trim4 tmode low_range iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test
 
 xcore vdd vss en vbp vbpc t1 t2 t3 t4 t5 oliwid_core
 xtrim vdd vss trim0 trim1 trim2 trim3 trim4 s1 s2 s3 s4 s5 dn k0 k1 k2 k3 k4 oliwid_trim
-xmirror vdd vss vbp vbpc vbnc vtc dn k0 k1 k2 k3 k4 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test oliwid_mirror
+xmirror vdd vss vbp vbpc vbnc vtc vlr dn k0 k1 k2 k3 k4 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test oliwid_mirror
 xtest vdd vss en tmode vbnc vtc oliwid_test
+xrange vdd vss low_range vbnc vlr oliwid_range
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads between blocks
@@ -23,6 +25,7 @@ cwvbp vbp vss 15f
 cwvbpc vbpc vss 15f
 cwvbnc vbnc vss 10f
 cwvtc vtc vss 5f
+cwvlr vlr vss 5f
 * bank gate lines run about 100 um from the trim block to the mirror
 cwdn dn vss 10f
 cwk0 k0 vss 10f
