@@ -22,7 +22,8 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode low_range
 * their current out of i(vdd).
 ven    pen    0 pwl(0 0 10u {vdd})
 vtmode ptmode 0 0
-vlow   plow   0 0
+* low range from 200 us, after the first reading
+vlow   plow   0 pwl(0 0 200u 0 200.02u {vdd})
 vtrim0 ptrim0 0 0
 vtrim1 ptrim1 0 0
 vtrim2 ptrim2 0 0
@@ -58,20 +59,28 @@ rtest   ptest  test 1k
 .control
 set num_threads=1
 save i(vdd) iout0 xload0.line iout7 xload7.line
-tran 20n 200u 0 200n
+tran 20n 400u 0 200n
 
 * A dead loop draws almost nothing and would pass the limit. The sinks are
-* therefore checked before the figure is taken.
-let last = length(time) - 1
-let sink0 = (v(xload0.line)[last] - v(iout0)[last]) / 5k
-let sink7 = (v(xload7.line)[last] - v(iout7)[last]) / 5k
-if sink0 < 1.0e-6 or sink0 > 4.0e-6 or sink7 < 1.0e-6 or sink7 > 4.0e-6
-  echo Error: sinks 0 and 7 draw $&sink0 and $&sink7 A at the end with the loop off or broken
+* therefore checked before each figure is taken.
+let sink0 = (v(xload0.line) - v(iout0)) / 5k
+let sink7 = (v(xload7.line) - v(iout7)) / 5k
+meas tran high0 find sink0 at=199u
+meas tran high7 find sink7 at=199u
+meas tran low0 find sink0 at=399u
+meas tran low7 find sink7 at=399u
+if high0 < 1.0e-6 or high0 > 4.0e-6 or high7 < 1.0e-6 or high7 > 4.0e-6
+  echo Error: sinks 0 and 7 draw $&high0 and $&high7 A in the 2.0 uA range with the loop off or broken
+  quit 1
+end
+if low0 < 1.0e-7 or low0 > 4.0e-7 or low7 < 1.0e-7 or low7 > 4.0e-7
+  echo Error: sinks 0 and 7 draw $&low0 and $&low7 A in the low range with the loop off or broken
   quit 1
 end
 
 let supply = -1e6 * i(vdd)
 meas tran supply_ua avg supply from=180u to=200u
+meas tran low_supply_ua avg supply from=380u to=400u
 .endc
 
 .end
