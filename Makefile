@@ -109,6 +109,19 @@ mismatch: setup layout
 	$(PYTHON) scripts/mismatch_summary.py build/mismatch --benches $(MISMATCH_BENCHES) --corners $(CORNERS) > build/mismatch/summary.md
 	cat build/mismatch/summary.md
 
+# The trim and ptat benches read both ranges in every run, so make mismatch
+# covers their low-range rows. The range bench sweeps one range a run; this
+# target runs it in the low range, where its rows judge the 200 nA currents.
+mismatch-low: setup layout
+	@mkdir -p build/mismatch-low
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) range --corner $$corner --samples $(MISMATCH_SAMPLES) --at low=1 --out build/mismatch-low/range.$$corner \
+	    > build/mismatch-low/range.$$corner.log 2>&1; \
+	  echo "range $$corner, low range: status $$?"; \
+	done
+	$(PYTHON) scripts/mismatch_summary.py build/mismatch-low --benches range --corners $(CORNERS) > build/mismatch-low/summary.md
+	cat build/mismatch-low/summary.md
+
 # ---------------------------------------------------------------------------
 # Crossings, outside CI
 # ---------------------------------------------------------------------------
@@ -124,7 +137,7 @@ CROSSING_BENCHES := core_point range compliance test_ratio startup
 # one corner of each process, resistor and supply set, for the trim at 25 C and the PTAT sweep
 CROSSING_SETS := ss_cold ff_low_1v62_hot ss_low_1v62_cold ss_low_1v98_cold ff_high_1v62_cold ff_high_1v98_cold
 
-.PHONY: crossings
+.PHONY: crossings mismatch-low
 
 # Every run goes on after a failure so that the log holds them all. The
 # target fails at the end if any run failed or missed a binding row.

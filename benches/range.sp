@@ -7,7 +7,8 @@ Oliwid trim range
 .include column_load.sp
 
 .param vdd=1.8
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
+* low=1 runs the sweep in the 200 nA range, outside CI (make mismatch-low)
+.param low=0
 
 * ---------------------------------------------------------------------------
 * Device under test
@@ -21,12 +22,12 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode low_range
 * ---------------------------------------------------------------------------
 ven    pen    0 {vdd}
 vtmode ptmode 0 0
-vlow   plow   0 0
-vtrim0 ptrim0 0 {bit0*vdd}
-vtrim1 ptrim1 0 {bit1*vdd}
-vtrim2 ptrim2 0 {bit2*vdd}
-vtrim3 ptrim3 0 {bit3*vdd}
-vtrim4 ptrim4 0 {bit4*vdd}
+vlow   plow   0 {low*vdd}
+vtrim0 ptrim0 0 0
+vtrim1 ptrim1 0 0
+vtrim2 ptrim2 0 0
+vtrim3 ptrim3 0 0
+vtrim4 ptrim4 0 0
 ren    pen    en    1k
 rtmode ptmode tmode 1k
 rlow   plow   low_range 1k
@@ -72,8 +73,9 @@ optran 1 1 1 1u 2m 0
 * ---------------------------------------------------------------------------
 * All 32 codes run in one session to keep the mismatch draw fixed. The pin
 * sources are altered in place, which needs no reset of the circuit.
-let target = 2.0e-6
 let supply = @vvdd[dc]
+let scale = 1 - 0.9 * (@vlow[dc] gt 0.5 * supply)
+let target = 2.0e-6 * scale
 let sink = vector(256)
 let code = 0
 while code < 32
@@ -88,7 +90,7 @@ while code < 32
   * loop check
   foreach k 0 1 2 3 4 5 6 7
     let current = i(vsink$k)
-    if current < 0.5e-6 or current > 6.0e-6
+    if current < 0.5e-6 * scale or current > 6.0e-6 * scale
       echo Error: sink $k draws $&current A at code $&code with the loop off or broken
       quit 1
     end

@@ -79,11 +79,14 @@ def from_samples(row, spec, values):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder", type=pathlib.Path)
-    parser.add_argument("--limits", type=pathlib.Path, default=pathlib.Path("signoff/oliwid.limits.toml"))
+    parser.add_argument("--limits", type=pathlib.Path, nargs="+",
+                        default=[pathlib.Path("signoff/oliwid.limits.toml"), pathlib.Path("signoff/oliwid.toml")])
     parser.add_argument("--benches", nargs="+", default=["trim", "range", "ptat"])
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ff_hot"])
     arguments = parser.parse_args()
-    limits = tomllib.loads(arguments.limits.read_text())
+    limits = {"spec": []}
+    for path in arguments.limits:
+        limits["spec"] += tomllib.loads(path.read_text()).get("spec", [])
 
     table = ["| Row | Corner | Netlist | Worst | Limit | Samples | Outside | Verdict |",
              "|-----|--------|---------|-------|-------|---------|---------|---------|"]
