@@ -152,3 +152,25 @@ def test_curve_refuses_a_lost_point(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         trimmed.write_curve("compliance", ("vout_v", [0.4, 1.5]), [[1.0e-6] * trimmed.SINKS])
+
+
+# ---------------------------------------------------------------------------
+# Low range
+# ---------------------------------------------------------------------------
+
+def test_low_range_error_against_200_na():
+    assert trimmed.LOW_TARGET == pytest.approx(2.0e-7)
+    assert trimmed.trimmed_error_pct([2.0e-7, 2.08e-7], trimmed.LOW_TARGET) == pytest.approx(4.0)
+    assert trimmed.trimmed_error_pct([2.08e-7, 2.0e-7], trimmed.LOW_TARGET) == pytest.approx(4.0)
+
+
+def test_low_range_rows_read_apart():
+    log = "nominal 1 2\nlow_nominal 3 4\nswept 5 6\nlow_swept 7 8\nlow_swept 9 10\n"
+    assert trimmed.rows(log, "nominal", width=2) == [[1.0, 2.0]]
+    assert trimmed.rows(log, "low_nominal", width=2) == [[3.0, 4.0]]
+    assert trimmed.rows(log, "low_swept", width=2) == [[7.0, 8.0], [9.0, 10.0]]
+
+
+def test_range_control_keeps_the_temperature():
+    assert trimmed.range_control(True, -40) == "alterparam low_level=1\nreset\nset temp=-40\n"
+    assert trimmed.range_control(False, 85.0) == "alterparam low_level=0\nreset\nset temp=85.0\n"
