@@ -84,25 +84,64 @@ xnd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.122 as=0.122 pd=1
 * ---------------------------------------------------------------------------
 * Sinks: 118 um2 at gm/I of 7 to 11, for the trim cover at 300 samples; cascodes near weak inversion
 * ---------------------------------------------------------------------------
-xs0 ys0 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xs0 ys0 ngate vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc0 iout0 vbnc ys0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1 ys1 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xs1 ys1 ngate vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc1 iout1 vbnc ys1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs2 ys2 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xs2 ys2 ngate vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc2 iout2 vbnc ys2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs3 ys3 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xs3 ys3 ngate vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc3 iout3 vbnc ys3 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs4 ys4 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xs4 ys4 ngate vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc4 iout4 vbnc ys4 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs5 ys5 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xs5 ys5 ngate vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc5 iout5 vbnc ys5 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs6 ys6 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xs6 ys6 ngate vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc6 iout6 vbnc ys6 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs7 ys7 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xs7 ys7 ngate vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc7 iout7 vbnc ys7 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * test copy, switched at its cascode gate so nothing sits in series with it
-xst yst nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xst yst ngate vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xct test vtc yst vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---------------------------------------------------------------------------
+* Gate line filter and cascode bypass
+* ---------------------------------------------------------------------------
+* Two RC sections between the reference diode and the sinks' gates keep
+* supply ripple and the reference's noise above about 10 kHz off the columns.
+* One section alone cannot meet the 1 MHz rejection and settle within 50 us
+* at ss_cold, because the reference current must charge the capacitance.
+* Each section: five res_high_po units of 0.35 x 20 um (about 105 kOhm at tt)
+* and four nfet_01v8 gates of 20 x 20 um (about 10 pF at 0.6 V). No DC
+* current flows through the resistors, so the sinks keep their ratio.
+xrf0 nref nf1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf1 nf1 nf2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf2 nf2 nf3 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf3 nf3 nf4 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf4 nf4 nmid vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf5 nmid ng1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf6 ng1 ng2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf7 ng2 ng3 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf8 ng3 ng4 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrf9 ng4 ngate vss sky130_fd_pr__res_high_po w=0.35 l=20
+xcm0 vss nmid vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcm1 vss nmid vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcm2 vss nmid vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcm3 vss nmid vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcf0 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcf1 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcf2 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcf3 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* vbnc ripple reaches the sinks' drains through their cascodes, so vbnc gets
+* about 5 pF of its own; it also holds vbnc when the range switch charges vlr
+xcb0 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcb1 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcb2 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcb3 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcb4 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcb5 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcb6 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcb7 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends oliwid_mirror
