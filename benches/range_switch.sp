@@ -61,7 +61,7 @@ rtest test 0 1meg
 
 .control
 set num_threads=1
-save time v(vdd) v(low_range) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+save time v(vdd) v(low_range) v(xdut.vbnc) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 set wr_singlescale
 set wr_vecnames
 
@@ -110,6 +110,10 @@ foreach k 0 1 2 3 4 5 6 7
     let high_ratio = final / start
   end
 end
+* the range switch charges the added cascode gates from vbnc
+let vbnc = v(xdut.vbnc)
+let dip = vbnc[0] - vecmin(vbnc)
+set dip = $&dip
 set to_low = $&to_low
 set to_high = $&to_high
 set low_ratio = $&low_ratio
@@ -157,7 +161,8 @@ let low_ratio = $low_ratio
 let return_ratio = $high_ratio
 let low_start_us = 1e6 * start_settle
 let low_final_pct = 100 * start_low
-print settle_us to_low_us to_high_us low_ratio return_ratio low_start_us low_final_pct
+let vbnc_dip_mv = 1e3 * $dip
+print settle_us to_low_us to_high_us low_ratio return_ratio vbnc_dip_mv low_start_us low_final_pct
 .endc
 
 .end
