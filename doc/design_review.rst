@@ -13,7 +13,8 @@ The table below keeps each finding of the review of the plan (R0 to R6),
 each case of the second review that held (S1, S2) and each finding of the
 review of the first circuit (V1 to V3), and the findings of the review of
 the drawn core and the model (T0, W1 to W5) and of the plan of the trim law
-with a reference bank (T1 to T6). Every figure named under "Covered by"
+with a reference bank (T1 to T6), and of the plan of the 200 nA range
+(L1 to L6). Every figure named under "Covered by"
 comes from the sign-off run ``signoff run signoff/oliwid.toml`` at commit
 12ea015, in which the core is the extracted layout and the other blocks are
 their schematics, unless the row says otherwise.
@@ -259,6 +260,64 @@ their schematics, unless the row says otherwise.
      - Low
      - The supply row reports (max − min)/min over its sweep.
      - ``supply.change_pct``: 0.16 % at worst (ss_cold, −40 °C, b82d8fe).
+   * - L1
+     - Supply rejection at 1 MHz misses its 1 %/V goal in both ranges: 6.5
+       and 15.4 %/V at tt, 11.0 and 22.0 %/V at ss_cold, 4.8 and 14.0 %/V at
+       ff_hot (2.0 µA and 200 nA). vbp lags vdd at 1 MHz, the diode node's
+       pole is wider with ten units on it, and vbnc carries about 0.15 V per
+       volt of supply to the sinks' drains.
+     - High
+     - Two RC sections on the sinks' gate line (res_high_po and nfet_01v8
+       gates) and about 5 pF of nfet_01v8 gate on vbnc
+       (``doc/notes/gate-line-filter.md``).
+     - ``psrr.psrr_1mhz_pct_v`` and ``psrr.low_psrr_1mhz_pct_v`` at tt and
+       ss_cold (rows supply_rejection and low_supply_rejection).
+   * - L2
+     - The common noise of the sinks, 1 Hz to 1 MHz, is 0.070 % to 0.072 %
+       in the low range against a goal of 0.05 %, and 0.047 % to 0.049 % in
+       the 2.0 µA range.
+     - Medium
+     - The filter of L1.
+     - ``noise.common_rms_pct`` and ``noise.low_common_rms_pct`` at tt and
+       ss_cold (rows common_noise and low_common_noise).
+   * - L3
+     - Switching to the low range charges the nine added cascode gates from
+       vbnc, which falls from 0.95 to 0.62 V at ss_cold and the sinks
+       briefly reverse (−51 nA). They settle within 1 µs, so no row fails.
+     - Low
+     - The bypass on vbnc of L1.
+     - ``range_switch.vbnc_dip_mv`` and ``range_switch.settle_us`` at every
+       corner.
+   * - L4
+     - The start-up and supply-current benches cannot judge the low range:
+       ``startup.sp`` calls a sink below a tenth of the 2.0 µA line dead,
+       and ``idd.sp`` stops unless the sinks draw 1 to 4 µA. Started in the
+       low range at ss_cold, −40 °C, the part settles in 27.4, 21.1 and
+       15.4 µs at codes 0, 16 and 31.
+     - Low
+     - ``idd.sp`` reads both ranges with limits scaled to each. The
+       ``range_switch`` deck also ramps the supply with low_range high at
+       code 0, the slowest of the three codes.
+     - ``idd.low_supply_ua`` at tt, ``range_switch.low_start_us`` and
+       ``range_switch.low_final_pct`` at every corner (rows
+       low_supply_current, low_startup_settle, low_startup_alive).
+   * - L5
+     - The model has no low_range pin and the model bench does not measure
+       the low range, so its row cannot run.
+     - Low
+     - The model takes low_range and a ratio fitted from transistor runs at
+       the same corner.
+     - ``model.low_error_pct`` at every corner (row low_model_agreement).
+   * - L6
+     - The plan's accuracy argument used the wrong basis: the units run in
+       moderate inversion (gm/I 19.4 /V at 25 °C), nref moves 134 to 203 mV
+       between ranges, and at ss_cold the 200 nA error has σ 0.88 % over
+       30 samples, so a 300-sample run lands near 3.5 % against 4 %.
+     - Low
+     - The plan's figures are corrected in ``doc/notes/low-range.md`` and
+       the low range's trim row is run at 300 samples at every corner
+       before the sizes are kept.
+     - ``trim.low_error_pct`` at 300 samples, ``make mismatch``.
 
 2 What was run
 ==============

@@ -31,9 +31,10 @@ only its split changes.
 ### 1.1 Accuracy
 
 The ratio rests on the matching of the sink against the ten reference units.
-At 200 nA a unit runs near weak inversion (gm/I about 22 /V against 9 /V at
-2.0 µA), so the threshold mismatch of a unit (0.31 mV for 118 µm²) moves the
-low-range current about 2.4 times more than the 2.0 µA one. A first run of
+At 200 nA a unit runs in moderate inversion (gm/I about 19 /V at 25 °C and
+24 /V at −40 °C, against 9 to 12 /V at 2.0 µA), so the threshold mismatch
+of a unit (0.31 mV for 118 µm²) moves the low-range current about twice as
+much as the 2.0 µA one. A first run of
 the trim bench at tt with 30 samples (extracted core, other blocks as
 schematics, first cut of this plan) gave:
 
@@ -43,18 +44,22 @@ schematics, first cut of this plan) gave:
 | 2.0 µA sinks after trim against 2.0 µA    | mean −0.20 %, σ 0.56 % |
 | 200 nA sinks against 200 nA               | mean −0.12 %, σ 0.84 %, worst 2.22 % |
 
-At 300 samples, 2400 sinks, the worst reading lies near 3.5 σ, so about
-3.0 % at tt. At −40 °C UT falls and gm/I rises by about 28 %, so the ss_cold
-worst is expected near 3.5 %, inside the 4 % row with little margin. If the
-300-sample run misses, the sink and reference units grow in area at the same
-W/L, which keeps the 2.0 µA headroom and lowers σ as 1/√area.
+At 300 samples, 2400 sinks, the worst reading lies near 3.5 σ. At ss_cold
+the 30-sample run gave σ 0.88 % and a mean of −0.37 %, so the worst of 300
+samples was expected near 3.5 %, inside the 4 % row with little margin. The
+row is judged at 25 °C, so the ss_cold corner's −40 °C does not enter. If the
+300-sample run had missed, the sink and reference units would have grown in
+area at the same W/L, which keeps the 2.0 µA headroom and lowers σ as
+1/√area. It gave 3.09 % (section 2), so the units keep their size.
 
 ### 1.2 Headroom
 
 In the low range the cascodes run at a tenth of the current, so their gate
-to source voltage falls by about n·UT·ln 10 (70 to 90 mV) and the sinks'
-own drains sit that much higher. The cascodes still keep more than 0.1 V at
-a 0.4 V pin. The first run of the compliance bench at ss_cold gave 0.04 %
+to source voltage falls and the sinks' own drains sit 72 to 100 mV higher.
+At −40 °C the cascodes still keep more than 0.1 V at a 0.4 V pin. At 85 °C
+the drains sit at 0.46 to 0.47 V, above a 0.4 V pin, which compliance at
+ff_hot shows as 0.37 % (0.23 % at 2.0 µA); the compliance row is set at
+ss_cold. The first run of the compliance bench at ss_cold gave 0.04 %
 in the low range (0.06 % at 2.0 µA), and the supply bench at tt, −40 °C,
 0.13 % (0.14 % at 2.0 µA).
 
@@ -63,11 +68,11 @@ in the low range (0.06 % at 2.0 µA), and the supply bench at tt, −40 °C,
 The loop and its start-up are not touched, and `low_range` changes only the
 split of the reference current, so the loop starts as today in either range.
 The start-up bench is run in both ranges. When `low_range` toggles with the
-supply up, `nref` moves by about 80 mV. Its load is the gate area of
-nine sinks, TEST and ten reference units (about 2 200 µm², near 13 pF),
-driven by the reference units' transconductance (about 60 µS at 2.0 µA in
-total), so the time constant is near 0.2 µs and the sinks settle well inside
-the 50 µs row. The switch of `vlr` charges nine 4 µm² cascode gates only.
+supply up, `nref` moves by 134 mV (ss_cold, −40 °C) to 203 mV (ff_hot,
+85 °C). Its load is the gate area of the ten reference units and, through
+the gate line filter (section 2), of nine sinks and TEST, driven by the
+diode's transconductance (17.8 µS with one unit at 2.0 µA, 39 µS with ten
+at 200 nA).
 
 ### 1.4 Rows
 
@@ -78,3 +83,20 @@ low_error_pct, `supply` and `compliance` low_change_pct, `idd` the
 low-range supply current and `model` the model against the transistors in
 the low range. A new deck `range_switch` toggles the pin both ways with the
 supply up. Noise and supply rejection get decks of their own.
+
+## 2 Review and changes
+
+The plan was reviewed by reading and short single-corner runs on the first
+circuit. Its findings are rows L1 to L6 of `doc/design_review.rst`. Two of
+them changed the circuit. The supply rejection at 1 MHz missed its goal in
+both ranges and the common noise missed it in the low range, so the sinks
+and TEST now take their gates through a filter of two RC sections, and vbnc
+has a bypass capacitor (`doc/notes/gate-line-filter.md`). The same bypass
+holds vbnc when the range switch charges the added cascode gates, which
+pulled it from 0.95 to 0.62 V without it.
+
+The low range's trim row was run at 300 samples at ss_cold before the unit
+size was kept (`signoff sim signoff/oliwid.toml trim --corner ss_cold
+--samples 300`, commit 2936144, before the filter, which carries no DC
+current). The worst of 2400 sinks was 3.09 % in the low range and 2.05 % at
+2.0 µA.
