@@ -5,7 +5,7 @@
 """Usage:
 
     python3 benches/model.py agreement
-    python3 benches/model.py sweep --params FILE --out CSV
+    python3 benches/model.py sweep --params FILE --out CSV [--low-range]
 
 agreement runs under signoff as a command bench. Any failed simulation,
 missing value or Icarus error exits non-zero.
@@ -48,26 +48,29 @@ SUPPLY_TEMPS = (-40.0, 0.0, 25.0, 55.0, 85.0)
 SWEEP_TEMPS  = tuple(range(-40, 86, 5))
 
 # Parameters of the loop law that the fit sets; the rest come from the design constants
-FITTED = ("I_READ", "P", "Q", "P_T", "P_TT", "Q_T", "Q_TT", "M", "M_CURVE", "K_VDD", "TEST_GAIN", "TEMP_C")
+FITTED     = ("I_READ", "P", "Q", "P_T", "P_TT", "Q_T", "Q_TT", "M", "M_CURVE", "K_VDD", "TEST_GAIN", "TEMP_C")
+LOW_FITTED = ("LOW_RATIO", "LOW_RATIO_T", "LOW_RATIO_TT")
 
 
 # ---------------------------------------------------------------------------
 # Transistor points
 # ---------------------------------------------------------------------------
 
-def point_control(label, code, vdd, temp_c):
+def point_control(label, code, vdd, temp_c, low=False):
     """One operating point in test mode: the eight sinks, then TEST."""
-    lines = [f"alterparam code={code}", "alterparam tmode_level=1", f"alterparam vsup={vdd:.4f}",
-             "reset", f"set temp={temp_c:g}", "op"]
+    lines = [f"alterparam code={code}", "alterparam tmode_level=1", f"alterparam vsup={vdd:.4f}"]
+    if low:
+        lines.append("alterparam low_level=1")
+    lines += ["reset", f"set temp={temp_c:g}", "op"]
     lines += [f"let s{k} = i(vo{k})" for k in range(SINKS)]
     lines.append("let copy = -i(vtest)")
     lines.append(f'echo "{label}" ' + " ".join(f"$&s{k}" for k in range(SINKS)) + " $&copy")
     return "\n".join(lines) + "\n"
 
 
-def simulate(points, name):
-    """Sinks and TEST at each (code, vdd, temp_c), from one ngspice session."""
-    control = "".join(point_control(f"point{index}", *point) for index, point in enumerate(points))
+def simulate(points, name, low=False):
+    """Sinks and TEST at each (code, vdd, temp_c), from one ngspice session in one range."""
+    control = "".join(point_control(f"point{index}", *point, low=low) for index, point in enumerate(points))
     log = trimmed.run(trimmed.deck(control), name)
     results = []
     for index in range(len(points)):
@@ -104,6 +107,11 @@ def fit_points():
     points["low"] = (READ_CODE, VDD_ENDS[0], TEMP_READ)
     points["high"] = (READ_CODE, VDD_ENDS[1], TEMP_READ)
     return points
+
+
+def fit_low_points():
+    """Low-range fit points by name: the read code at each fit temperature, paired with fit points of the same name."""
+    return {f"read{temp_c:g}": (READ_CODE, VDD_READ, temp_c) for temp_c in FIT_TEMPS}
 
 
 def check_points():
@@ -174,6 +182,29 @@ def fit(measured, corner_temp, constants):
             "TEMP_C": float(corner_temp)}
 
 
+def fit_low(measured, measured_low):
+    """Low-range parameters from the read code in both ranges at each fit temperature.
+
+    The low range is the same sink law times LOW_RATIO (1 + LOW_RATIO_T dT +
+    LOW_RATIO_TT dT^2), so the ratio of the two ranges at the read code is
+    taken at 25 C and its two terms are solved exactly from -20 and 70 C.
+    """
+    ratios = {}
+    for temp_c in FIT_TEMPS:
+        name = f"read{temp_c:g}"
+        if name not in measured or name not in measured_low:
+            raise BenchError(f"the low-range fit has no point {name} in both ranges")
+        high, low = measured[name][0], measured_low[name][0]
+        trimmed._need(list(high) + list(low))
+        ratios[temp_c] = mean(low) / mean(high)
+
+    ratio = ratios[TEMP_READ]
+    others = [temp_c for temp_c in FIT_TEMPS if temp_c != TEMP_READ]
+    warm = [(temp_c - TEMP_READ, (temp_c - TEMP_READ) ** 2) for temp_c in others]
+    slope, curve = solve(warm, [ratios[temp_c] / ratio - 1 for temp_c in others])
+    return {"LOW_RATIO": ratio, "LOW_RATIO_T": slope, "LOW_RATIO_TT": curve}
+
+
 def design_parameters(constants):
     """Resistor string and bank of the model, from the calculator's constants."""
     values = {"RBASE": constants["rbase"], "RLSB": constants["rlsb"]}
@@ -190,7 +221,7 @@ def design_parameters(constants):
 TESTBENCH = """\
 module model_points;
     real vdd, vss;
-    logic en, tmode;
+    logic en, tmode, low_range;
     logic [4:0] code;
 {wires}
 {instances}
@@ -198,6 +229,7 @@ module model_points;
         vss = 0.0;
         en = 1'b1;
         tmode = 1'b1;
+        low_range = 1'b0;
 {steps}
         $finish;
     end
@@ -216,7 +248,7 @@ def overrides(parameters, temp_c=None):
 def instance(parameters, tag, temp_c=None):
     outputs = ", ".join(f".iout{k}(iout{k}_{tag})" for k in range(SINKS))
     return (f"    oliwid #({overrides(parameters, temp_c)}) dut_{tag} (\n"
-            f"        .vdd(vdd), .vss(vss), .en(en), .tmode(tmode),\n"
+            f"        .vdd(vdd), .vss(vss), .en(en), .tmode(tmode), .low_range(low_range),\n"
             f"        .trim0(code[0]), .trim1(code[1]), .trim2(code[2]), .trim3(code[3]), .trim4(code[4]),\n"
             f"        {outputs}, .test(test_{tag}));\n")
 
@@ -249,18 +281,18 @@ def icarus(source, folder, name):
     return done.stdout
 
 
-def model_points(parameters, points, folder):
-    """Model sinks and TEST at each (code, vdd, temp_c), one instance for each temperature."""
+def model_points(parameters, points, folder, low=False):
+    """Model sinks and TEST at each (code, vdd, temp_c) in one range, one instance for each temperature."""
     temps = sorted({temp_c for _, _, temp_c in points})
     tags = {temp_c: f"t{index}" for index, temp_c in enumerate(temps)}
-    steps = []
+    steps = [f"        low_range = 1'b{int(low)};"]
     for index, (code, vdd, temp_c) in enumerate(points):
         steps += [f"        vdd = {vdd!r};", f"        code = 5'd{code};", "        #1;",
                   display(f"point{index}", tags[temp_c])]
     source = TESTBENCH.format(wires="\n".join(wires(tag) for tag in tags.values()),
                               instances="".join(instance(parameters, tag, temp_c) for temp_c, tag in tags.items()),
                               steps="\n".join(steps))
-    output = icarus(source, folder, "model_points")
+    output = icarus(source, folder, "model_points_low" if low else "model_points")
     results = []
     for index in range(len(points)):
         found = trimmed.rows(output, f"point{index}", width=SINKS + 1)
@@ -299,67 +331,87 @@ def write_checks(path, points, transistors, model, errors):
     path.write_text("\n".join(lines) + "\n")
 
 
+def measure(points, name, low=False):
+    names = list(points)
+    return dict(zip(names, simulate([points[key] for key in names], name, low)))
+
+
+def judge(parameters, folder, low=False):
+    """Transistors against the model at the check points of one range; prints the worst point and figure."""
+    prefix, suffix = ("low_", "_low") if low else ("", "")
+    checks = check_points()
+    transistors = simulate(checks, f"model_check{suffix}", low)
+    model = model_points(parameters, checks, folder, low)
+    errors = point_errors(transistors, model)
+    write_checks(folder / f"model_check{suffix}.csv", checks, transistors, model, errors)
+
+    worst = errors.index(max(errors))
+    code, vdd, temp_c = checks[worst]
+    print(f"{prefix}worst_code = {code}")
+    print(f"{prefix}worst_vdd = {vdd:g}")
+    print(f"{prefix}worst_temp_c = {temp_c:g}")
+    print(f"{prefix}error_pct = {error_pct(transistors, model):.4f}")
+
+
 def mode_agreement():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     constants = law.load_constants()
 
-    points = fit_points()
-    names = list(points)
-    measured = dict(zip(names, simulate([points[name] for name in names], "model_fit")))
+    # fit in both ranges
+    measured = measure(fit_points(), "model_fit")
+    measured_low = measure(fit_low_points(), "model_fit_low", low=True)
     parameters = fit(measured, corner_temp, constants)
+    parameters.update(fit_low(measured, measured_low))
     parameters.update(design_parameters(constants))
     (folder / "model_params.json").write_text(json.dumps(parameters, indent=2) + "\n")
-    for key in FITTED:
+    for key in FITTED + LOW_FITTED:
         print(f"fit_{key.lower()} = {parameters[key]:.6g}")
 
-    checks = check_points()
-    transistors = simulate(checks, "model_check")
-    model = model_points(parameters, checks, folder)
-    errors = point_errors(transistors, model)
-    write_checks(folder / "model_check.csv", checks, transistors, model, errors)
-
-    worst = errors.index(max(errors))
-    code, vdd, temp_c = checks[worst]
-    print(f"worst_code = {code}")
-    print(f"worst_vdd = {vdd:g}")
-    print(f"worst_temp_c = {temp_c:g}")
-    print(f"error_pct = {error_pct(transistors, model):.4f}")
+    # checks, 2.0 uA range then 200 nA range
+    judge(parameters, folder)
+    judge(parameters, folder, low=True)
 
 
 # ---------------------------------------------------------------------------
 # Sweep for the datasheet
 # ---------------------------------------------------------------------------
 
-def mode_sweep(params_path, out_path):
+def mode_sweep(params_path, out_path, low_range=False):
     try:
         parameters = json.loads(pathlib.Path(params_path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise BenchError(f"cannot read the parameters {params_path}: {error}") from None
-    missing = [key for key in FITTED if key not in parameters]
+    if not isinstance(parameters, dict):
+        raise BenchError(f"the parameters {params_path} are no table")
+    missing = [key for key in FITTED + (LOW_FITTED if low_range else ()) if key not in parameters]
     if missing:
         raise BenchError(f"the parameters lack {', '.join(missing)}")
 
+    ranges = (0, 1) if low_range else (0,)
     instances = "".join(instance(parameters, f"t{index}", temp_c) for index, temp_c in enumerate(SWEEP_TEMPS))
     declared = "\n".join(wires(f"t{index}") for index in range(len(SWEEP_TEMPS)))
     steps = []
-    for vdd in (VDD_ENDS[0], VDD_READ, VDD_ENDS[1]):
-        for code in range(law.LAST_CODE + 1):
-            steps += [f"        vdd = {vdd!r};", f"        code = 5'd{code};", "        #1;"]
-            steps += [display(f"v{vdd}_c{code}_t{index}", f"t{index}") for index in range(len(SWEEP_TEMPS))]
+    for low in ranges:
+        steps.append(f"        low_range = 1'b{low};")
+        for vdd in (VDD_ENDS[0], VDD_READ, VDD_ENDS[1]):
+            for code in range(law.LAST_CODE + 1):
+                steps += [f"        vdd = {vdd!r};", f"        code = 5'd{code};", "        #1;"]
+                steps += [display(f"r{low}_v{vdd}_c{code}_t{index}", f"t{index}") for index in range(len(SWEEP_TEMPS))]
     source = TESTBENCH.format(wires=declared, instances=instances, steps="\n".join(steps))
 
     with tempfile.TemporaryDirectory() as scratch:
         output = icarus(source, pathlib.Path(scratch), "model_sweep")
 
-    lines = ["temp_c,vdd,code,iout_a,test_a"]
-    for vdd in (VDD_ENDS[0], VDD_READ, VDD_ENDS[1]):
-        for code in range(law.LAST_CODE + 1):
-            for index, temp_c in enumerate(SWEEP_TEMPS):
-                values = trimmed.rows(output, f"v{vdd}_c{code}_t{index}", width=SINKS + 1)[0]
-                if any(not math.isfinite(number) for number in values):
-                    raise BenchError(f"the model gave no number at {temp_c} C, {vdd} V, code {code}")
-                lines.append(f"{temp_c},{vdd},{code},{values[0]:.6e},{values[SINKS]:.6e}")
+    lines = ["temp_c,vdd,code,iout_a,test_a,low_range"]
+    for low in ranges:
+        for vdd in (VDD_ENDS[0], VDD_READ, VDD_ENDS[1]):
+            for code in range(law.LAST_CODE + 1):
+                for index, temp_c in enumerate(SWEEP_TEMPS):
+                    values = trimmed.rows(output, f"r{low}_v{vdd}_c{code}_t{index}", width=SINKS + 1)[0]
+                    if any(not math.isfinite(number) for number in values):
+                        raise BenchError(f"the model gave no number at {temp_c} C, {vdd} V, code {code}")
+                    lines.append(f"{temp_c},{vdd},{code},{values[0]:.6e},{values[SINKS]:.6e},{low}")
     pathlib.Path(out_path).write_text("\n".join(lines) + "\n")
 
 
@@ -370,12 +422,13 @@ def main(arguments):
     sweep = modes.add_parser("sweep")
     sweep.add_argument("--params", required=True)
     sweep.add_argument("--out", required=True)
+    sweep.add_argument("--low-range", action="store_true", help="add the 200 nA range after the 2.0 uA range")
     options = parser.parse_args(arguments)
     try:
         if options.mode == "agreement":
             mode_agreement()
         else:
-            mode_sweep(options.params, options.out)
+            mode_sweep(options.params, options.out, options.low_range)
     except (BenchError, law.CalcError, KeyError, OSError) as error:
         print(f"model.py: error: {error}", file=sys.stderr)
         return 1

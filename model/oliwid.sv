@@ -16,6 +16,11 @@ module oliwid #(
     parameter real K_VDD        = 0.0,      // 1/V, relative change with the supply
     parameter real TEST_GAIN    = 1.0,      // TEST copy against one sink
 
+    // 200 nA range, one of ten reference units by design
+    parameter real LOW_RATIO    = 0.1,      // low range against the 2.0 uA range at T_READ_C
+    parameter real LOW_RATIO_T  = 0.0,      // 1/K, relative change of LOW_RATIO with temperature
+    parameter real LOW_RATIO_TT = 0.0,      // 1/K^2
+
     // operating temperature
     parameter real TEMP_C       = 25.0,
 
@@ -43,6 +48,7 @@ module oliwid #(
     input  logic trim3,
     input  logic trim4,
     input  logic tmode,
+    input  logic low_range,
     output real  iout0,
     output real  iout1,
     output real  iout2,
@@ -100,23 +106,37 @@ module oliwid #(
     endfunction
 
     // -----------------------------------------------------------------------
-    // Enable, trim word and test mode
+    // Low range against the 2.0 uA range
     // -----------------------------------------------------------------------
-    // A real cannot hold x, so an unknown enable or trim word shows as NaN on
-    // every output. An unknown tmode reaches TEST alone, because the sinks do
-    // not depend on it. A low enable turns every output off whatever the rest.
+    function automatic real low_ratio();
+        real warm;
+
+        warm = TEMP_C - T_READ_C;
+        return LOW_RATIO * (1.0 + LOW_RATIO_T * warm + LOW_RATIO_TT * warm * warm);
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Enable, trim word, range and test mode
+    // -----------------------------------------------------------------------
+    // A real cannot hold x, so an unknown enable, trim word or range shows as
+    // NaN on every output. An unknown tmode reaches TEST alone, because the
+    // sinks do not depend on it. A low enable turns every output off whatever
+    // the rest.
     localparam real NAN = 0.0 / 0.0;
 
     logic [4:0] code;
     logic       word_known;
+    logic       range_known;
     real        sink;
     real        copy;
 
-    assign code       = {trim4, trim3, trim2, trim1, trim0};
-    assign word_known = (^code !== 1'bx);
+    assign code        = {trim4, trim3, trim2, trim1, trim0};
+    assign word_known  = (^code !== 1'bx);
+    assign range_known = (low_range === 1'b0 || low_range === 1'b1);
 
-    assign sink = (en === 1'b0)                 ? 0.0
-                : (en !== 1'b1 || !word_known)  ? NAN
+    assign sink = (en === 1'b0)                                ? 0.0
+                : (en !== 1'b1 || !word_known || !range_known) ? NAN
+                : (low_range === 1'b1)                         ? low_ratio() * sink_current(vdd - vss, code)
                 : sink_current(vdd - vss, code);
 
     assign copy = (en === 1'b0)                 ? 0.0

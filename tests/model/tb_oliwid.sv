@@ -9,6 +9,7 @@ module tb_oliwid;
     logic       en;
     logic [4:0] trim;
     logic       tmode;
+    logic       low_range;
     real        iout [8];
     real        test;
 
@@ -21,7 +22,7 @@ module tb_oliwid;
     real        cold_test;
 
     oliwid dut (
-        .vdd(vdd), .vss(vss), .en(en), .tmode(tmode),
+        .vdd(vdd), .vss(vss), .en(en), .tmode(tmode), .low_range(low_range),
         .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4]),
         .iout0(iout[0]), .iout1(iout[1]), .iout2(iout[2]), .iout3(iout[3]),
         .iout4(iout[4]), .iout5(iout[5]), .iout6(iout[6]), .iout7(iout[7]),
@@ -30,7 +31,7 @@ module tb_oliwid;
 
     // loop law held flat, so that the bank alone sets the code law
     oliwid #(.P(0.0), .Q(0.0)) bank_dut (
-        .vdd(vdd), .vss(vss), .en(en), .tmode(tmode),
+        .vdd(vdd), .vss(vss), .en(en), .tmode(tmode), .low_range(low_range),
         .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4]),
         .iout0(bank_iout[0]), .iout1(bank_iout[1]), .iout2(bank_iout[2]), .iout3(bank_iout[3]),
         .iout4(bank_iout[4]), .iout5(bank_iout[5]), .iout6(bank_iout[6]), .iout7(bank_iout[7]),
@@ -39,8 +40,9 @@ module tb_oliwid;
 
     // away from the read temperature, with every temperature term set
     oliwid #(.TEMP_C(-40.0), .P_T(8.0e-4), .P_TT(-1.0e-6), .Q_T(1.0e-3), .Q_TT(2.0e-6),
-             .M(0.95), .M_CURVE(0.1)) cold_dut (
-        .vdd(vdd), .vss(vss), .en(en), .tmode(tmode),
+             .M(0.95), .M_CURVE(0.1),
+             .LOW_RATIO(0.1004), .LOW_RATIO_T(3.0e-6), .LOW_RATIO_TT(-2.0e-8)) cold_dut (
+        .vdd(vdd), .vss(vss), .en(en), .tmode(tmode), .low_range(low_range),
         .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4]),
         .iout0(cold_iout[0]), .iout1(cold_iout[1]), .iout2(cold_iout[2]), .iout3(cold_iout[3]),
         .iout4(cold_iout[4]), .iout5(cold_iout[5]), .iout6(cold_iout[6]), .iout7(cold_iout[7]),
@@ -101,6 +103,9 @@ module tb_oliwid;
     bit  rising;
     bit  equal;
     bit  bank_law;
+    bit  low_law;
+    bit  same;
+    real full_range [32];
 
     initial begin
         failures = 0;
@@ -117,7 +122,10 @@ module tb_oliwid;
         trim  = 5'd16;
         tmode = 1'b0;
         #1;
-        verify(!any_unknown(), "no output stays unknown once en, trim and tmode are driven");
+        verify(all_unknown(), "unknown low_range with en, trim and tmode driven shows as NaN on every output");
+        low_range = 1'b0;
+        #1;
+        verify(!any_unknown(), "no output stays unknown once en, trim, tmode and low_range are driven");
 
         // trim law
         rising   = 1'b1;
@@ -129,6 +137,7 @@ module tb_oliwid;
             rising &= (iout[0] > previous) && (iout[0] > 0.0);
             equal  &= sinks_equal() && (test == 0.0);
             previous = iout[0];
+            full_range[code] = iout[0];
         end
         verify(rising, "sink current rises strictly from code 0 to 31");
         verify(equal, "eight sinks equal and TEST off at every code");
@@ -185,6 +194,48 @@ module tb_oliwid;
         #1;
         verify(iout[0] == at_top, "default model has no supply term");
         vdd = 1.8;
+
+        // low range, a tenth of every sink and of TEST
+        tmode     = 1'b1;
+        low_law   = 1'b1;
+        low_range = 1'b1;
+        for (int code = 0; code < 32; code++) begin
+            trim = code[4:0];
+            #1;
+            low_law &= sinks_equal() && $abs(iout[0] / (0.1 * full_range[code]) - 1.0) < 1.0e-12
+                    && test == iout[0];
+        end
+        verify(low_law, "low_range high gives a tenth on every sink and on TEST at every code");
+
+        // low range at -40 C: 0.1004 (1 + 3e-6 (-65) - 2e-8 (-65)^2)
+        trim = 5'd16;
+        #1;
+        expected = 0.1004 * (1.0 + 3.0e-6 * warm - 2.0e-8 * warm * warm)
+                 * 2.0e-6 * $exp((0.95 + 0.1 * kelvin_ratio) * kelvin_ratio);
+        verify($abs(cold_iout[0] / expected - 1.0) < 1.0e-9 && cold_test == cold_iout[0],
+               "low range at -40 C follows LOW_RATIO and its temperature terms");
+
+        // unknown range
+        low_range = 1'bx;
+        #1;
+        verify(all_unknown(), "unknown low_range shows as NaN on every output");
+        low_range = 1'bz;
+        #1;
+        verify(all_unknown(), "floating low_range shows as NaN on every output");
+        en = 1'b0;
+        #1;
+        verify(all_zero(), "en low gives zero with low_range unknown");
+        en = 1'b1;
+
+        // back to the 2.0 uA range, bit for bit
+        low_range = 1'b0;
+        same      = 1'b1;
+        for (int code = 0; code < 32; code++) begin
+            trim = code[4:0];
+            #1;
+            same &= sinks_equal() && iout[0] == full_range[code] && test == iout[0];
+        end
+        verify(same, "low_range low gives the 2.0 uA sinks exactly at every code");
 
         // test mode
         trim     = 5'd9;
