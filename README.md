@@ -42,6 +42,7 @@ CMOS level in the vdd domain.
 | en            | input     | enable, active high; low pulls every bias off               |
 | trim0 … trim4 | input     | trim code, trim4 the MSB, code 31 gives the largest current |
 | tmode         | input     | test mode, active high                                      |
+| low_range     | input     | high selects 200 nA on every sink and on TEST               |
 | iout0 … iout7 | output    | PTAT sinks, 2.0 µA at 25 °C after trim, 0.4 to 1.5 V        |
 | test          | output    | a ninth sink while tmode and en are high, otherwise off     |
 
@@ -146,11 +147,14 @@ run again.
 Icarus Verilog (`iverilog -g2012`). Its module `oliwid` has the pins of
 `cells/oliwid.spice`. vdd and vss are real inputs, en, tmode and the trim bits
 are 4-state inputs, and every output is the current in amperes that the pin
-sinks. The model follows the trim law of the calculator rather than a table:
+sinks. The model follows the trim law of the calculator rather than a table.
+In the 2.0 µA range (low_range low) every sink carries I, and in the 200 nA
+range (low_range high) I_low:
 
     I = I_READ · exp(P(T)·x + Q(T)·x²) · k(code) / k(16) · exp(M·u + M_CURVE·u²) · (1 + K_VDD · (vdd − vss − 1.8 V))
     x = ln[R(16) / R(code)],   k(code) = 1 − (31 − code) / 136,   u = ln(T / 298.15 K)
     P(T) = P + P_T · (T − 25 °C) + P_TT · (T − 25 °C)²,   Q(T) likewise with Q, Q_T and Q_TT
+    I_low = I · LOW_RATIO · (1 + LOW_RATIO_T · (T − 25 °C) + LOW_RATIO_TT · (T − 25 °C)²)
 
 R(code) is the resistance of `python/oliwid_calc/law.py`, with the resistor
 string of `design.toml`, and k(code) is the share of the loop current that the
@@ -162,20 +166,31 @@ P and Q linear in T and a single M, all fitted at 25 °C and one end of the
 range, the model was up to 0.97 % off at the other end (ss_cold, against a
 grid of 304 operating points a corner on the same cells), so P and Q are
 quadratic in T and M has a curvature term. The temperature is the parameter
-TEMP_C. The eight sinks are equal, and TEST carries TEST_GAIN times one sink.
+TEMP_C. The eight sinks are equal, and TEST carries TEST_GAIN times one sink
+in either range.
 
-The outputs follow the pins as in the table below. A real cannot hold x, so an
+LOW_RATIO is a tenth by design, because the low range puts nine more units
+beside the one on the sink mirror's reference diode. Over the check points of
+the three corners the transistors give a ratio of 0.10004 to 0.10017, highest
+at code 0 and lowest at code 31, and it barely moves with temperature or
+supply. The model takes the ratio at the read code alone, with a quadratic
+temperature term, so the spread over the codes (about ±0.06 %) is left in
+low_error_pct.
+
+The outputs follow the pins as in the table below, where I_sel is I with
+low_range low and I_low with low_range high. A real cannot hold x, so an
 unknown input shows as NaN. An unknown tmode reaches TEST alone, because the
 sinks do not depend on it.
 
-| en     | trim word       | tmode  | iout0 … iout7 | test          |
-|--------|-----------------|--------|---------------|---------------|
-| 1      | known           | 0      | I             | 0             |
-| 1      | known           | 1      | I             | TEST_GAIN · I |
-| 1      | known           | x or z | I             | NaN           |
-| 1      | a bit x or z    | any    | NaN           | NaN           |
-| 0      | any             | any    | 0             | 0             |
-| x or z | any             | any    | NaN           | NaN           |
+| en     | trim word       | low_range | tmode  | iout0 … iout7 | test              |
+|--------|-----------------|-----------|--------|---------------|-------------------|
+| 1      | known           | 0 or 1    | 0      | I_sel         | 0                 |
+| 1      | known           | 0 or 1    | 1      | I_sel         | TEST_GAIN · I_sel |
+| 1      | known           | 0 or 1    | x or z | I_sel         | NaN               |
+| 1      | known           | x or z    | any    | NaN           | NaN               |
+| 1      | a bit x or z    | any       | any    | NaN           | NaN               |
+| 0      | any             | any       | any    | 0             | 0                 |
+| x or z | any             | any       | any    | NaN           | NaN               |
 
 The model bench (`benches/model.py agreement`) fits the parameters at each
 corner from the transistors at −20, 25 and 70 °C, whatever the corner's own
@@ -183,14 +198,21 @@ temperature. It simulates codes 0, 16 and 31 at 1.8 V at each fit temperature
 and code 16 at 1.62 and 1.98 V at 25 °C. P and Q are solved exactly from codes
 0 and 31 at each fit temperature, with the bank term taken out, and P_T, P_TT,
 Q_T and Q_TT follow from the three. M and M_CURVE come from code 16 at −20
-and 70 °C against 25 °C, and K_VDD from the two supply ends. The fitted values
-are written to `model_params.json` in the run folder.
+and 70 °C against 25 °C, and K_VDD from the two supply ends. In its own
+ngspice session the bench then simulates code 16 at 1.8 V and the three fit
+temperatures in the low range. LOW_RATIO is the ratio of the two ranges at
+25 °C, and LOW_RATIO_T and LOW_RATIO_TT are solved exactly from the ratio at
+−20 and 70 °C. The fitted values are written to `model_params.json` in the
+run folder.
 
 The bench then runs the model in Icarus and the transistors at 112 points
 that the fit did not use, listed below, and prints the worst relative
 difference of any sink or TEST as `model.error_pct`, with the point where it
 occurs (`worst_code`, `worst_vdd` and `worst_temp_c`). Every point is written
-to `model_check.csv` in the run folder.
+to `model_check.csv` in the run folder. The same 112 points are run again in
+the low range, in a session of their own, and give `model.low_error_pct`
+with `low_worst_code`, `low_worst_vdd` and `low_worst_temp_c`, and
+`model_check_low.csv`. error_pct reads the 2.0 µA range alone.
 
 | Temperature           | Supply           | Codes                               |
 |-----------------------|------------------|-------------------------------------|
@@ -200,7 +222,8 @@ to `model_check.csv` in the run folder.
 
 Both ends of the temperature range are checked at every corner, so the
 corner's own temperature and the opposite end are always among the points.
-The bench takes about 2 minutes a corner.
+The bench takes about 7 minutes a corner on one core, half of it in the low
+range.
 
 The fitted parameters and the agreement are listed below. They come from the
 model bench in the sign-off run of b82d8fe, with the core extracted.
@@ -225,30 +248,60 @@ model bench in the sign-off run of b82d8fe, with the core extracted.
 The worst point is set by K_VDD, which is fitted at 25 °C and code 16 and
 rises towards the cold end and the high codes.
 
+The low-range parameters and the agreement in both ranges are listed below.
+They come from `signoff sim signoff/oliwid.toml model --corner C -j 1` at
+commit 5394a42, with the core extracted and the other blocks as schematics.
+error_pct is within 0.002 % of the sign-off run above at every corner.
+
+| Figure        | Unit    | tt                 | ss_cold            | ff_hot             |
+|---------------|---------|--------------------|--------------------|--------------------|
+| LOW_RATIO     |         | 0.100086           | 0.100081           | 0.100091           |
+| LOW_RATIO_T   | 1e-6/K  | 0.22               | 0.13               | 0.71               |
+| LOW_RATIO_TT  | 1e-9/K² | 19.9               | 18.4               | 28.0               |
+| error_pct     | %       | 0.093              | 0.093              | 0.185              |
+| low_error_pct | %       | 0.148              | 0.144              | 0.244              |
+| worst point   |         | 30, 1.62 V, −40 °C | 30, 1.62 V, −40 °C | 30, 1.62 V, −40 °C |
+
+The low range has the worst point of the 2.0 µA range. The spread of the
+ratio over the codes adds to it, and so does TEST, which lies about 0.02 %
+nearer to one sink in the low range than TEST_GAIN gives.
+
 `make model-sweep` runs the model alone over every code, 1.62, 1.8 and 1.98 V
 and −40 to 85 °C in 5 °C steps, from one bench run's `model_params.json`
 (`MODEL_PARAMS`, by default the tt run of `make sim BENCH=model`), and writes
-`build/model/sweep.csv` for the datasheet's curves.
+`build/model/sweep.csv` for the datasheet's curves. Its last column,
+`low_range`, is 0 on every row. With `--low-range`, `benches/model.py sweep`
+adds the same points in the 200 nA range after them, with `low_range` at 1,
+and then needs the low-range parameters in the file.
 
 `make model-test`, which `make test` runs first, compiles
 `tests/model/tb_oliwid.sv` with the model at its default parameters, which
-are those of `design.toml`. The testbench prints a PASS or FAIL line for each
-of its 25 checks and ends in `$fatal` on any failure. It checks that the
-current rises strictly from code 0 to 31, that codes 0 and 31 follow the loop
-law and the bank, that the bank alone gives (105 + code)/121 with P and Q at
-zero, that the temperature terms act as written at −40 °C, that the sinks are
-equal, that en low turns off every output, that tmode adds one copy on TEST
-and leaves the sinks alone, and that x or z on en or a trim bit gives NaN. Its
-power-up test starts with en, the trim word and tmode undriven and fails if
-any output is still unknown once they are driven.
+are those of `design.toml`, and LOW_RATIO at a tenth. The testbench prints a
+PASS or FAIL line for each of its 32 checks and ends in `$fatal` on any
+failure. It checks that the current rises strictly from code 0 to 31, that
+codes 0 and 31 follow the loop law and the bank, that the bank alone gives
+(105 + code)/121 with P and Q at zero, that the temperature terms act as
+written at −40 °C, that the sinks are equal, that en low turns off every
+output, that tmode adds one copy on TEST and leaves the sinks alone, and that
+x or z on en or a trim bit gives NaN. In the low range it checks that every
+sink and TEST carry a tenth at every code, that LOW_RATIO_T and LOW_RATIO_TT
+act as written at −40 °C, that x or z on low_range gives NaN on every output
+(and zero with en low), and that low_range low gives the 2.0 µA sinks exactly.
+Its power-up test starts with every input undriven, and fails if the outputs
+are not all NaN until low_range is driven too, or if any output is still
+unknown once every input is driven.
 
 The planted fault `tests/faults/trim_msb_pins_swapped.patch` swaps trim3 and
 trim4 at the trim block's instance in `cells/oliwid.spice`, and with them two
 segments and two bank groups. Under it the model bench reads 23.7 % to 24.6 %
 in the sign-off run of b82d8fe, so the model_agreement row fails, as its
-[[fault]] entry requires. `tests/test_model.py` also feeds the fit and the
+[[fault]] entry requires. At commit 5394a42, on a copy with the patch applied,
+the bench at tt reads 24.07 % in the 2.0 µA range and 24.03 % in the low
+range. `tests/test_model.py` also feeds the fit and the
 checks a law with the two bits transposed and requires the agreement to read
-above 10 %.
+above 10 %. It fits the low-range parameters from a known law, refuses a fit
+point that is missing or garbled, and requires the defaults of LOW_RATIO to
+be one over the reference units counted in `cells/oliwid_mirror.spice`.
 
 A second planted circuit fault ties the cascode gate of sink 3 to vbpc in
 place of vbnc (`tests/faults/mirror_sink_cascode_on_vbpc.patch`), which the
