@@ -122,6 +122,16 @@ def check_points():
     return points
 
 
+def low_check_points():
+    """Low-range check points: the ratio hardly moves with code or temperature, so fewer points than the 2.0 uA range."""
+    codes = (0,) + CHECK_CODES + (law.LAST_CODE,)
+    points = [(code, VDD_READ, temp_c) for temp_c in END_TEMPS for code in codes]
+    points += [(code, VDD_READ, temp_c) for temp_c in MIDDLE_TEMPS for code in SUPPLY_CODES]
+    points += [(code, vdd, temp_c) for temp_c in (END_TEMPS[0], TEMP_READ, END_TEMPS[1])
+               for code in (SUPPLY_CODES[0], SUPPLY_CODES[-1]) for vdd in VDD_ENDS]
+    return points
+
+
 def mean(values):
     return sum(values) / len(values)
 
@@ -339,7 +349,7 @@ def measure(points, name, low=False):
 def judge(parameters, folder, low=False):
     """Transistors against the model at the check points of one range; prints the worst point and figure."""
     prefix, suffix = ("low_", "_low") if low else ("", "")
-    checks = check_points()
+    checks = low_check_points() if low else check_points()
     transistors = simulate(checks, f"model_check{suffix}", low)
     model = model_points(parameters, checks, folder, low)
     errors = point_errors(transistors, model)

@@ -209,21 +209,25 @@ The bench then runs the model in Icarus and the transistors at 112 points
 that the fit did not use, listed below, and prints the worst relative
 difference of any sink or TEST as `model.error_pct`, with the point where it
 occurs (`worst_code`, `worst_vdd` and `worst_temp_c`). Every point is written
-to `model_check.csv` in the run folder. The same 112 points are run again in
-the low range, in a session of their own, and give `model.low_error_pct`
-with `low_worst_code`, `low_worst_vdd` and `low_worst_temp_c`, and
-`model_check_low.csv`. error_pct reads the 2.0 µA range alone.
+to `model_check.csv` in the run folder. error_pct reads the 2.0 µA range
+alone. The low range is checked at 40 points in a session of its own, and
+gives `model.low_error_pct` with `low_worst_code`, `low_worst_vdd` and
+`low_worst_temp_c`, and `model_check_low.csv`. Its ratio to the 2.0 µA range
+moves by less than 0.02 % with code, supply and temperature, so fewer points
+serve there. The points of both ranges are listed below.
 
-| Temperature           | Supply           | Codes                               |
-|-----------------------|------------------|-------------------------------------|
-| −40 and 85 °C         | 1.8 V            | every code, 0 to 31                 |
-| 0 and 55 °C           | 1.8 V            | 1, 5, 8, 12, 15, 19, 23, 27 and 30  |
-| −40, 0, 25, 55, 85 °C | 1.62 and 1.98 V  | 1, 15 and 30                        |
+| Range   | Temperature           | Supply           | Codes                                     |
+|---------|-----------------------|------------------|-------------------------------------------|
+| 2.0 µA  | −40 and 85 °C         | 1.8 V            | every code, 0 to 31                       |
+| 2.0 µA  | 0 and 55 °C           | 1.8 V            | 1, 5, 8, 12, 15, 19, 23, 27 and 30        |
+| 2.0 µA  | −40, 0, 25, 55, 85 °C | 1.62 and 1.98 V  | 1, 15 and 30                              |
+| 200 nA  | −40 and 85 °C         | 1.8 V            | 0, 1, 5, 8, 12, 15, 19, 23, 27, 30 and 31 |
+| 200 nA  | 0 and 55 °C           | 1.8 V            | 1, 15 and 30                              |
+| 200 nA  | −40, 25 and 85 °C     | 1.62 and 1.98 V  | 1 and 30                                  |
 
 Both ends of the temperature range are checked at every corner, so the
 corner's own temperature and the opposite end are always among the points.
-The bench takes about 7 minutes a corner on one core, half of it in the low
-range.
+The bench takes about 5 minutes a corner on one core.
 
 The fitted parameters and the agreement are listed below. They come from the
 model bench in the sign-off run of b82d8fe, with the core extracted.
