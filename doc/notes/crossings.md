@@ -371,7 +371,36 @@ At ss_low the code 0 end keeps only 0.05 % in sample 5, short of a 1 %
 margin, and 28 of 30 samples have a step above 1.8 %. Both stay open in
 `signoff/pending`.
 
-The other crossings were not run again with the bank: ss with low resistors
-at 1.62 V and ff with high resistors at 1.98 V, which differ from the two
-above by the supply alone, ff with low resistors at 1.62 V and 85 °C, and
-every bench other than range and trim at every crossing.
+The remaining trim crossings were then run in the same way on commit
+a591959 (extracted core, same circuit): range at 25 °C at ss with low
+resistors at 1.62 V, ff with high resistors at 1.98 V and ff with low
+resistors at 1.62 V, and trim at 25 °C and ptat at one corner of each
+process, resistor and supply set. The commands were
+
+    signoff sim crossings/oliwid_crossings.toml range --corner CORNER --at temp=25 -j 5
+    signoff sim crossings/oliwid_crossings.toml trim --corner CORNER --at temp=25 -j 5
+    signoff sim crossings/oliwid_crossings.toml ptat --corner CORNER -j 5
+
+The tables below give the range and the trim.
+
+| Crossing          | cover_pct      | lsb_pct        | Steps above 1.8 % |
+|-------------------|----------------|----------------|-------------------|
+| ss_low_1v62_cold  | 0.09 to 4.97   | 1.792 to 1.881 | 27 of 30          |
+| ff_high_1v98_cold | 1.26 to 6.15   | 1.698 to 1.806 | 1 of 30           |
+| ff_low_1v62_hot   | 3.60 to 8.25   | 1.774 to 1.874 | 19 of 30          |
+
+| Set               | error_pct      | Code     | Refused readings | ptat error_pct (nominal) |
+|-------------------|----------------|----------|------------------|--------------------------|
+| ss_cold           | 0.284 to 1.679 | 25 to 28 | none             | 2.236                    |
+| ff_low_1v62_hot   | 0.382 to 2.070 | 2 to 5   | none             | 1.025                    |
+| ss_low_1v62_cold  | 0.263 to 2.079 | 0 to 3   | none             | 0.945                    |
+| ss_low_1v98_cold  | 0.257 to 2.293 | 0 to 3   | none             | 0.979                    |
+| ff_high_1v62_cold | 0.311 to 1.943 | 27 to 30 | none             | 2.336                    |
+| ff_high_1v98_cold | 0.293 to 2.355 | 26 to 30 | none             | 2.427                    |
+
+Every step at every crossing stays below 2 %, every reading is accepted,
+and every trimmed part lies within 2.4 % of 2.0 µA. The cover at ss with low
+resistors is short of a 1 % margin at both supplies (0.05 % and 0.09 %, both
+in sample 5), so the code 0 end is where the range is thinnest. The benches
+other than range, trim and ptat were run at the crossings on the circuit of
+the 200 nA range (section 10).

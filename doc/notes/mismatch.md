@@ -85,6 +85,9 @@ ff_hot and in 16 of 300 at ss_cold. The cover stays at 3.53 % or more at
 ff_hot and 4.37 % or more at ss_cold, against 1.68 % and 1.44 % with the
 series law.
 
-The trim and ptat benches were not run at 300 samples with the bank, and the
-range bench not at tt (its run was stopped for time), so the trimmed error, the PTAT error and the trimmed codes at
-300 samples in sections 1 and 2 are still those of the series law.
+The range bench at tt was then run at 300 samples on commit a591959
+(`signoff sim signoff/oliwid.toml range --corner tt --samples 300 -j 5`,
+same circuit): largest step 1.887 % (48 of 300 samples above 1.8 %), least
+cover 21.8 %. The trim and ptat benches at 300 samples were run on the
+circuit of the 200 nA range, whose 2.0 µA operating point is that of the
+bank law (section 4).
