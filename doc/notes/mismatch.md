@@ -89,5 +89,7 @@ The range bench at tt was then run at 300 samples on commit a591959
 (`signoff sim signoff/oliwid.toml range --corner tt --samples 300 -j 5`,
 same circuit): largest step 1.887 % (48 of 300 samples above 1.8 %), least
 cover 21.8 %. The trim and ptat benches at 300 samples were run on the
-circuit of the 200 nA range, whose 2.0 µA operating point is that of the
-bank law (section 4).
+circuit of the 200 nA range (section 4). Its added reference units are off in
+the 2.0 µA range, so the operating point there is that of the bank law, but
+they take mismatch draws of their own, so a sample number names another
+part than on a591959.
