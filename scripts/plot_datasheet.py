@@ -360,8 +360,86 @@ def plot_model(run, commit, source, values):
     return figure
 
 
+# ---------------------------------------------------------------------------
+# Low range
+# ---------------------------------------------------------------------------
+
+def low_ptat_sweep(folder):
+    """Mean low-range sink current at each temperature of the ptat bench's log."""
+    log = need(folder / "ptat.log").read_text()
+    sweep = {}
+    for line in log.splitlines():
+        match = re.match(r"low_at(-?\d+)\s+(.*)$", line.strip())
+        if match:
+            values = [float(word) for word in match.group(2).split()]
+            if len(values) != SINKS:
+                raise SourceError(f"{folder / 'ptat.log'}: expected {SINKS} sinks in '{line.strip()}'")
+            sweep[int(match.group(1)) - 100] = sum(values) / SINKS * 1e9
+    if 25 not in sweep or len(sweep) < 3:
+        raise SourceError(f"{folder / 'ptat.log'} holds no low-range sweep through 25 C")
+    return dict(sorted(sweep.items()))
+
+
+def low_checks(folder):
+    """Transistor and model currents of the low-range check points at 1.8 V, by temperature."""
+    curves = {}
+    try:
+        with need(folder / "model_check_low.csv").open() as handle:
+            for row in csv.DictReader(handle):
+                if float(row["vdd"]) == 1.8:
+                    curves.setdefault(float(row["temp_c"]), []).append(
+                        (int(row["code"]), float(row["transistor_a"]) * 1e9, float(row["model_a"]) * 1e9))
+    except (KeyError, ValueError) as error:
+        raise SourceError(f"{folder / 'model_check_low.csv'} is unreadable: {error}") from None
+    if -40.0 not in curves or 85.0 not in curves:
+        raise SourceError(f"{folder / 'model_check_low.csv'} lacks the temperature ends")
+    return {temp: sorted(points) for temp, points in curves.items()}
+
+
+def plot_low(run, commit, source, values):
+    figure, (axes, code_axes) = plt.subplots(1, 2, figsize=(WIDTH_IN, 4.2), dpi=DPI)
+    figure.subplots_adjust(left=0.08, right=0.98, top=0.86, bottom=0.27, wspace=0.25)
+    for corner in CORNERS:
+        sweep = low_ptat_sweep(run / "spec/ptat" / corner)
+        temps = list(sweep)
+        error = value_at(values, "low_ptat_error", corner)
+        axes.plot(temps, list(sweep.values()), "o-", color=COLOURS[corner],
+                  label=f"{corner}, {error:.2f} % off its line")
+        axes.plot(temps, [sweep[25] * (temp + 273.15) / T_REF for temp in temps], "--", color=COLOURS[corner],
+                  linewidth=0.8)
+    axes.set_xlabel("Temperature (°C)")
+    axes.set_ylabel("Sink current, mean of eight (nA)")
+    axes.set_title("Trimmed at 2.0 µA, then low range", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+
+    folders = sorted((run / "spec/model").glob("tt*"))
+    if len(folders) != 1:
+        raise SourceError(f"{run / 'spec/model'} holds {len(folders)} tt runs, not one")
+    for temp, points in sorted(low_checks(folders[0]).items()):
+        if temp not in (-40.0, 85.0):
+            continue
+        style = {"-40": "tab:blue", "85": "tab:red"}[f"{temp:g}"]
+        codes = [code for code, _, _ in points]
+        code_axes.plot(codes, [current for _, current, _ in points], "o", color=style, markersize=4,
+                       label=f"transistors, {temp:g} °C")
+        code_axes.plot(codes, [model for _, _, model in points], "-", color=style, linewidth=0.8,
+                       label=f"model, {temp:g} °C")
+    code_axes.set_xlabel("Trim code")
+    code_axes.set_ylabel("Sink current, mean of eight (nA)")
+    code_axes.set_title("Low range against code, tt, 1.8 V", fontsize=9)
+    code_axes.set_xlim(0, 31)
+    code_axes.grid(alpha=0.3)
+    code_axes.legend(fontsize=7)
+    figure.suptitle("Low range (low_range high), nominal parts", fontsize=10)
+    figure.text(0.01, 0.01, f"Source: {source}.\nRun: signoff run signoff/oliwid.toml at {commit}, benches ptat "
+                f"(left) and model (right, points the model's fit did not use), {run.name}/spec.",
+                fontsize=7, va="bottom")
+    return figure
+
+
 PLOTS = {"ptat": plot_ptat, "range": plot_range, "compliance": plot_compliance, "startup": plot_startup,
-         "model": plot_model}
+         "model": plot_model, "low": plot_low}
 
 
 def main(arguments):
