@@ -10,11 +10,13 @@ production tester reads TEST at 25 °C, the calculator in `python/oliwid_calc`
 turns the reading into a 5-bit code. The code switches segments of the
 Widlar resistor and, with the same bits, a bank of NMOS units that takes part
 of the reference current of the sink mirror, so that every step of the code
-moves the sinks by nearly the same share.
+moves the sinks by nearly the same share. A second range of 200 nA, for
+low-light binning, is selected by the pin `low_range` and follows from the
+same trim code through a fixed ratio of ten.
 
 ## 1 Blocks
 
-The figure below shows the four leaf blocks and the nets between them. Each
+The figure below shows the five leaf blocks and the nets between them. Each
 block is one SPICE subcircuit in `cells/`, and `cells/oliwid.spice` wires them
 with estimated wire loads.
 
@@ -24,13 +26,18 @@ with estimated wire loads.
             │ oliwid_core     │                            │ oliwid_mirror     │
             │ start-up        │                            │ PMOS copy → nref  │
             │ M1 (1×) M2 (8×) │                            │ trim bank on nref │
-            │ cascodes, both  │                            │ 9 cascoded sinks  ├──► test
-            │ Rbase + segments│                            └──▲───────▲────────┘
-            └───────┬─────────┘                 dn, k0 … k4   │       │ vtc
-                    │ t1 … t5 (segment taps)  ┌───────────────┘  ┌────┴──────────────┐
-            ┌───────┴─────────┐               │                  │ oliwid_test       │◄── tmode, en
- trim[4:0]─►│ oliwid_trim     ├───────────────┘                  └───────────────────┘
-            └─────────────────┘
+            │ cascodes, both  │                            │ 10 reference units│
+            │ Rbase + segments│                            │ gate line filter  │
+            └───────┬─────────┘                            │ 9 cascoded sinks  ├──► test
+                    │ t1 … t5                              └──▲──────▲─────▲───┘
+            ┌───────┴─────────┐  dn, k0 … k4                  │      │ vtc │ vlr
+ trim[4:0]─►│ oliwid_trim     ├───────────────────────────────┘      │     │
+            └─────────────────┘               ┌──────────────────┐   │     │
+                                tmode, en ───►│ oliwid_test      ├───┘     │
+                                              └──────────────────┘         │
+                                              ┌──────────────────┐         │
+                                low_range ───►│ oliwid_range     ├─────────┘
+                                              └──────────────────┘
 ```
 The pins of the top cell `oliwid` are listed below. Every input is a static
 CMOS level in the vdd domain.
@@ -45,6 +52,18 @@ CMOS level in the vdd domain.
 | low_range     | input     | high selects 200 nA on every sink and on TEST               |
 | iout0 … iout7 | output    | PTAT sinks, 2.0 µA at 25 °C after trim, 0.4 to 1.5 V        |
 | test          | output    | a ninth sink while tmode and en are high, otherwise off     |
+
+The low range puts nine more units, each exactly a sink unit, on the
+reference diode of the sink mirror beside the one that the 2.0 µA range
+uses. Their cascode gates share the net vlr, which `oliwid_range` ties to
+the sinks' cascode bias while low_range is high and holds at vss otherwise,
+as `oliwid_test` switches the TEST copy. Each sink and TEST then carries a
+tenth of the reference current, and the trim bank, which takes its current
+before the diode, keeps its share in both ranges. No switch sits in series
+with any sink. The sinks and TEST take their gates from the diode through
+two RC sections, and the sinks' cascode bias has a bypass capacitor, which
+keep supply ripple and the reference's noise off the columns
+(`doc/notes/low-range.md`, `doc/notes/gate-line-filter.md`).
 
 The design point of the core (M1 near an inversion coefficient of 7, κ = 2.19,
 p = 1.53, an all-res_high_po resistor of 0.51 µm units) is recorded in
