@@ -28,6 +28,7 @@ setup:
 netlists:
 	$(PYTHON) scripts/gen_core_res.py
 	$(PYTHON) scripts/gen_mirror_bank.py
+	$(PYTHON) scripts/gen_mirror_low.py
 
 check-netlists:
 	@mkdir -p build/gen
@@ -35,6 +36,8 @@ check-netlists:
 	cmp build/gen/oliwid_core_res.spice cells/oliwid_core_res.spice
 	$(PYTHON) scripts/gen_mirror_bank.py --out build/gen/oliwid_mirror_bank.spice
 	cmp build/gen/oliwid_mirror_bank.spice cells/oliwid_mirror_bank.spice
+	$(PYTHON) scripts/gen_mirror_low.py --out build/gen/oliwid_mirror_low.spice
+	cmp build/gen/oliwid_mirror_low.spice cells/oliwid_mirror_low.spice
 
 # ---------------------------------------------------------------------------
 # Layout of the core, built from its script; the GDS is never committed

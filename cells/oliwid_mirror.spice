@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .include oliwid_mirror_bank.spice
+.include oliwid_mirror_low.spice
 
 .subckt oliwid_mirror vdd vss vbp vbpc vbnc vtc vlr dn k0 k1 k2 k3 k4 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test
 
@@ -35,26 +36,9 @@ xm5c_3 nref vbpc x5 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 xref yref nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xrefc nref vbnc yref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* low range: nine more units on the diode, their cascodes switched on by vlr,
-* so the sinks carry a tenth of the reference current
-xref1 yref1 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xrefc1 nref vlr yref1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref2 yref2 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xrefc2 nref vlr yref2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref3 yref3 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xrefc3 nref vlr yref3 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref4 yref4 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xrefc4 nref vlr yref4 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref5 yref5 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xrefc5 nref vlr yref5 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref6 yref6 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xrefc6 nref vlr yref6 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref7 yref7 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xrefc7 nref vlr yref7 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref8 yref8 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xrefc8 nref vlr yref8 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref9 yref9 nref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xrefc9 nref vlr yref9 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low range: nine more sink units on the diode, their cascodes switched on by
+* vlr, so the sinks carry a tenth of the reference current
+xlowref nref vlr vss oliwid_mirror_lowref
 
 * ---------------------------------------------------------------------------
 * Trim bank
@@ -112,36 +96,10 @@ xct test vtc yst vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * supply ripple and the reference's noise above about 10 kHz off the columns.
 * One section alone cannot meet the 1 MHz rejection and settle within 50 us
 * at ss_cold, because the reference current must charge the capacitance.
-* Each section: five res_high_po units of 0.35 x 20 um (about 105 kOhm at tt)
-* and four nfet_01v8 gates of 20 x 20 um (about 10 pF at 0.6 V). No DC
-* current flows through the resistors, so the sinks keep their ratio.
-xrf0 nref nf1 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrf1 nf1 nf2 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrf2 nf2 nf3 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrf3 nf3 nf4 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrf4 nf4 nmid vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrf5 nmid ng1 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrf6 ng1 ng2 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrf7 ng2 ng3 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrf8 ng3 ng4 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrf9 ng4 ngate vss sky130_fd_pr__res_high_po w=0.35 l=20
-xcm0 vss nmid vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcm1 vss nmid vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcm2 vss nmid vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcm3 vss nmid vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcf0 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcf1 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcf2 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcf3 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* vbnc ripple reaches the sinks' drains through their cascodes, so vbnc gets
-* about 5 pF of its own; it also holds vbnc when the range switch charges vlr
-xcb0 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcb1 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcb2 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcb3 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcb4 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcb5 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcb6 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcb7 vss vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Each section has about 105 kOhm at tt and 10 pF at 0.6 V. No DC current
+* flows through the resistors, so the sinks keep their ratio. vbnc ripple
+* reaches the sinks' drains through their cascodes, so vbnc gets about 5 pF,
+* which also holds it when the range switch charges vlr.
+xfilter nref ngate vbnc vss oliwid_mirror_filter
 
 .ends oliwid_mirror

@@ -327,9 +327,12 @@ def test_model_defaults_match_the_design_constants():
 
 
 def reference_units():
-    """Units on the sink mirror's reference diode in cells/oliwid_mirror.spice, the one of the 2.0 uA range included."""
+    """Units on the sink mirror's reference diode, the one of the 2.0 uA range and the generated ones of the low range."""
+    pattern = r"(?im)^xref\d*\s+yref\d*\s+nref\s+vss\s+vss\s+sky130_fd_pr__nfet_01v8\b"
     netlist = (ROOT / "cells/oliwid_mirror.spice").read_text()
-    return len(re.findall(r"(?im)^xref\d*\s+yref\d*\s+nref\s+vss\s+vss\s+sky130_fd_pr__nfet_01v8\b", netlist))
+    added = (ROOT / "cells/oliwid_mirror_low.spice").read_text()
+    instances = len(re.findall(r"(?im)^xlowref\s+nref\s+vlr\s+vss\s+oliwid_mirror_lowref\b", netlist))
+    return len(re.findall(pattern, netlist)) + instances * len(re.findall(pattern, added))
 
 
 def test_model_low_defaults_match_the_reference_units():

@@ -357,7 +357,8 @@ Other targets:
 | `make netlists`                 | types out the resistor string and the mirror's bank again |
 | `make layout`                   | builds `build/gds/oliwid_core.gds` from the Magic script |
 | `make layout-png`               | draws `doc/oliwid_core_layout.png` from that GDS        |
-| `make mismatch`                 | trim, range and ptat at 300 samples at every corner     |
+| `make mismatch`                 | trim, range and ptat at 300 samples at every corner, both ranges for trim and ptat |
+| `make mismatch-low`             | range at 300 samples at every corner in the low range   |
 | `make crossings`                | each block's shortest bench at the crossed corners      |
 | `make ptat-heads`               | ptat with res_high_po head coefficients, three corners  |
 | `make model-test`               | the model's Icarus testbench, also run by `make test`   |
@@ -377,7 +378,7 @@ zero or negative, is refused with a message and a non-zero exit.
 
 | Path                           | Contents                                                        |
 |--------------------------------|-----------------------------------------------------------------|
-| `cells/`                       | the four leaf blocks and the top level, hand-written SPICE except the two generated files below |
+| `cells/`                       | the five leaf blocks and the top level, hand-written SPICE except the two generated files below |
 | `cells/oliwid_core_res.spice`  | the resistor string, typed out by `scripts/gen_core_res.py`     |
 | `cells/oliwid_mirror_bank.spice` | the reference bank, typed out by `scripts/gen_mirror_bank.py` |
 | `layout/`                      | the Magic scripts of the drawn core and its resistor string     |
