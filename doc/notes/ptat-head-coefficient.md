@@ -134,10 +134,27 @@ at −40 °C. The PTAT figures of the datasheet therefore hold only for heads
 without a coefficient, as in the combined models, and a measurement of the
 head coefficient on silicon is needed before the PTAT limit can be relied on.
 
-## 5 Not run
+## 5 Results with the reference bank
+
+`make ptat-heads HEADS_JOBS=1` was run again on c098b67 (extracted core of
+126 and 3 units, reference bank, the circuit of the 200 nA range). The table
+below gives the PTAT error of the ptat bench, nominal parts.
+
+| Heads                      | tt     | ss_cold | ff_hot |
+|----------------------------|--------|---------|--------|
+| no coefficient (shipped)   | 1.79 % | 2.24 %  | 1.09 % |
+| coefficients of model text | 5.14 % | 4.59 %  | 6.01 % |
+| body's coefficients        | 4.19 % | 4.64 %  | 3.55 % |
+
+The head_tc bench gives a head share of 56.23 % (56.45 % with the old
+string). The worst point is −40 °C in every case. The bank law lowers the
+error as shipped (2.24 % against 2.46 %), but with the model text's head
+coefficients it rises from 4.34 to 4.64 % to 4.59 to 6.01 %. The cause of
+that rise was not analysed. Every case with head coefficients still misses
+the 4 % limit except the body's coefficients at ff_hot (3.55 %).
+
+## 6 Not run
 
 - mismatch samples, since the ptat row judges the nominal part
 - the crossed corners of `crossings.md`
 - the head coefficients of the model text with tc1 alone or tc2 alone
-- the string of 126 and 3 units, which is not drawn yet; its head share is at
-  most 0.21 % below the present one (section 2)
