@@ -235,10 +235,10 @@ their schematics, unless the row says otherwise.
      - ``make ptat-heads`` builds model variants from the kit's own file at
        run time and runs ``ptat`` with them (``doc/notes/ptat-head-coefficient.md``).
        The new string does not raise the head share of R.
-     - The recorded runs of ``make ptat-heads``: 4.34 % to 4.64 % with the
-       head coefficients of the kit's model text and 4.72 % to 4.81 % with
-       the body's, against 2.31 % to 2.46 % as shipped (extracted core,
-       commit e446403, before the new law).
+     - The recorded runs of ``make ptat-heads`` on the bank law: 4.59 % to
+       6.01 % with the head coefficients of the kit's model text and 3.55 %
+       to 4.64 % with the body's, against 1.09 % to 2.24 % as shipped, head
+       share 56.23 % against 56.45 % before (extracted core, c098b67).
    * - W3
      - The segment taps carry loop current through wires that have no
        resistance in the netlist.
