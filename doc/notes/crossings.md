@@ -404,3 +404,55 @@ resistors is short of a 1 % margin at both supplies (0.05 % and 0.09 %, both
 in sample 5), so the code 0 end is where the range is thinnest. The benches
 other than range, trim and ptat were run at the crossings on the circuit of
 the 200 nA range (section 10).
+
+## 10 Circuit of the 200 nA range
+
+With the low range and the gate line filter (`low-range.md`,
+`gate-line-filter.md`), the benches whose figures the filter or the added
+units can move were run again at every crossing, nominal parts, on commit
+f9eb241 (test_ratio on 856f9be, after its configuration gained the range
+block; the circuit is the same). The cold crossings ran at −40 °C and the hot
+ones at 85 °C, with
+
+    signoff sim crossings/oliwid_crossings.toml BENCH --corner CORNERS --at temp=T -j 5
+
+for startup, range_switch, compliance and test_ratio, and trim at 25 °C with
+30 samples at one corner of each process, resistor and supply set. The table
+below gives the figures.
+
+| Crossing          | startup settle (µs) | alive (%) | range switch (µs) | low-range start (µs) | compliance, 2.0 µA / low (%) | TEST − sinks (%) |
+|-------------------|---------------------|-----------|-------------------|----------------------|------------------------------|------------------|
+| ss_cold           | 43.5                | 66.0      | 25.2              | 34.2                 | 0.059 / 0.040                | +0.038           |
+| ss_low_1v62_cold  | 36.1                | 97.7      | 19.1              | 29.3                 | 0.040 / 0.048                | +0.029           |
+| ss_low_1v98_cold  | 33.3                | 97.8      | 19.2              | 27.0                 | 0.040 / 0.048                | +0.028           |
+| ff_high_1v62_cold | 43.6                | 63.9      | 26.6              | 35.0                 | 0.123 / 0.039                | +0.063           |
+| ff_high_1v98_cold | 41.2                | 64.1      | 26.6              | 33.3                 | 0.121 / 0.040                | +0.062           |
+| ff_low_1v62_hot   | 35.7                | 92.9      | 20.4              | 29.7                 | 0.232 / 0.370                | +0.032           |
+| ss_low_1v62_hot   | 36.1                | 96.5      | 19.4              | 30.0                 | 0.362 / 0.666                | +0.117           |
+| ss_low_1v98_hot   | 33.5                | 96.5      | 19.4              | 27.6                 | 0.365 / 0.673                | +0.113           |
+| ff_high_1v62_hot  | 43.0                | 60.8      | 26.7              | 35.1                 | 0.184 / 0.185                | +0.035           |
+| ff_high_1v98_hot  | 41.0                | 60.9      | 26.7              | 33.4                 | 0.184 / 0.189                | +0.035           |
+
+Start-up settles within 43.6 µs at every crossing, against 50 µs, and never
+rests at zero. The filter took away the overshoot after the en edge, which
+reached 3.26 times the final current with the series law: the peak is now
+the final current itself at every crossing. Range changes settle within
+26.7 µs and the low range starts within 35.1 µs. Compliance stays within
+0.7 %, highest in the low range when hot, where the sinks' drains sit above
+a 0.4 V pin (`low-range.md`).
+
+The trim at 25 °C, 30 samples, gave the figures below.
+
+| Set               | Code     | error_pct, 2.0 µA | low_error_pct, 200 nA |
+|-------------------|----------|-------------------|-----------------------|
+| ss_cold           | 25 to 28 | 0.396 to 1.951    | 0.609 to 2.688        |
+| ff_low_1v62_hot   | 2 to 5   | 0.364 to 1.926    | 0.764 to 2.899        |
+| ss_low_1v62_cold  | 0 to 3   | 0.434 to 2.278    | 0.782 to 3.044        |
+| ss_low_1v98_cold  | 0 to 3   | 0.485 to 2.242    | 0.829 to 3.010        |
+| ff_high_1v62_cold | 27 to 30 | 0.448 to 2.103    | 0.531 to 2.834        |
+| ff_high_1v98_cold | 27 to 30 | 0.482 to 2.254    | 0.626 to 3.029        |
+
+Every reading was accepted, and the low range stays within 3.05 % of 200 nA
+at every set. The core_point and range benches were not run again at the
+crossings on this circuit. Their operating point in the 2.0 µA range is that
+of the bank law, whose crossings are in section 9.
