@@ -15,3 +15,9 @@ The start-up bench now runs at codes 0, 16 and 31. In
 largest overshoot is 3.1 times the final current, at code 0 and −40 °C,
 where the loop current is lowest and the injector's pull is the same. Code 16
 gives 2.5 and code 31 gives 2.0 at that point.
+
+The gate line filter of the sinks (`gate-line-filter.md`) removes the
+overshoot at the pins. The loop still overshoots at vbp, but the sinks'
+gates follow through two RC sections, and the start-up bench reads a peak
+equal to the final current at every corner and crossing (f9eb241,
+`crossings.md` section 10).
