@@ -17,7 +17,7 @@ where the loop current is lowest and the injector's pull is the same. Code 16
 gives 2.5 and code 31 gives 2.0 at that point.
 
 The gate line filter of the sinks (`gate-line-filter.md`) removes the
-overshoot at the pins. The loop still overshoots at vbp, but the sinks'
-gates follow through two RC sections, and the start-up bench reads a peak
+overshoot at the pins. The core is unchanged, but the sinks' gates now follow
+the reference diode through two RC sections, and the start-up bench reads a peak
 equal to the final current at every corner and crossing (f9eb241,
 `crossings.md` section 10).
