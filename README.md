@@ -328,9 +328,14 @@ be one over the reference units counted in `cells/oliwid_mirror.spice`.
 
 A second planted circuit fault ties the cascode gate of sink 3 to vbpc in
 place of vbnc (`tests/faults/mirror_sink_cascode_on_vbpc.patch`), which the
-function_typical row catches at tt (46.35 % in the same run). The datasheet, `doc/datasheet.rst`,
-gathers these figures with their runs and sources, and its plots are drawn by
-`make plots` from a finished sign-off run.
+function_typical row catches at tt (@@F2@@ in the same run). A third feeds
+the range block from vbpc in place of vbnc at its instance in
+`cells/oliwid.spice` (`tests/faults/range_switch_on_vbpc.patch`), a slip that
+leaves the 2.0 µA range untouched and the nine added reference units in or
+near triode in the low range, which the low_ptat_error row catches
+(@@F3@@). The datasheet, `doc/datasheet.rst`, gathers these figures with
+their runs and sources, and its plots are drawn by `make plots` from a
+finished sign-off run.
 
 ## 4 Use
 
