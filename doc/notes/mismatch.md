@@ -93,3 +93,27 @@ circuit of the 200 nA range (section 4). Its added reference units are off in
 the 2.0 µA range, so the operating point there is that of the bank law, but
 they take mismatch draws of their own, so a sample number names another
 part than on a591959.
+
+## 4 Both ranges at 300 samples
+
+The trim and ptat benches read the 2.0 µA range and then the 200 nA range
+in every run, with one trim and one mismatch draw, so their 300-sample runs
+give both ranges. They were run with
+
+    signoff sim signoff/oliwid.toml trim --corner CORNER --samples 300 -j 3
+    signoff sim signoff/oliwid.toml ptat --corner CORNER --samples 300 -j 3
+
+on commit f9eb241, except the trim run at ss_cold, which ran on 2936144,
+before the gate line filter. The filter carries no DC current, and the
+nominal trim and ptat runs at ss_cold give the same figures on both
+commits. The table below gives the trim.
+
+| Corner  | Codes    | error_pct, 2.0 µA | low_error_pct, 200 nA | Samples outside |
+|---------|----------|-------------------|-----------------------|-----------------|
+| tt      | 15 to 18 | 0.238 to 1.805    | 0.446 to 3.129        | 0               |
+| ss_cold | 25 to 28 | 0.222 to 2.052    | 0.408 to 3.093        | 0               |
+| ff_hot  | 2 to 5   | 0.265 to 2.110    | 0.468 to 2.862        | 0               |
+
+Every sink of every sample meets the 4 % rows in both ranges. The low range
+keeps 0.87 % of margin at worst, at tt, where its σ is 0.48 % against 0.33 %
+at 2.0 µA.
