@@ -115,5 +115,5 @@ commits. The table below gives the trim.
 | ff_hot  | 2 to 5   | 0.265 to 2.110    | 0.468 to 2.862        | 0               |
 
 Every sink of every sample meets the 4 % rows in both ranges. The low range
-keeps 0.87 % of margin at worst, at tt, where its σ is 0.48 % against 0.33 %
-at 2.0 µA.
+keeps 0.87 % of margin at worst, at tt, where the worst sink of a sample
+spreads with σ 0.48 % against 0.33 % at 2.0 µA.
