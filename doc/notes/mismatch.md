@@ -117,3 +117,25 @@ commits. The table below gives the trim.
 Every sink of every sample meets the 4 % rows in both ranges. The low range
 keeps 0.87 % of margin at worst, at tt, where the worst sink of a sample
 spreads with σ 0.48 % against 0.33 % at 2.0 µA.
+
+The ptat bench gave the figures below at 300 samples. The sign-off judges
+the nominal part only; these are the worst samples.
+
+| Corner  | error_pct, 2.0 µA | low_error_pct, 200 nA | Commit  |
+|---------|-------------------|-----------------------|---------|
+| ss_cold | 1.656 to 2.897    | 1.853 to 2.963        | f9eb241 |
+@@PTATROWS@@
+
+## 5 Range bench in the low range
+
+`make mismatch-low` runs the range bench with low_range high, where its rows
+judge the 200 nA currents against 200 nA. At ff_hot, where the steps are
+largest at 2.0 µA, it was run as
+
+    signoff sim signoff/oliwid.toml range --corner ff_hot --samples 300 --at low=1 -j 5
+
+on commit f9eb241. The largest step is 1.937 % (167 of 300 samples above
+1.8 %) and the least cover 3.40 %, so the low range keeps the code law of the
+2.0 µA range (1.93 % and 3.53 % at ff_hot over 300 samples, section 3). The
+run at tt and at ss_cold was not made, for time, and stays listed in
+`signoff/pending`.
