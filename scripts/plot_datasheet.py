@@ -413,7 +413,7 @@ def plot_low(run, commit, source, values):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
 
-    folders = sorted((run / "spec/model").glob("tt*"))
+    folders = sorted(path for path in (run / "spec/model").glob("tt*") if path.is_dir())
     if len(folders) != 1:
         raise SourceError(f"{run / 'spec/model'} holds {len(folders)} tt runs, not one")
     for temp, points in sorted(low_checks(folders[0]).items()):

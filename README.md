@@ -102,43 +102,66 @@ from the script and never committed. The picture below is drawn from it by
 ## 2 Results
 
 Every figure below comes from the sign-off run `signoff run signoff/oliwid.toml`
-at commit b82d8fe, in which the core is the extracted layout and the trim,
-mirror and test blocks are their schematics. The tt column gives the worst
-value at the typical corner (over 30 mismatch samples where the row has them),
-the next column the worst over tt, ss_cold and ff_hot. The limits are the
-specification's, as locked in `signoff/oliwid.limits.toml`.
+at commit 748a5b7, in which the core is the extracted layout and the trim,
+mirror, test and range blocks are their schematics. The tt column gives the
+worst value at the typical corner (over 30 mismatch samples where the row has
+them), the next column the worst over tt, ss_cold and ff_hot. The limits of
+the first table are the specification's, as locked in
+`signoff/oliwid.limits.toml`.
 
 | Row                  | Limit       | tt        | Worst corner        | Status  |
 |----------------------|-------------|-----------|---------------------|---------|
-| trimmed_error        | ≤ 4 %       | 1.75 %    | 2.00 % (ff_hot)     | met     |
-| trim_cover           | ≥ 0 %       | 21.8 %    | 3.53 % (ff_hot)     | met     |
-| trim_lsb             | ≤ 2 %       | 1.84 %    | 1.88 % (ff_hot)     | met     |
+| trimmed_error        | ≤ 4 %       | 1.43 %    | 1.95 % (ss_cold)    | met     |
+| trim_cover           | ≥ 0 %       | 22.4 %    | 4.15 % (ff_hot)     | met     |
+| trim_lsb             | ≤ 2 %       | 1.89 %    | 1.92 % (ff_hot)     | met     |
 | ptat_error           | ≤ 4 %       | 1.79 %    | 2.24 % (ss_cold)    | met     |
 | ptat_error_stretch   | ≤ 2 %       | 1.79 %    | 2.24 % (ss_cold)    | missed, stretch |
 | supply               | ≤ 1 %       | 0.14 %    | 0.16 % (ss_cold)    | met     |
 | compliance           | ≤ 2 %       | not run   | 0.06 % (ss_cold)    | met     |
-| startup_settle       | ≤ 50 µs     | 23.0 µs   | 27.5 µs (ss_cold)   | met     |
+| startup_settle       | ≤ 50 µs     | 38.3 µs   | 43.5 µs (ss_cold)   | met     |
 | startup_alive        | ≥ 50 %      | 74.8 %    | 62.9 % (ss_cold)    | met     |
 | supply_current       | ≤ 12 µA     | 9.27 µA   | tt only             | met     |
 | loop_gain            | ≤ −4 dB     | −5.39 dB  | −4.78 dB (ff_hot)   | met     |
 | function_typical     | ≤ 4 %       | 0.54 %    | tt only             | met     |
 | function             | ≤ 8 %       | 0.54 %    | 2.68 % (ss_cold)    | met     |
-| model_agreement      | ≤ 3 %       | 0.094 %   | 0.19 % (ff_hot)     | met     |
+| model_agreement      | ≤ 3 %       | 0.093 %   | 0.18 % (ff_hot)     | met     |
 
-The supply row now reports (max − min)/min over its sweep, and the model row
-checks temperatures that the model's fit did not use (section 3). Against the
-series law of 93ea175 the largest step fell from 2.04 % to 1.88 %, the worst
-cover rose from 2.56 % to 3.53 %, the PTAT error fell from 2.46 % to 2.24 %,
-and the supply current rose from 7.57 µA to 9.27 µA and the start-up time
-from 16.3 µs to 27.5 µs, both set by the reference bank
-(`doc/notes/trim-law.md`).
+The rows of the low range, noise and supply rejection are the project's own,
+in `signoff/oliwid.toml`. The low-range limits follow the specification's
+rows of the 2.0 µA range, and the noise and supply-rejection limits are the
+goals of 0.05 % and 1 %/V. Noise and supply rejection run at tt and ss_cold.
+
+| Row                  | Limit       | tt        | Worst corner        | Status  |
+|----------------------|-------------|-----------|---------------------|---------|
+| low_trimmed_error    | ≤ 4 %       | 2.22 %    | 2.82 % (ff_hot)     | met     |
+| low_ptat_error       | ≤ 4 %       | 1.80 %    | 2.24 % (ss_cold)    | met     |
+| low_supply           | ≤ 1 %       | 0.13 %    | 0.16 % (ss_cold)    | met     |
+| low_compliance       | ≤ 2 %       | not run   | 0.04 % (ss_cold)    | met     |
+| range_switch_settle  | ≤ 50 µs     | 22.7 µs   | 25.2 µs (ss_cold)   | met     |
+| low_startup_settle   | ≤ 50 µs     | 31.1 µs   | 34.2 µs (ss_cold)   | met     |
+| low_startup_alive    | ≥ 50 %      | 75.8 %    | 66.1 % (ss_cold)    | met     |
+| low_supply_current   | ≤ 12 µA     | 9.27 µA   | tt only             | met     |
+| low_model_agreement  | ≤ 3 %       | 0.15 %    | 0.24 % (ff_hot)     | met     |
+| common_noise         | ≤ 0.05 %    | 0.027 %   | 0.031 % (ss_cold)   | met     |
+| low_common_noise     | ≤ 0.05 %    | 0.040 %   | 0.044 % (ss_cold)   | met     |
+| supply_rejection     | ≤ 1 %/V     | 0.16 %/V  | 0.31 %/V (ss_cold)  | met     |
+| low_supply_rejection | ≤ 1 %/V     | 0.11 %/V  | 0.20 %/V (ss_cold)  | met     |
+
+The start-up time rose from 27.5 µs to 43.5 µs at ss_cold with the gate line
+filter, which the noise and supply-rejection goals need
+(`doc/notes/gate-line-filter.md`). Without it the supply rejection at 1 MHz
+was 6.4 to 23.4 %/V and the common noise of the low range 0.071 to 0.076 %.
+The trim_lsb figure of the 30 samples moved from 1.88 % to 1.92 %, because
+the added devices draw mismatch of their own and the samples name other parts
+than before; the circuit of the 2.0 µA range is that of the bank law.
 
 The model and its fit are described in section 3.
 
 The start-up rows take the worse of a supply ramp and an en edge at codes 0,
-16 and 31. The compliance row is set at ss_cold alone, and the supply current
-and function_typical rows at tt alone. Every item that is not met or not built
-is listed with its reason in `signoff/pending`, which CI prints.
+16 and 31. The low-range start-up rows take a supply ramp with low_range high
+at code 0. The compliance rows are set at ss_cold alone, and the supply
+current and function_typical rows at tt alone. Every item that is not met or
+not built is listed with its reason in `signoff/pending`, which CI prints.
 
 The drawn core has its own sign-off, `signoff run signoff/oliwid_core.toml`,
 which passes with zero DRC errors in Magic's full rules and the kit's KLayout
@@ -148,17 +171,15 @@ drawn onto M1's net, which LVS refuses). The row runs the core with the trim
 block at code 16 and the tap wires of the top level, and holds the core's loop
 current between 1.886 µA (ss_cold) and 2.768 µA (ff_hot) at 25 °C, inside the
 1.742 to 2.953 µA from which codes 0 to 31 can trim the sinks to 2.0 µA. Those
-figures come from that run at commit b82d8fe.
+figures come from that run at commit 748a5b7.
 
 The 300-sample runs and the crossed corners are recorded in
-`doc/notes/mismatch.md` and `doc/notes/crossings.md`. On the bank law the
-range bench was run again at 300 samples at ff_hot (largest step 1.93 %,
-least cover 3.53 %) and ss_cold (1.86 % and 4.37 %), and the range and trim benches at 30 samples at the
-crossings of ss with low resistors at 1.98 V (step 1.89 %, cover 0.05 %) and
-ff with high resistors at 1.62 V (step 1.81 %, cover 1.14 %), both at 25 °C,
-where every reading was accepted and trimmed within 2.3 %. The other
-300-sample and crossing figures there belong to the series law and were not
-run again.
+`doc/notes/mismatch.md` and `doc/notes/crossings.md`. At 300 samples the trim
+meets its row in both ranges at every corner (worst 2.11 % at 2.0 µA and
+3.13 % at 200 nA), the largest step stays below 2 % at every corner (1.93 %
+at ff_hot), and the range bench in the low range at ff_hot gives a step of
+1.94 % and a cover of 3.40 %. At every crossing each reading is accepted and
+each step stays below 2 %, and start-up settles within 43.6 µs.
 
 ## 3 Model
 
@@ -249,45 +270,34 @@ corner's own temperature and the opposite end are always among the points.
 The bench takes about 5 minutes a corner on one core.
 
 The fitted parameters and the agreement are listed below. They come from the
-model bench in the sign-off run of b82d8fe, with the core extracted.
+model bench in the sign-off run of 748a5b7, with the core extracted.
 
-| Parameter   | Unit    | tt                 | ss_cold            | ff_hot             |
-|-------------|---------|--------------------|--------------------|--------------------|
-| I_READ      | µA      | 1.9893             | 1.6738             | 2.4668             |
-| P           |         | 1.5828             | 1.5335             | 1.6515             |
-| P_T         | 1e-3/K  | 1.030              | 0.832              | 1.223              |
-| P_TT        | 1e-6/K² | −2.60              | −2.62              | −1.95              |
-| Q           |         | 0.3169             | 0.2965             | 0.3421             |
-| Q_T         | 1e-3/K  | 1.125              | 0.942              | 1.245              |
-| Q_TT        | 1e-6/K² | −0.97              | −1.67              | −0.18              |
-| M           |         | 0.9435             | 0.9098             | 0.9920             |
-| M_CURVE     |         | 0.0695             | 0.0786             | 0.0603             |
-| K_VDD       | %/V     | 0.285              | 0.282              | 0.238              |
-| TEST_GAIN   |         | 1.00029            | 1.00026            | 1.00032            |
-| TEMP_C      | °C      | 25                 | −40                | 85                 |
-| error_pct   | %       | 0.094              | 0.093              | 0.186              |
-| worst point |         | 30, 1.62 V, −40 °C | 30, 1.62 V, −40 °C | 30, 1.62 V, −40 °C |
-
-The worst point is set by K_VDD, which is fitted at 25 °C and code 16 and
-rises towards the cold end and the high codes.
-
-The low-range parameters and the agreement in both ranges are listed below.
-They come from `signoff sim signoff/oliwid.toml model --corner C -j 1` at
-commit 5394a42, with the core extracted and the other blocks as schematics.
-error_pct is within 0.002 % of the sign-off run above at every corner.
-
-| Figure        | Unit    | tt                 | ss_cold            | ff_hot             |
+| Parameter     | Unit    | tt                 | ss_cold            | ff_hot             |
 |---------------|---------|--------------------|--------------------|--------------------|
+| I_READ        | µA      | 1.9893             | 1.6738             | 2.4668             |
+| P             |         | 1.5828             | 1.5335             | 1.6515             |
+| P_T           | 1e-3/K  | 1.030              | 0.832              | 1.224              |
+| P_TT          | 1e-6/K² | −2.59              | −2.62              | −1.94              |
+| Q             |         | 0.3168             | 0.2964             | 0.3421             |
+| Q_T           | 1e-3/K  | 1.118              | 0.930              | 1.240              |
+| Q_TT          | 1e-6/K² | −1.14              | −1.44              | −0.09              |
+| M             |         | 0.9434             | 0.9097             | 0.9919             |
+| M_CURVE       |         | 0.0693             | 0.0783             | 0.0600             |
+| K_VDD         | %/V     | 0.283              | 0.282              | 0.238              |
+| TEST_GAIN     |         | 1.00029            | 1.00026            | 1.00032            |
 | LOW_RATIO     |         | 0.100086           | 0.100081           | 0.100091           |
 | LOW_RATIO_T   | 1e-6/K  | 0.22               | 0.13               | 0.71               |
 | LOW_RATIO_TT  | 1e-9/K² | 19.9               | 18.4               | 28.0               |
+| TEMP_C        | °C      | 25                 | −40                | 85                 |
 | error_pct     | %       | 0.093              | 0.093              | 0.185              |
 | low_error_pct | %       | 0.148              | 0.144              | 0.244              |
 | worst point   |         | 30, 1.62 V, −40 °C | 30, 1.62 V, −40 °C | 30, 1.62 V, −40 °C |
 
-The low range has the worst point of the 2.0 µA range. The spread of the
-ratio over the codes adds to it, and so does TEST, which lies about 0.02 %
-nearer to one sink in the low range than TEST_GAIN gives.
+The worst point of both ranges is set by K_VDD, which is fitted at 25 °C and
+code 16 and rises towards the cold end and the high codes. In the low range
+the spread of the ratio over the codes (about ±0.06 %) adds to it, and so
+does TEST, which lies about 0.02 % nearer to one sink in the low range than
+TEST_GAIN gives.
 
 `make model-sweep` runs the model alone over every code, 1.62, 1.8 and 1.98 V
 and −40 to 85 °C in 5 °C steps, from one bench run's `model_params.json`
@@ -317,7 +327,7 @@ unknown once every input is driven.
 The planted fault `tests/faults/trim_msb_pins_swapped.patch` swaps trim3 and
 trim4 at the trim block's instance in `cells/oliwid.spice`, and with them two
 segments and two bank groups. Under it the model bench reads 23.7 % to 24.6 %
-in the sign-off run of b82d8fe, so the model_agreement row fails, as its
+in the sign-off run of 748a5b7, so the model_agreement row fails, as its
 [[fault]] entry requires. At commit 5394a42, on a copy with the patch applied,
 the bench at tt reads 24.07 % in the 2.0 µA range and 24.03 % in the low
 range. `tests/test_model.py` also feeds the fit and the
@@ -328,12 +338,12 @@ be one over the reference units counted in `cells/oliwid_mirror.spice`.
 
 A second planted circuit fault ties the cascode gate of sink 3 to vbpc in
 place of vbnc (`tests/faults/mirror_sink_cascode_on_vbpc.patch`), which the
-function_typical row catches at tt (@@F2@@ in the same run). A third feeds
+function_typical row catches at tt (46.35 % in the same run). A third feeds
 the range block from vbpc in place of vbnc at its instance in
 `cells/oliwid.spice` (`tests/faults/range_switch_on_vbpc.patch`), a slip that
 leaves the 2.0 µA range untouched and the nine added reference units in or
 near triode in the low range, which the low_ptat_error row catches
-(@@F3@@). The datasheet, `doc/datasheet.rst`, gathers these figures with
+(50.0 % at tt and 77.8 % at ss_cold). The datasheet, `doc/datasheet.rst`, gathers these figures with
 their runs and sources, and its plots are drawn by `make plots` from a
 finished sign-off run.
 
@@ -342,9 +352,10 @@ finished sign-off run.
 The project needs the sign-off command `signoff` on the PATH, besides ngspice,
 Magic, Netgen, KLayout, Icarus Verilog, Python 3.11 and make. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list. At commit 568aeb2 both configurations end SIGNOFF PASS in
-`.ci/run`. The items that `signoff/pending` still lists are the stretch goal,
-which gates nothing, and goals and runs beyond the specification's rows.
+on the pending list. In the sign-off run of 748a5b7 both configurations end
+SIGNOFF PASS. The items that `signoff/pending` still lists are the stretch
+goal, which gates nothing, and goals and runs beyond the specification's
+rows.
 
 On a fresh machine, these two commands do the set-up and run the main job, the
 whole circuit trimmed at tt with the eight sink currents printed, and the

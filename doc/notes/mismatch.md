@@ -123,8 +123,13 @@ the nominal part only; these are the worst samples.
 
 | Corner  | error_pct, 2.0 µA | low_error_pct, 200 nA | Commit  |
 |---------|-------------------|-----------------------|---------|
+| tt      | 1.151 to 2.424    | 1.349 to 2.484        | 856f9be |
 | ss_cold | 1.656 to 2.897    | 1.853 to 2.963        | f9eb241 |
-@@PTATROWS@@
+| ff_hot  | 0.500 to 1.801    | 0.696 to 1.832        | 856f9be |
+
+The runs at tt and ff_hot were made on 856f9be, whose mirror instantiates the
+same devices from a generated file. Their readings and codes are those of
+the trim runs of f9eb241, sample by sample, so the draws are the same.
 
 ## 5 Range bench in the low range
 
