@@ -271,7 +271,9 @@ their schematics, unless the row says otherwise.
        gates) and about 5 pF of nfet_01v8 gate on vbnc
        (``doc/notes/gate-line-filter.md``).
      - ``psrr.psrr_1mhz_pct_v`` and ``psrr.low_psrr_1mhz_pct_v`` at tt and
-       ss_cold (rows supply_rejection and low_supply_rejection).
+       ss_cold (rows supply_rejection and low_supply_rejection): 0.31 and
+       0.20 %/V at worst (748a5b7).
+       ``startup.settle_us`` 43.5 µs with the filter.
    * - L2
      - The common noise of the sinks, 1 Hz to 1 MHz, is 0.070 % to 0.072 %
        in the low range against a goal of 0.05 %, and 0.047 % to 0.049 % in
@@ -279,7 +281,8 @@ their schematics, unless the row says otherwise.
      - Medium
      - The filter of L1.
      - ``noise.common_rms_pct`` and ``noise.low_common_rms_pct`` at tt and
-       ss_cold (rows common_noise and low_common_noise).
+       ss_cold (rows common_noise and low_common_noise): 0.031 % and
+       0.044 % at worst (748a5b7).
    * - L3
      - Switching to the low range charges the nine added cascode gates from
        vbnc, which falls from 0.95 to 0.62 V at ss_cold and the sinks
@@ -287,7 +290,7 @@ their schematics, unless the row says otherwise.
      - Low
      - The bypass on vbnc of L1.
      - ``range_switch.vbnc_dip_mv`` and ``range_switch.settle_us`` at every
-       corner.
+       corner: 22.5 mV and 25.2 µs at worst (748a5b7).
    * - L4
      - The start-up and supply-current benches cannot judge the low range:
        ``startup.sp`` calls a sink below a tenth of the 2.0 µA line dead,
@@ -300,14 +303,16 @@ their schematics, unless the row says otherwise.
        code 0, the slowest of the three codes.
      - ``idd.low_supply_ua`` at tt, ``range_switch.low_start_us`` and
        ``range_switch.low_final_pct`` at every corner (rows
-       low_supply_current, low_startup_settle, low_startup_alive).
+       low_supply_current, low_startup_settle, low_startup_alive): 9.27 µA,
+       34.2 µs and 66.1 % (748a5b7).
    * - L5
      - The model has no low_range pin and the model bench does not measure
        the low range, so its row cannot run.
      - Low
      - The model takes low_range and a ratio fitted from transistor runs at
        the same corner.
-     - ``model.low_error_pct`` at every corner (row low_model_agreement).
+     - ``model.low_error_pct`` at every corner (row low_model_agreement):
+       0.24 % at worst (748a5b7).
    * - L6
      - The plan's accuracy argument used the wrong basis: the units run in
        moderate inversion (gm/I 19.4 /V at 25 °C), nref moves 134 to 203 mV
@@ -317,7 +322,8 @@ their schematics, unless the row says otherwise.
      - The plan's figures are corrected in ``doc/notes/low-range.md`` and
        the low range's trim row is run at 300 samples at every corner
        before the sizes are kept.
-     - ``trim.low_error_pct`` at 300 samples, ``make mismatch``.
+     - ``trim.low_error_pct`` at 300 samples (``make mismatch``, f9eb241 and
+       2936144): 3.13 %, 3.09 % and 2.86 % at tt, ss_cold and ff_hot.
 
 2 What was run
 ==============
