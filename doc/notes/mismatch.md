@@ -142,5 +142,6 @@ largest at 2.0 µA, it was run as
 on commit f9eb241. The largest step is 1.937 % (167 of 300 samples above
 1.8 %) and the least cover 3.40 %, so the low range keeps the code law of the
 2.0 µA range (1.93 % and 3.53 % at ff_hot over 300 samples, section 3). The
-run at tt and at ss_cold was not made, for time, and stays listed in
-`signoff/pending`.
+same command at ss_cold on ed9047c gave a largest step of 1.863 % (10 of 300
+above 1.8 %) and a least cover of 3.68 %. The run at tt was not made, for
+time, and stays listed in `signoff/pending`.
