@@ -1,6 +1,6 @@
 Oliwid supply rejection
 * ---------------------------------------------------------------------------
-* psrr.sp   Supply rejection of one sink, both ranges
+* psrr.sp   Supply rejection of one sink over the band, both ranges
 * ---------------------------------------------------------------------------
 
 .include ../cells/oliwid.spice
@@ -129,6 +129,20 @@ foreach range 0 1
     end
     echo {$prefix}psrr_{$name}_pct_v = $&value
   end
+
+  * largest value over the band from 100 Hz (point 40) to 10 MHz (point 140)
+  let band = rejection[40,140]
+  let peak = vecmax(band)
+  let at = 0
+  let point = 40
+  while point le 140
+    if rejection[point] ge peak
+      let at = f[point]
+    end
+    let point = point + 1
+  end
+  echo {$prefix}psrr_band_pct_v = $&peak
+  echo {$prefix}psrr_peak_hz = $&at
 end
 .endc
 

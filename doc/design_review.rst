@@ -13,8 +13,9 @@ The table below keeps each finding of the review of the plan (R0 to R6),
 each case of the second review that held (S1, S2) and each finding of the
 review of the first circuit (V1 to V3), and the findings of the review of
 the drawn core and the model (T0, W1 to W5) and of the plan of the trim law
-with a reference bank (T1 to T6), and of the plan of the 200 nA range
-(L1 to L6). Every figure named under "Covered by"
+with a reference bank (T1 to T6), of the plan of the 200 nA range
+(L1 to L6), of the mirror's dynamics found outside CI (X1 to X5) and of
+the plan that fixes them (Y1 to Y3). Every figure named under "Covered by"
 comes from the sign-off run ``signoff run signoff/oliwid.toml`` at commit
 12ea015, in which the core is the extracted layout and the other blocks are
 their schematics, unless the row says otherwise.
@@ -324,6 +325,91 @@ their schematics, unless the row says otherwise.
        before the sizes are kept.
      - ``trim.low_error_pct`` at 300 samples (``make mismatch``, f9eb241 and
        2936144): 3.13 %, 3.09 % and 2.86 % at tt, ss_cold and ff_hot.
+   * - X1
+     - en falls with the part running. TEST turns off at once, but the
+       sinks take 67 to 84 µs to fall to 1 % (59 µs at 200 nA), because
+       nothing pulls down the mirror's own vbnc and gate line, which the
+       filter and its bypass hold up.
+     - High
+     - The mirror takes en through a buffer of its own and pulls vbnc and
+       nref to vss while en is low (``doc/notes/mirror-dynamics.md``).
+     - ``disable.off_us`` at every corner, both ranges (row disable_off),
+       and ``disable.off_supply_ua`` at tt (row off_supply_current).
+   * - X2
+     - tmode toggled at ss_cold, code 31. Every sink moves by +3.4/−3.6 %
+       (2.0 µA) and +6.2/−4.5 % (200 nA), and TEST needs 21.4 µs to come
+       within 0.1 %, because the TEST sink device falls into triode on the
+       shared gate line while its cascode is off.
+     - High
+     - The TEST device stays in saturation. Its current is steered between
+       the TEST pin and vdd by a second cascode on the complement.
+     - ``tmode.disturb_pct`` and ``tmode.settle_us`` at every corner, both
+       ranges (rows tmode_disturb and test_settle).
+   * - X3
+     - One column held at vss for 5 µs at ss_cold, code 31. The other sinks
+       move by +2.5/−3.4 % (2.0 µA) and +18.2/−11.8 % (200 nA), because that
+       sink device falls into triode and its gate charge lands on ngate.
+     - High
+     - See Y3 and ``doc/notes/column-isolation.md``.
+     - ``column.disturb_pct`` at every corner, both ranges (row
+       column_disturb).
+   * - X4
+     - The supply rejection peaks at 1.5/1.9 %/V near 72 to 87 kHz at tt and
+       2.1/2.6 %/V at ss_cold, and reaches 3.4 %/V at 10 MHz in the 200 nA
+       range. The 1 MHz figure sits in a dip where two paths cancel.
+     - High
+     - vbp and vbpc are held to vdd and vbnc to vss at high frequency inside
+       the mirror, within the start-up limit (see Y1).
+     - ``psrr.psrr_band_pct_v`` and ``psrr.low_psrr_band_pct_v``, 100 Hz to
+       10 MHz at 20 points a decade, at tt, ss_cold and ff_hot (rows
+       supply_rejection and low_supply_rejection).
+   * - X5
+     - The range bench solves every code from a cold start, about 275
+       iterations each, because the direct Newton fails on the mirror's
+       reference side.
+     - Medium
+     - The operating point skips the direct Newton and bounds each gmin
+       step to 15 iterations, and only the ammeters are saved.
+     - ``scripts/compare_range.py`` against the bench before the change
+       (``doc/notes/mismatch.md``), and the range rows.
+   * - Y1
+     - A lower filter corner, as the plan first proposed, breaks start-up.
+       With the filter capacitors doubled, start-up at ss_cold, −40 °C,
+       code 16 takes 65.8 µs from the ramp and 57.7 µs from the en edge
+       (limit 50 µs), and 55.2 µs in the low range. Each added 1× of filter
+       capacitance costs about 22.6 µs, so only about 1.3× fits. Bypasses
+       on vbnc (×2) and about 7 pF on each of vbp and vbpc cost nothing.
+     - High
+     - The filter RC stays at or below 1.3× of its value before the change,
+       and the rejection comes from the bypasses of vbp, vbpc and vbnc.
+     - ``startup.settle_us`` and ``range_switch.low_start_us`` at every
+       corner with the final filter.
+   * - Y2
+     - The TEST steering as planned is break-before-make. At ss_cold,
+       −40 °C, code 16, vtd reaches 0 V while vtc is still at 0.83 V, so
+       the TEST device's drain falls from 0.229 to 0.146 V, and sink 0 dips
+       by −1.42/−1.29 % (2.0 µA, TEST at 0.4 V) and −2.13/−2.21 % (200 nA,
+       TEST at 1.5 V) for about 20 ns. Charging the cascode gates from vbnc
+       also dips vbnc by 2.7 mV, which leaves a −0.1 % tail for about 5 µs.
+     - High
+     - The exchange is make-before-break: the incoming cascode gate is
+       turned on before the outgoing one is pulled down.
+     - ``tmode.disturb_pct`` in both ranges at every corner, spikes counted.
+   * - Y3
+     - A column clamp cannot act in time. With the clamp driven by an ideal
+       source at the instant of the pull (ss_cold, 200 nA, code 31), the
+       static error goes (0.02 %) but switching the clamp gives +2.98/−1.59 %
+       at the edge and +7.45/−1.16 % at release. Driven 20 ns late it gives
+       +37.4/−35.0 %, no better than no clamp. At ff_hot in the low range the
+       sink's drain already follows the pin below 0.56 V, so a trip point
+       above the compliance limit has no room, and the supply left under the
+       12 µA limit (about 0.74 µA) allows about 90 nA for each of eight
+       detectors, too little to switch within nanoseconds.
+     - High
+     - None found that meets 1 % with the edge spikes counted. The row
+       stays as written, and the attempts are recorded in
+       ``doc/notes/column-isolation.md``.
+     - ``column.disturb_pct`` in both ranges at every corner.
 
 2 What was run
 ==============
