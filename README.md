@@ -177,8 +177,9 @@ The 300-sample runs and the crossed corners are recorded in
 `doc/notes/mismatch.md` and `doc/notes/crossings.md`. At 300 samples the trim
 meets its row in both ranges at every corner (worst 2.11 % at 2.0 µA and
 3.13 % at 200 nA), the largest step stays below 2 % at every corner (1.93 %
-at ff_hot), and the range bench in the low range at ff_hot gives a step of
-1.94 % and a cover of 3.40 %. At every crossing each reading is accepted and
+at ff_hot), and the range bench in the low range gives a largest step of
+1.89 %, 1.86 % and 1.94 % and a least cover of 21.75 %, 3.68 % and 3.40 % at
+tt, ss_cold and ff_hot. At every crossing each reading is accepted and
 each step stays below 2 %, and start-up settles within 43.6 µs.
 
 ## 3 Model

@@ -143,5 +143,8 @@ on commit f9eb241. The largest step is 1.937 % (167 of 300 samples above
 1.8 %) and the least cover 3.40 %, so the low range keeps the code law of the
 2.0 µA range (1.93 % and 3.53 % at ff_hot over 300 samples, section 3). The
 same command at ss_cold on ed9047c gave a largest step of 1.863 % (10 of 300
-above 1.8 %) and a least cover of 3.68 %. The run at tt was not made, for
-time, and stays listed in `signoff/pending`.
+above 1.8 %) and a least cover of 3.68 %, and at tt on 62fce74 (`-j 6`,
+55 minutes) a largest step of 1.894 % (25 of 300 above 1.8 %) and a least
+cover of 21.75 %. Every corner of the low range therefore has its
+300-sample range record, on the extracted core with the other blocks as
+schematics.
