@@ -12,8 +12,8 @@
 
 xcore vdd vss en vbp vbpc t1 t2 t3 t4 t5 oliwid_core
 xtrim vdd vss trim0 trim1 trim2 trim3 trim4 s1 s2 s3 s4 s5 dn k0 k1 k2 k3 k4 oliwid_trim
-xmirror vdd vss vbp vbpc vbnc vtc vlr dn k0 k1 k2 k3 k4 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test oliwid_mirror
-xtest vdd vss en tmode vbnc vtc oliwid_test
+xmirror vdd vss en vbp vbpc vbnc vtc vtd vlr dn k0 k1 k2 k3 k4 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test oliwid_mirror
+xtest vdd vss en tmode vbp vtc vtd oliwid_test
 xrange vdd vss low_range vbnc vlr oliwid_range
 
 * ---------------------------------------------------------------------------
@@ -25,6 +25,7 @@ cwvbp vbp vss 15f
 cwvbpc vbpc vss 15f
 cwvbnc vbnc vss 10f
 cwvtc vtc vss 5f
+cwvtd vtd vss 5f
 cwvlr vlr vss 5f
 * bank gate lines run about 100 um from the trim block to the mirror
 cwdn dn vss 10f

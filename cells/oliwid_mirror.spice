@@ -5,7 +5,7 @@
 .include oliwid_mirror_bank.spice
 .include oliwid_mirror_low.spice
 
-.subckt oliwid_mirror vdd vss vbp vbpc vbnc vtc vlr dn k0 k1 k2 k3 k4 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test
+.subckt oliwid_mirror vdd vss en vbp vbpc vbnc vtc vtd vlr dn k0 k1 k2 k3 k4 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test
 
 * ---------------------------------------------------------------------------
 * PMOS copy of the loop current into the reference diode
@@ -85,9 +85,12 @@ xc6 iout6 vbnc ys6 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xs7 ys7 ngate vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xc7 iout7 vbnc ys7 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* test copy, switched at its cascode gate so nothing sits in series with it
+* Test copy, steered between TEST and vdd by two cascodes that oliwid_test
+* drives in opposition, so the device never leaves saturation and tmode
+* moves no charge onto ngate. Its current flows from vdd while TEST is off.
 xst yst ngate vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xct test vtc yst vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctd vdd vtd yst vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------------------
 * Gate line filter and cascode bypass
@@ -101,5 +104,18 @@ xct test vtc yst vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * reaches the sinks' drains through their cascodes, so vbnc gets about 5 pF,
 * which also holds it when the range switch charges vlr.
 xfilter nref ngate vbnc vss oliwid_mirror_filter
+
+* ---------------------------------------------------------------------------
+* Power-down
+* ---------------------------------------------------------------------------
+* The filter and the bypass hold ngate and vbnc up for tens of microseconds
+* once vbp is pulled to vdd, so en low pulls vbnc down, which cuts every
+* cascode within tens of nanoseconds, and nref, so that the gate line
+* drains through the filter. Minimum inverters; en is static.
+xen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* minimum switches: their leakage at ff_hot moves the sinks by about 1e-5
+xpdc vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpdr nref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends oliwid_mirror
