@@ -59,11 +59,11 @@ xbank dn nref k0 k1 k2 k3 k4 vss oliwid_mirror_bank
 * ---------------------------------------------------------------------------
 * quarter-current copy into a long diode: the sinks keep 0.23 to 0.31 V,
 * 60 mV or more above their Vdsat, and their cascodes 0.1 V at a 0.4 V pin
-xm6_0 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm6_1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm6_2 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm6_3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xnd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm6_0 vbncr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm6_1 vbncr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm6_2 vbncr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm6_3 vbncr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xnd vbncr vbncr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Sinks: 118 um2 at gm/I of 7 to 11, for the trim cover at 300 samples; cascodes near weak inversion
@@ -98,8 +98,22 @@ xct test vtc yst vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * at ss_cold, because the reference current must charge the capacitance.
 * Each section has about 105 kOhm at tt and 10 pF at 0.6 V. No DC current
 * flows through the resistors, so the sinks keep their ratio. vbnc ripple
-* reaches the sinks' drains through their cascodes, so vbnc gets about 5 pF,
+* reaches the sinks' drains through their cascodes, so vbnc gets about 12 pF,
 * which also holds it when the range switch charges vlr.
 xfilter nref ngate vbnc vss oliwid_mirror_filter
+
+* ---------------------------------------------------------------------------
+* Supply rejection
+* ---------------------------------------------------------------------------
+* vbp lags vdd by the charge that the core's own wiring and junctions draw to
+* vss, so M5 passes a current into nref that grows with frequency like that
+* of a capacitor from vdd. A gate of about 170 fF on x5 draws the same
+* current to vss ahead of the cascode. M5 copies M4, so the match tracks the
+* corners. Keep x5 short, because every wire on it adds to that gate.
+* The cascode bias is taken from the diode (vbncr) through about 210 kOhm to
+* the bypassed line, so ripple that M6's drain junction and the reference
+* cascode put on vbnc stays off the sinks' drains up to 10 MHz. No DC current
+* flows in the resistors.
+xrejection x5 vbncr vbnc vss oliwid_mirror_rejection
 
 .ends oliwid_mirror

@@ -27,9 +27,14 @@ CAP_W        = 20.0    # um
 CAP_L        = 20.0    # um
 
 # Bypass of the sinks' cascode bias
-BYPASS       = 8
+BYPASS       = 16
 BYPASS_W     = 10.0    # um
 BYPASS_L     = 10.0    # um
+
+# Supply rejection: cascode bias isolation and ripple cancellation
+ISOLATION    = 10      # res_high_po units from the vbnc diode to the bypassed line
+CANCEL_W     = 5.0     # um, nfet_01v8 gate on the drain of M5
+CANCEL_L     = 4.3     # um
 
 
 def nfet(name, drain, gate, source, width, length):
@@ -66,10 +71,30 @@ def gate_filter():
             node, count = below, count + 1
         for index in range(CAPACITORS):
             lines.append(nfet(f"cf{section}_{index}", "vss", end, "vss", CAP_W, CAP_L))
-    lines.append("* cascode bias bypass")
+    lines.append("* cascode bias bypass, about 12 pF: twice the first 5 pF halves the ripple")
+    lines.append("* that reaches the sinks' drains at 10 MHz and costs no start-up time")
     for index in range(BYPASS):
         lines.append(nfet(f"cb{index}", "vss", "vbnc", "vss", BYPASS_W, BYPASS_L))
     lines += ["", ".ends oliwid_mirror_filter"]
+    return lines
+
+
+def rejection():
+    lines = [
+        ".subckt oliwid_mirror_rejection x5 vbncr vbnc vss",
+        "",
+        "* cascode bias isolation, about 210 kOhm: with the bypass it puts a pole near",
+        "* 60 kHz between the vbnc diode and the sinks' cascodes",
+    ]
+    node = "vbncr"
+    for index in range(ISOLATION):
+        below = "vbnc" if index == ISOLATION - 1 else f"ni{index}"
+        lines.append(f"xri{index} {node} {below} vss sky130_fd_pr__res_high_po w={RES_W:g} l={RES_L:g}")
+        node = below
+    lines.append("* ripple cancellation, about 170 fF: the smallest band peak at every corner,")
+    lines.append("* between 150 and 180 fF; 120 fF or 220 fF still keep it below 1 %/V")
+    lines.append(nfet("cx", "vss", "x5", "vss", CANCEL_W, CANCEL_L))
+    lines += ["", ".ends oliwid_mirror_rejection"]
     return lines
 
 
@@ -83,9 +108,11 @@ def netlist():
         f"* Filter: {SECTIONS} sections of {RESISTORS} res_high_po {RES_W:g} x {RES_L:g} um and "
         f"{CAPACITORS} nfet_01v8 gates {CAP_W:g} x {CAP_L:g} um;",
         f"* bypass: {BYPASS} nfet_01v8 gates {BYPASS_W:g} x {BYPASS_L:g} um on vbnc.",
+        f"* Rejection: {ISOLATION} res_high_po {RES_W:g} x {RES_L:g} um to vbnc, "
+        f"nfet_01v8 gate {CANCEL_W:g} x {CANCEL_L:g} um on x5.",
         "",
     ]
-    lines += reference_units() + [""] + gate_filter() + [""]
+    lines += reference_units() + [""] + gate_filter() + [""] + rejection() + [""]
     return "\n".join(lines)
 
 
