@@ -4,7 +4,8 @@
 # ---------------------------------------------------------------------------
 """Types out cells/oliwid_mirror_low.spice, the regular arrays of the sink
 mirror that the 200 nA range added: the nine switched reference units and
-the gate line filter with its cascode bypass.
+the gate line filter with its cascode bypass, and the isolation and
+cancellation parts that hold the supply rejection.
 """
 
 import argparse
