@@ -52,6 +52,8 @@ rtest   ptest  test 1k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * ---------------------------------------------------------------------------
 * Both ranges in one session
@@ -143,6 +145,10 @@ foreach range 0 1
   end
   echo {$prefix}psrr_band_pct_v = $&peak
   echo {$prefix}psrr_peak_hz = $&at
+
+  * the curve, for the datasheet
+  let hz = f
+  wrdata psrr_range{$range}.txt hz rejection
 end
 .endc
 

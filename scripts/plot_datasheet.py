@@ -438,8 +438,51 @@ def plot_low(run, commit, source, values):
     return figure
 
 
+# ---------------------------------------------------------------------------
+# Supply rejection over the band
+# ---------------------------------------------------------------------------
+
+def rejection_curve(path):
+    """Frequency in Hz and the rejection of one sink in %/V of one wrdata file."""
+    lines = need(path).read_text().split("\n")
+    names = lines[0].split()
+    try:
+        hz_column, value_column = names.index("hz"), names.index("rejection")
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+        hz = [row[hz_column] for row in rows]
+        rejection = [row[value_column] for row in rows]
+    except (ValueError, IndexError) as error:
+        raise SourceError(f"{path} is unreadable: {error}") from None
+    if not rows:
+        raise SourceError(f"{path} holds no points")
+    return hz, rejection
+
+
+def plot_rejection(run, commit, source, values):
+    figure, axes = new_figure()
+    for corner in CORNERS:
+        folder = run / "spec/psrr" / corner
+        for low, style, label in ((0, "-", "2.0 µA"), (1, "--", "200 nA")):
+            hz, rejection = rejection_curve(folder / f"psrr_range{low}.txt")
+            axes.loglog(hz, rejection, style, color=COLOURS[corner], linewidth=1.0, label=f"{corner}, {label}")
+    axes.axhline(1.0, color="black", linewidth=0.8, linestyle=":")
+    axes.axvspan(100, 1e7, color="grey", alpha=0.08)
+    high = worst(values, "supply_rejection")
+    low = worst(values, "low_supply_rejection")
+    axes.set_title("Supply rejection of one sink, code 16, sink at 0.9 V\n"
+                   f"largest from 100 Hz to 10 MHz: {high[1]:.2f} %/V at 2.0 µA ({high[0]}), "
+                   f"{low[1]:.2f} %/V at 200 nA ({low[0]}); limit 1 %/V", fontsize=10)
+    axes.set_xlabel("Ripple frequency (Hz)")
+    axes.set_ylabel("(ΔI/I)/ΔV (%/V)")
+    axes.set_xlim(1, 1e7)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=8, ncol=3)
+    caption(figure, run, commit, "psrr", source)
+    return figure
+
+
 PLOTS = {"ptat": plot_ptat, "range": plot_range, "compliance": plot_compliance, "startup": plot_startup,
-         "model": plot_model, "low": plot_low}
+         "model": plot_model, "low": plot_low, "rejection": plot_rejection}
 
 
 def main(arguments):
