@@ -63,10 +63,14 @@ rtest  ptest test 1k
 
 .control
 set num_threads=1
-* A failed operating point falls back to a transient run, which by default
-* stops after 10 us, before the loop has settled, and gave false steps of
-* up to 7.6 %. The fallback runs for 2 ms here instead.
-optran 1 1 1 1u 2m 0
+* The direct Newton never converges on the mirror's reference side, so the
+* operating point skips it and starts with gmin stepping, each step held to
+* 15 iterations. A failed operating point falls back to a transient run,
+* which by default stops after 10 us, before the loop has settled, and gave
+* false steps of up to 7.6 %. The fallback runs for 2 ms here instead.
+optran 0 1 1 1u 2m 0
+option itl2=15
+save i(vsink0) i(vsink1) i(vsink2) i(vsink3) i(vsink4) i(vsink5) i(vsink6) i(vsink7)
 
 * ---------------------------------------------------------------------------
 * Code sweep
