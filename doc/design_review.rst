@@ -358,8 +358,12 @@ their schematics, unless the row says otherwise.
        2.1/2.6 %/V at ss_cold, and reaches 3.4 %/V at 10 MHz in the 200 nA
        range. The 1 MHz figure sits in a dip where two paths cancel.
      - High
-     - vbp and vbpc are held to vdd and vbnc to vss at high frequency inside
-       the mirror, within the start-up limit (see Y1).
+     - A gate of about 170 fF on M5's drain draws to vss the ripple current
+       that M5 passes like a capacitor from vdd, the cascode bias reaches
+       vbnc through about 210 kΩ from its diode, and the vbnc bypass is
+       doubled to about 12 pF (``doc/notes/supply-rejection-band.md``).
+       Bypasses on vbp and vbpc, which the plan named, left the peak in
+       place.
      - ``psrr.psrr_band_pct_v`` and ``psrr.low_psrr_band_pct_v``, 100 Hz to
        10 MHz at 20 points a decade, at tt, ss_cold and ff_hot (rows
        supply_rejection and low_supply_rejection).
@@ -380,8 +384,9 @@ their schematics, unless the row says otherwise.
        capacitance costs about 22.6 µs, so only about 1.3× fits. Bypasses
        on vbnc (×2) and about 7 pF on each of vbp and vbpc cost nothing.
      - High
-     - The filter RC stays at or below 1.3× of its value before the change,
-       and the rejection comes from the bypasses of vbp, vbpc and vbnc.
+     - The filter is not changed. The rejection comes from the ripple
+       cancellation on M5's drain and the isolated, doubled vbnc bypass of
+       X4, which add no capacitance that the reference current must charge.
      - ``startup.settle_us`` and ``range_switch.low_start_us`` at every
        corner with the final filter.
    * - Y2
@@ -392,8 +397,11 @@ their schematics, unless the row says otherwise.
        TEST at 1.5 V) for about 20 ns. Charging the cascode gates from vbnc
        also dips vbnc by 2.7 mV, which leaves a −0.1 % tail for about 5 µs.
      - High
-     - The exchange is make-before-break: the incoming cascode gate is
-       turned on before the outgoing one is pulled down.
+     - The exchange is make before break: the incoming cascode gate is
+       turned on before the outgoing one is pulled down, the switch gates
+       ramp over about 100 ns, and the TEST cascodes take their bias from
+       a diode of their own, so no exchange touches vbnc
+       (``doc/notes/test-steering.md``).
      - ``tmode.disturb_pct`` in both ranges at every corner, spikes counted.
    * - Y3
      - A column clamp cannot act in time. With the clamp driven by an ideal
