@@ -88,6 +88,10 @@ set one_0 = -1
 set one_1 = -1
 set seven_0 = -1
 set seven_1 = -1
+set settled_one_0 = -1
+set settled_one_1 = -1
+set settled_seven_0 = -1
+set settled_seven_1 = -1
 let supply = @vhigh[dc]
 foreach range 0 1
   let level = $range * supply
@@ -107,6 +111,7 @@ foreach range 0 1
 
   * the other sinks, from each hold until 20 us after its release
   let one = 0
+  let settled_one = 0
   foreach k 0 1 2 4 5 6 7
     let sink = i(vm$k)
     meas tran before find i(vm$k) at=9.9u
@@ -114,18 +119,29 @@ foreach range 0 1
       echo Error: sink $k draws $&before A, range $range, with the loop off or broken
       quit 1
     end
+    let error = abs(sink / before - 1)
     let window = (time gt 10e-6) * (time lt 35e-6)
-    let worst = vecmax(window * abs(sink / before - 1))
+    let worst = vecmax(window * error)
     if worst gt one
       let one = worst
     end
+    let window = (time gt 10.22e-6) * (time lt 15e-6) + (time gt 15.22e-6) * (time lt 35e-6)
+    let worst = vecmax(window * error)
+    if worst gt settled_one
+      let settled_one = worst
+    end
   end
   set one_{$range} = $&one
+  set settled_one_{$range} = $&settled_one
   let sink = i(vm0)
   meas tran before find i(vm0) at=39.9u
+  let error = abs(sink / before - 1)
   let window = (time gt 40e-6) * (time lt 65e-6)
-  let seven = vecmax(window * abs(sink / before - 1))
+  let seven = vecmax(window * error)
   set seven_{$range} = $&seven
+  let window = (time gt 40.22e-6) * (time lt 45e-6) + (time gt 45.22e-6) * (time lt 65e-6)
+  let seven = vecmax(window * error)
+  set settled_seven_{$range} = $&seven
 end
 
 * ---------------------------------------------------------------------------
@@ -137,6 +153,14 @@ let low_one_pct = 100 * $one_1
 let low_seven_pct = 100 * $seven_1
 let disturb_pct = max(max(one_pct, seven_pct), max(low_one_pct, low_seven_pct))
 print disturb_pct one_pct seven_pct low_one_pct low_seven_pct
+
+* the same from 200 ns after each edge of the holds, the tail without the spikes
+let settled_one_pct = 100 * $settled_one_0
+let settled_seven_pct = 100 * $settled_seven_0
+let low_settled_one_pct = 100 * $settled_one_1
+let low_settled_seven_pct = 100 * $settled_seven_1
+let settled_pct = max(max(settled_one_pct, settled_seven_pct), max(low_settled_one_pct, low_settled_seven_pct))
+print settled_pct settled_one_pct settled_seven_pct low_settled_one_pct low_settled_seven_pct
 .endc
 
 .end
