@@ -37,7 +37,9 @@ xgn vcg heldb vbnc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xgp vcg held vbnc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgoff vcg held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* second cascode: feeds the sink from vdd while held, so its drain stays up
-xsteer vdd held ys vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* second cascode, gate fixed at vbnc and switched at its drain, so the sink
+* keeps its drain voltage and vbnc gives no charge while the pin is held
+xsteer vdd held steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcas steer vbnc ys vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends oliwid_mirror_guard
