@@ -5,7 +5,7 @@
 * ---------------------------------------------------------------------------
 * Detector gate bias, shared by the eight guards
 * ---------------------------------------------------------------------------
-.subckt oliwid_mirror_guard_bias vdd vss vbp vsense
+.subckt oliwid_mirror_guard_bias vdd vss vbp vsense vquiet
 
 * about 110 nA at tt, the only static current of the guards
 xgp vsense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -15,12 +15,19 @@ xgd vsense vsense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 
 * about 1.7 pF, so seven detectors turning on at once barely move vsense
 xgc vss vsense vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* Quiet supply of the pin switches' drivers, about 930 kOhm and 1.7 pF
+* (100 kHz). The switch gates couple straight into the pins, and from vdd
+* they spoil the supply rejection at 1 MHz. Only leakage flows in the
+* resistor.
+xrq vdd vquiet vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xcq vss vquiet vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 .ends oliwid_mirror_guard_bias
 
 * ---------------------------------------------------------------------------
 * One column
 * ---------------------------------------------------------------------------
-.subckt oliwid_mirror_guard vdd vss vbp vbnc ngate vsense iout ys cdrain sgate cgate
+.subckt oliwid_mirror_guard vdd vss vbp vbnc ngate vsense vquiet iout ys cdrain sgate cgate
 
 * Detector: common gate from the pin. With 0.4 V at its source it is off
 * by more than 0.3 V. Kept small, because its gate to source overlap couples
@@ -33,11 +40,11 @@ xpull free vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xh1n held free vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xh1p held free vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xh2n heldb held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xh2p heldb held vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xh2p heldb held vquiet vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* pin switch in series with the cascode; 2/0.15 drops under 2 mV at 2 uA
-* and a 0.4 V pin, and above about 0.8 V it saturates as a third cascode
-xpass iout heldb cdrain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pin switch in series with the cascode; minimum width, because its gate
+* couples into the pin, and above about 0.8 V it saturates as a third cascode
+xpass iout heldb cdrain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Second cascode, the same as the sink's, with its gate on the sink's
 * cascode gate and its drain switched to vdd. While held it keeps the sink's
