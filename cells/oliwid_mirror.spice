@@ -70,21 +70,21 @@ xnd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.122 as=0.122 pd=1
 * Sinks: 118 um2 at gm/I of 7 to 11, for the trim cover at 300 samples; cascodes near weak inversion
 * ---------------------------------------------------------------------------
 xs0 ys0 sgate0 vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xc0 cdrain0 cgate0 ys0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc0 iout0 vcg0 ys0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs1 ys1 sgate1 vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xc1 cdrain1 cgate1 ys1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc1 iout1 vcg1 ys1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2 ys2 sgate2 vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xc2 cdrain2 cgate2 ys2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc2 iout2 vcg2 ys2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs3 ys3 sgate3 vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xc3 cdrain3 cgate3 ys3 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc3 iout3 vcg3 ys3 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs4 ys4 sgate4 vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xc4 cdrain4 cgate4 ys4 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc4 iout4 vcg4 ys4 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs5 ys5 sgate5 vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xc5 cdrain5 cgate5 ys5 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc5 iout5 vcg5 ys5 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs6 ys6 sgate6 vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xc6 cdrain6 cgate6 ys6 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc6 iout6 vcg6 ys6 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs7 ys7 sgate7 vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xc7 cdrain7 cgate7 ys7 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc7 iout7 vcg7 ys7 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * test copy, switched at its cascode gate so nothing sits in series with it
 xst yst ngate vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=18.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
@@ -94,20 +94,20 @@ xct test vtc yst vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * Column guards
 * ---------------------------------------------------------------------------
 * A pin held at vss turns its cascode on backwards and pulls the sink into
-* triode, whose gate charge then moves every other sink through ngate. Each
-* sink's cascode reaches its pin through a switch of the guard, which opens
-* while the pin is below about 0.1 V and hands the sink to a second cascode
-* from vdd. The guard also feeds the sink's gate from ngate and the cascode
-* gates from vbnc through resistors of its own.
+* triode, whose gate charge then moves every other sink through ngate. While
+* the pin is below about 0.1 V, each guard takes its sink's cascode gate to
+* vss and hands the sink to a second cascode from vdd. The guard also feeds
+* the sink's gate from ngate and the cascode gates from vbnc through
+* resistors of its own.
 xguardbias vdd vss vbp vsense vquiet oliwid_mirror_guard_bias
-xguard0 vdd vss vbp vbnc ngate vsense vquiet iout0 ys0 cdrain0 sgate0 cgate0 oliwid_mirror_guard
-xguard1 vdd vss vbp vbnc ngate vsense vquiet iout1 ys1 cdrain1 sgate1 cgate1 oliwid_mirror_guard
-xguard2 vdd vss vbp vbnc ngate vsense vquiet iout2 ys2 cdrain2 sgate2 cgate2 oliwid_mirror_guard
-xguard3 vdd vss vbp vbnc ngate vsense vquiet iout3 ys3 cdrain3 sgate3 cgate3 oliwid_mirror_guard
-xguard4 vdd vss vbp vbnc ngate vsense vquiet iout4 ys4 cdrain4 sgate4 cgate4 oliwid_mirror_guard
-xguard5 vdd vss vbp vbnc ngate vsense vquiet iout5 ys5 cdrain5 sgate5 cgate5 oliwid_mirror_guard
-xguard6 vdd vss vbp vbnc ngate vsense vquiet iout6 ys6 cdrain6 sgate6 cgate6 oliwid_mirror_guard
-xguard7 vdd vss vbp vbnc ngate vsense vquiet iout7 ys7 cdrain7 sgate7 cgate7 oliwid_mirror_guard
+xguard0 vdd vss vbp vbnc ngate vsense vquiet iout0 ys0 vcg0 sgate0 cgate0 oliwid_mirror_guard
+xguard1 vdd vss vbp vbnc ngate vsense vquiet iout1 ys1 vcg1 sgate1 cgate1 oliwid_mirror_guard
+xguard2 vdd vss vbp vbnc ngate vsense vquiet iout2 ys2 vcg2 sgate2 cgate2 oliwid_mirror_guard
+xguard3 vdd vss vbp vbnc ngate vsense vquiet iout3 ys3 vcg3 sgate3 cgate3 oliwid_mirror_guard
+xguard4 vdd vss vbp vbnc ngate vsense vquiet iout4 ys4 vcg4 sgate4 cgate4 oliwid_mirror_guard
+xguard5 vdd vss vbp vbnc ngate vsense vquiet iout5 ys5 vcg5 sgate5 cgate5 oliwid_mirror_guard
+xguard6 vdd vss vbp vbnc ngate vsense vquiet iout6 ys6 vcg6 sgate6 cgate6 oliwid_mirror_guard
+xguard7 vdd vss vbp vbnc ngate vsense vquiet iout7 ys7 vcg7 sgate7 cgate7 oliwid_mirror_guard
 
 * ---------------------------------------------------------------------------
 * Gate line filter and cascode bypass

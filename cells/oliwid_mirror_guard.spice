@@ -15,10 +15,10 @@ xgd vsense vsense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 
 * about 1.7 pF, so seven detectors turning on at once barely move vsense
 xgc vss vsense vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Quiet supply of the pin switches' drivers, about 930 kOhm and 1.7 pF
-* (100 kHz). The switch gates couple straight into the pins, and from vdd
-* they spoil the supply rejection at 1 MHz. Only leakage flows in the
-* resistor.
+* Quiet supply, about 930 kOhm and 1.7 pF (100 kHz), for the drivers and
+* the n-wells of the cascode gate switches. Their gates and wells couple
+* into the cascode gates, and from vdd they spoil the supply rejection at
+* 1 MHz. Only leakage flows in the resistor.
 xrq vdd vquiet vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xcq vss vquiet vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -27,7 +27,7 @@ xcq vss vquiet vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 
 * ---------------------------------------------------------------------------
 * One column
 * ---------------------------------------------------------------------------
-.subckt oliwid_mirror_guard vdd vss vbp vbnc ngate vsense vquiet iout ys cdrain sgate cgate
+.subckt oliwid_mirror_guard vdd vss vbp vbnc ngate vsense vquiet iout ys vcg sgate cgate
 
 * Detector: common gate from the pin. With 0.4 V at its source it is off
 * by more than 0.3 V. Kept small, because its gate to source overlap couples
@@ -42,13 +42,14 @@ xh1p held free vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 xh2n heldb held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xh2p heldb held vquiet vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* pin switch in series with the cascode; minimum width, because its gate
-* couples into the pin, and above about 0.8 V it saturates as a third cascode
-xpass iout heldb cdrain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* cascode gate: cgate while free, vss while held; n-well on vquiet
+xtgn vcg heldb cgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtgp vcg held cgate vquiet sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff vcg held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Second cascode, the same as the sink's, with its gate on the sink's
-* cascode gate and its drain switched to vdd. While held it keeps the sink's
-* drain at its normal voltage, so the sink's gate charge returns.
+* Second cascode, the same as the sink's, with its gate fixed at cgate and
+* its drain switched to vdd. While held it keeps the sink's drain at its
+* normal voltage, so the sink's gate charge returns.
 xsteer vdd held steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcas steer cgate ys vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -56,9 +57,10 @@ xcas steer cgate ys vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * Gate isolation
 * ---------------------------------------------------------------------------
 * Until the detector trips (10 to 20 ns) the pin pulls the sink into triode
-* and turns its cascode on backwards. The charge that both gates then take
-* comes from their own capacitance, and these resistors keep it off ngate
-* and vbnc until it is returned. No DC current flows in them.
+* and turns its cascode on backwards. The charge that both gates then take,
+* and the cascode gate's charge at release, come from their own capacitance,
+* and these resistors keep it off ngate and vbnc until it is returned. No DC
+* current flows in them.
 * about 440 kOhm against the sink's own gate of about 1 pF
 xrs ngate sgate vss sky130_fd_pr__res_high_po w=0.35 l=475
 * about 180 kOhm against 0.55 pF of its own and the two cascode gates
