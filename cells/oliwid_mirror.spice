@@ -99,15 +99,15 @@ xct test vtc yst vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * vss and hands the sink to a second cascode from vdd. The guard also feeds
 * the sink's gate from ngate and the cascode gates from vbnc through
 * resistors of its own.
-xguardbias vdd vss vbp vsense vquiet oliwid_mirror_guard_bias
-xguard0 vdd vss vbp vbnc ngate vsense vquiet iout0 ys0 vcg0 sgate0 cgate0 oliwid_mirror_guard
-xguard1 vdd vss vbp vbnc ngate vsense vquiet iout1 ys1 vcg1 sgate1 cgate1 oliwid_mirror_guard
-xguard2 vdd vss vbp vbnc ngate vsense vquiet iout2 ys2 vcg2 sgate2 cgate2 oliwid_mirror_guard
-xguard3 vdd vss vbp vbnc ngate vsense vquiet iout3 ys3 vcg3 sgate3 cgate3 oliwid_mirror_guard
-xguard4 vdd vss vbp vbnc ngate vsense vquiet iout4 ys4 vcg4 sgate4 cgate4 oliwid_mirror_guard
-xguard5 vdd vss vbp vbnc ngate vsense vquiet iout5 ys5 vcg5 sgate5 cgate5 oliwid_mirror_guard
-xguard6 vdd vss vbp vbnc ngate vsense vquiet iout6 ys6 vcg6 sgate6 cgate6 oliwid_mirror_guard
-xguard7 vdd vss vbp vbnc ngate vsense vquiet iout7 ys7 vcg7 sgate7 cgate7 oliwid_mirror_guard
+xguardbias vdd vss vbp vsense oliwid_mirror_guard_bias
+xguard0 vdd vss vbp vbnc ngate vsense iout0 ys0 vcg0 sgate0 cgate0 oliwid_mirror_guard
+xguard1 vdd vss vbp vbnc ngate vsense iout1 ys1 vcg1 sgate1 cgate1 oliwid_mirror_guard
+xguard2 vdd vss vbp vbnc ngate vsense iout2 ys2 vcg2 sgate2 cgate2 oliwid_mirror_guard
+xguard3 vdd vss vbp vbnc ngate vsense iout3 ys3 vcg3 sgate3 cgate3 oliwid_mirror_guard
+xguard4 vdd vss vbp vbnc ngate vsense iout4 ys4 vcg4 sgate4 cgate4 oliwid_mirror_guard
+xguard5 vdd vss vbp vbnc ngate vsense iout5 ys5 vcg5 sgate5 cgate5 oliwid_mirror_guard
+xguard6 vdd vss vbp vbnc ngate vsense iout6 ys6 vcg6 sgate6 cgate6 oliwid_mirror_guard
+xguard7 vdd vss vbp vbnc ngate vsense iout7 ys7 vcg7 sgate7 cgate7 oliwid_mirror_guard
 
 * ---------------------------------------------------------------------------
 * Gate line filter and cascode bypass

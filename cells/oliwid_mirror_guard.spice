@@ -5,46 +5,40 @@
 * ---------------------------------------------------------------------------
 * Detector gate bias, shared by the eight guards
 * ---------------------------------------------------------------------------
-.subckt oliwid_mirror_guard_bias vdd vss vbp vsense vquiet
+.subckt oliwid_mirror_guard_bias vdd vss vbp vsense
 
 * about 110 nA at tt, the only static current of the guards
 xgp vsense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * long diode: a detector has 57 times its W/L, so with its pin at vss it
-* sinks about ten times its pull-up and trips below 0.1 V
+* sinks far more than its pull-up and trips within about 10 ns
 xgd vsense vsense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * about 1.7 pF, so seven detectors turning on at once barely move vsense
 xgc vss vsense vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* Quiet supply, about 930 kOhm and 1.7 pF (100 kHz), for the drivers and
-* the n-wells of the cascode gate switches. Their gates and wells couple
-* into the cascode gates, and from vdd they spoil the supply rejection at
-* 1 MHz. Only leakage flows in the resistor.
-xrq vdd vquiet vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xcq vss vquiet vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends oliwid_mirror_guard_bias
 
 * ---------------------------------------------------------------------------
 * One column
 * ---------------------------------------------------------------------------
-.subckt oliwid_mirror_guard vdd vss vbp vbnc ngate vsense vquiet iout ys vcg sgate cgate
+.subckt oliwid_mirror_guard vdd vss vbp vbnc ngate vsense iout ys vcg sgate cgate
 
-* Detector: common gate from the pin. With 0.4 V at its source it is off
-* by more than 0.3 V. Kept small, because its gate to source overlap couples
-* every step of vsense into the pin.
+* Detector: common gate from the pin. At ff_hot it passes about 0.3 nA with
+* the pin at 0.4 V and nothing measurable at 0.9 V. Kept small, because its
+* gate to source overlap couples every step of vsense into the pin.
 xdet free vsense iout vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pull-up of about 60 nA at tt, drawn only while the pin is held
 xpull free vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* held and its complement
+* held = not free
 xh1n held free vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xh1p held free vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xh2n heldb held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xh2p heldb held vquiet vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* cascode gate: cgate while free, vss while held; n-well on vquiet
-xtgn vcg heldb cgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtgp vcg held cgate vquiet sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Cascode gate: cgate while free, vss while held. The pass device is a
+* PMOS alone, in an n-well of its own tied to cgate. A gate or well on vdd
+* couples the supply into the cascode gate (1.4 %/V at 1 MHz in the low
+* range at ss_cold), and a shared quiet well carries every switching step
+* to the other columns.
+xtgp vcg held cgate cgate sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff vcg held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Second cascode, the same as the sink's, with its gate fixed at cgate and
