@@ -55,8 +55,9 @@ xcas steer cgate ys vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * and the cascode gate's charge at release, come from their own capacitance,
 * and these resistors keep it off ngate and vbnc until it is returned. No DC
 * current flows in them.
-* about 440 kOhm against the sink's own gate of about 1 pF
-xrs ngate sgate vss sky130_fd_pr__res_high_po w=0.35 l=475
+* about 280 kOhm against the sink's own gate of about 1 pF; more delays the
+* sinks after start-up, less lets more of the charge reach ngate
+xrs ngate sgate vss sky130_fd_pr__res_high_po w=0.35 l=300
 * about 180 kOhm against 0.55 pF of its own and the two cascode gates
 xrc vbnc cgate vss sky130_fd_pr__res_high_po w=0.35 l=190
 xcc vss cgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
