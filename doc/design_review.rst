@@ -406,8 +406,11 @@ their schematics, unless the row says otherwise.
        12 µA limit (about 0.74 µA) allows about 90 nA for each of eight
        detectors, too little to switch within nanoseconds.
      - High
-     - None found that meets 1 % with the edge spikes counted. The row
-       stays as written, and the attempts are recorded in
+     - No clamp alone meets 1 % with the edge spikes counted. Each column
+       gets a guard that hands its sink to a second cascode from vdd while
+       its pin is held, and feeds the sink's and the cascode's gates through
+       resistors of their own, so the charge taken before the detector trips
+       stays off ngate and vbnc. The attempts are recorded in
        ``doc/notes/column-isolation.md``.
      - ``column.disturb_pct`` in both ranges at every corner.
 

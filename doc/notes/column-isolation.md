@@ -1,0 +1,246 @@
+# Column isolation
+
+## 1 Design
+
+Each of the eight sinks has a guard of its own (`oliwid_mirror_guard`, in
+`cells/oliwid_mirror_guard.spice`), and one shared bias cell gives the
+detectors their gate voltage `vsense`. In normal operation a guard draws no
+current and changes no operating point. The sink's gate reaches `ngate`
+through a resistor of about 280 kΩ, and its cascode gate reaches `vbnc`
+through a resistor of about 180 kΩ and a PMOS pass device, with 0.55 pF of
+its own to vss. No DC current flows in either resistor.
+
+When a column is pulled below about 0.1 V, the guard's detector trips within
+about 10 ns. The guard then takes the sink's cascode gate to vss, so that the
+cascode stops conducting backwards from the sink's drain `ys` into the pin,
+and switches the drain of a second cascode to vdd. That cascode has the same
+size as the sink's and its gate on the same isolated node, so `ys` stays at
+its normal voltage, the sink stays in saturation and its gate charge
+returns. The held column's current then flows from vdd. When the pin is
+released, the detector clears and the guard returns the sink to its pin.
+
+The charge that the held sink and its cascode take from their gates during
+the 10 ns before the trip, and the cascode gate's charge at release, come
+from the isolated gate nodes of that column. The resistors hand it to
+`ngate` and `vbnc` slowly enough that the other sinks barely follow.
+
+The devices are listed in the table below.
+
+| Device  | Size                          | Function                                                            |
+|---------|-------------------------------|---------------------------------------------------------------------|
+| xgp     | pfet 5 / 1.5 µm on `vbp`      | bias of `vsense`, about 110 nA at tt                                |
+| xgd     | nfet 0.42 / 12 µm, diode      | sets `vsense`, 57 times below a detector's W/L                      |
+| xgc     | nfet gate 10 × 20 µm          | about 1.7 pF on `vsense`                                            |
+| xdet    | nfet 1 / 0.5 µm               | detector, common gate from the pin                                  |
+| xpull   | pfet 1 / 1 µm on `vbp`        | pull-up of the detector, about 60 nA at tt, only while held         |
+| xh1n/p  | minimum inverter              | `held` from the detector                                            |
+| xtgp    | pfet 2 / 0.15 µm, own n-well  | cascode gate pass, well tied to `cgate`                             |
+| xoff    | nfet 0.42 / 0.15 µm           | cascode gate to vss while held                                      |
+| xsteer  | nfet 0.42 / 0.5 µm            | drain switch of the second cascode                                  |
+| xcas    | nfet 4 / 1 µm                 | second cascode, gate on `cgate`                                     |
+| xrs     | res_high_po 0.35 × 300 µm     | sink gate from `ngate`, about 280 kΩ                                |
+| xrc     | res_high_po 0.35 × 190 µm     | cascode gates from `vbnc`, about 180 kΩ                             |
+| xcc     | nfet gate 8 × 8 µm            | about 0.55 pF on `cgate`                                            |
+
+The pass device is a PMOS alone in a well tied to its own source node,
+because a gate or a well on vdd couples supply ripple into the cascode gate,
+and a shared filtered well carried every switching step to the other
+columns (section 4.5).
+
+## 2 Failure and cause
+
+A column held at vss pulls its pin below `ys`. The sink's cascode, whose
+gate sits at `vbnc` (about 1 V), then conducts backwards and takes `ys` to
+the pin. The sink device enters triode, and its gate to channel charge (about
+50 fC) is drawn from `ngate`, which every other sink shares. The cascode's
+own channel forms with the pin as its source and draws charge from `vbnc`.
+The other sinks follow both nodes: a spike of about 10 ns at each edge and a
+tail of a few percent that the gate line filter lets recover over
+microseconds.
+
+The row column_disturb takes the largest deviation of the other sinks while
+column 3 is held at vss from 10 to 15 µs and columns 1 to 7 from 40 to 45 µs,
+each until 20 µs after release, at code 31 in both ranges. Its limit is 1 %.
+The bench `benches/column.sp` prints this figure as `disturb_pct`, and also
+`settled_pct`, the same deviation counted only from 200 ns after the end of
+each edge, which shows the slow part apart from the spikes.
+
+## 3 Runs
+
+Every figure in this note comes from the schematic mirror with the extracted
+core. The runs are listed in the table below. The baseline runs simulate the
+circuit of 356f3f3 with the bench of 2b8ea6b, which adds `settled_pct` only.
+
+| Run | Command                                                             | Corners               | Commit                    |
+|-----|---------------------------------------------------------------------|-----------------------|---------------------------|
+| B0  | `signoff sim signoff/oliwid.toml column --corner C`                 | ss_cold, tt, ff_hot   | 356f3f3, bench of 2b8ea6b |
+| B1  | `signoff sim signoff/oliwid.toml B --corner C`, B and C as in 5     | as in section 5       | 356f3f3                   |
+| A1  | `signoff sim signoff/oliwid.toml column --corner ss_cold`           | ss_cold               | 2b8ea6b                   |
+| A2  | the same                                                            | ss_cold               | 548becc                   |
+| A3  | the same                                                            | ss_cold               | a0819a4                   |
+| A4  | `column` at C, `psrr --corner tt`                                   | ss_cold, tt, ff_hot   | af40ea3                   |
+| A4b | `column` at C, `psrr` at tt and ss_cold                             | ss_cold, tt, ff_hot   | aa4a09b                   |
+| A5  | `column` at C, `psrr` at tt and ss_cold, `startup` at ss_cold       | ss_cold, tt, ff_hot   | bc43ee6                   |
+| A5b | the same                                                            | ss_cold, tt, ff_hot   | c41e9a5                   |
+| F   | `column` at C and every bench of section 5                          | ss_cold, tt, ff_hot   | eb02721                   |
+
+## 4 Attempts
+
+The attempts are compared by the worst case of the two figures, which was
+the seven columns in the low range unless stated.
+
+The baseline is listed in the table below (B0).
+
+| Corner  | disturb_pct | one   | seven  | low one | low seven | settled_pct | low settled seven |
+|---------|-------------|-------|--------|---------|-----------|-------------|-------------------|
+| ss_cold | 376.6       | 9.26  | 59.95  | 41.92   | 376.6     | 27.90       | 27.90             |
+| tt      | 359.2       | 9.22  | 58.68  | 42.51   | 359.2     | 27.32       | 27.32             |
+| ff_hot  | 340.6       | 7.14  | 48.14  | 40.03   | 340.6     | 26.68       | 26.68             |
+
+### 4.1 Cascode gate to vss, second cascode from vdd (A1)
+
+The detector took the sink's cascode gate from `vbnc` to vss through a
+transmission gate and a pull-down, and turned on a minimum nfet from vdd to
+`ys` with its gate at vdd. The detector drew its gate bias from a diode of
+0.42 × 4 µm and its pull-up was a pfet of 10 × 1 µm. At ss_cold this gave
+191.1 % and a settled figure of 2.31 % (seven columns, 2.0 µA). The tail
+came from `ys`, which the second cascode lifted from 0.23 to 0.68 V, so the
+sink's gate charge changed in the other direction. The detector needed about
+40 ns, because its pull-up loaded the detector's node. Dropped.
+
+### 4.2 Second cascode at vbnc, switched at its drain (A2)
+
+The second cascode became a copy of the sink's (4 × 1 µm) with its gate on
+`vbnc`, and a minimum nfet switched its drain to vdd. `ys` then stayed
+within 2 mV of its normal value and `vbnc` gave almost no charge at the
+pull. At ss_cold this gave 104.3 % and a settled figure of 0.53 %. Charging
+the cascode gates back from `vbnc` at release dipped it by 14 mV and left a
+tail of −0.3 %, and the spikes at the edges stayed. Dropped.
+
+### 4.3 Pin switch, cascode gate fixed (A3)
+
+The sink's cascode kept its gate on `vbnc`, and an nfet of 2 × 0.15 µm in
+series with its drain, driven from vdd, opened while held. Neither cascode
+gate then moves, so the release left `vbnc` alone. The detector was made
+faster (nfet 5 × 0.5 µm, pull-up 2 × 1 µm, 1.7 pF on `vsense`). At ss_cold
+this gave a settled figure of 0.10 %, but 184.0 % with the spikes in the low
+range, because the cascode's channel at the pull was now drawn straight from
+`vbnc`. Dropped.
+
+### 4.4 Gate isolation with the pin switch (A4, A4b)
+
+Each sink's gate was fed from `ngate` through about 440 kΩ and each cascode
+gate from `vbnc` through about 180 kΩ with 0.55 pF of its own. The detector
+was cut to 1 × 0.5 µm, because its gate to source overlap coupled the step
+of `vsense` into every pin (3.8 % in the low range), and `vsense` was raised
+by a diode of 0.42 × 12 µm to keep it fast. In a scratch run at ss_cold the
+isolation alone took the low range from 30.0 and 184.0 % (A3) to 0.45 and
+3.8 %. The results of A4 are listed in the table below.
+
+| Corner  | disturb_pct | one    | seven  | low one | low seven | settled_pct |
+|---------|-------------|--------|--------|---------|-----------|-------------|
+| ss_cold | 0.146       | 0.0113 | 0.0860 | 0.0228  | 0.146     | 0.146       |
+| tt      | 0.160       | 0.0089 | 0.0629 | 0.0251  | 0.160     | 0.073       |
+| ff_hot  | 0.159       | 0.0083 | 0.0572 | 0.0219  | 0.159     | 0.057       |
+
+The pin switch's gate, driven from vdd, coupled the supply straight into
+the pin, and low_supply_rejection at tt rose from 0.106 to 7.87 %/V (limit
+1 %/V). A4b drove the switch, now of minimum width, from a supply filtered
+by 930 kΩ and 1.7 pF. At ss_cold the switch still runs as a follower from
+its gate above a pin of about 0.75 V, and low_supply_rejection was 1.45 %/V.
+The weaker switch also let the low range reach 19.0 % at ff_hot. Dropped.
+
+### 4.5 Gate isolation with the cascode gate switched (A5, A5b, F)
+
+The pin switch was removed and the cascode gate was switched again, now from
+the isolated node `cgate`, so the charge at release comes from the column's
+own 0.55 pF. A5 used a transmission gate with its nfet driven and its pfet's
+well tied to the filtered supply of A4b, which met the supply rejection but
+coupled every switching step of seven columns into the others through that
+shared supply. It gave 1.39, 2.05 and 3.59 % at ss_cold, tt and ff_hot, and
+start-up rose to 43.515 µs. A5b replaced the transmission gate by its pfet
+alone in a well tied to `cgate` and removed the filtered supply, which gave
+0.735, 0.437 and 0.308 %, with start-up still at 43.515 µs. F lowered the
+sink gate resistor from about 440 to 280 kΩ, which brought start-up back
+below the baseline at a small cost in the seven columns at 2.0 µA. F is
+kept.
+
+## 5 Results
+
+The figures of the kept circuit (run F, commit eb02721) are listed in the
+table below, in percent.
+
+| Corner  | disturb_pct | one    | seven | low one | low seven | settled_pct | settled one | settled seven | low settled one | low settled seven |
+|---------|-------------|--------|-------|---------|-----------|-------------|-------------|---------------|-----------------|-------------------|
+| ss_cold | 0.792       | 0.107  | 0.792 | 0.049   | 0.340     | 0.792       | 0.107       | 0.792         | 0.043           | 0.308             |
+| tt      | 0.437       | 0.060  | 0.437 | 0.035   | 0.254     | 0.437       | 0.060       | 0.437         | 0.031           | 0.219             |
+| ff_hot  | 0.339       | 0.047  | 0.339 | 0.027   | 0.182     | 0.339       | 0.047       | 0.339         | 0.021           | 0.158             |
+
+column_disturb is met at every corner in both ranges. The worst case is now
+the seven columns at 2.0 µA, a slow deviation of the same sign as the release
+of the cascode gates, and the spikes no longer set the figure.
+
+The other rows were run on the kept circuit (F) and on the baseline (B1),
+with the results in the table below. trim and ptat ran nominally
+(`--samples 0`).
+
+| Bench and corner         | Figure                                     | Baseline      | Kept          | Limit     |
+|--------------------------|--------------------------------------------|---------------|---------------|-----------|
+| compliance, ss_cold      | change_pct, low_change_pct                 | 0.059, 0.040  | 0.059, 0.041  | ≤ 2 %     |
+| idd, tt                  | supply_ua                                  | 9.268         | 9.360         | ≤ 12 µA   |
+| startup, ss_cold         | settle_us at −40 °C, 85 °C                 | 43.471, 42.978| 43.115, 41.987| ≤ 50 µs   |
+| startup, ss_cold         | final_pct                                  | 62.87         | 62.87         | ≥ 50 %    |
+| trim, ff_hot             | error_pct, low_error_pct                   | 0.181, 0.315  | 0.181, 0.316  | ≤ 4 %     |
+| ptat, ff_hot             | error_pct, low_error_pct                   | 1.087, 1.094  | 1.087, 1.094  | ≤ 4 %     |
+| psrr, tt                 | psrr_1mhz_pct_v, low_psrr_1mhz_pct_v       | 0.158, 0.106  | 0.194, 0.125  | ≤ 1 %/V   |
+| psrr, ss_cold            | psrr_1mhz_pct_v, low_psrr_1mhz_pct_v       | 0.307, 0.202  | 0.388, 0.260  | ≤ 1 %/V   |
+| psrr, tt                 | psrr_band_pct_v, low_psrr_band_pct_v       | 1.514, 1.893  | 1.483, 1.861  |           |
+| psrr, ss_cold            | psrr_band_pct_v, low_psrr_band_pct_v       | 2.143, 3.420  | 2.087, 2.552  |           |
+
+The 1 MHz figure sits in a dip where two paths cancel, and the isolation
+resistors shift it a little. The band figures improve slightly.
+
+The leakage into a low-range sink at ff_hot, code 31, was read from an
+operating point of the run F netlist with the pins held at 0.9 V. The second
+cascode passes 3.1 pA into `ys` and the detector and the drain switch less
+than 1 fA, together 0.0016 % of 200 nA. With the pin at 0.4 V the detector
+passes 0.28 nA out of the pin (0.07 % of the 386 nA that flow at 85 °C).
+This deck was run by hand and is not part of the project.
+
+## 6 Cost
+
+The guards add about 92 nA to the supply current at tt (9.268 to 9.360 µA,
+both ranges), which is the bias of `vsense`. A held column draws its sink
+current and its detector's pull-up from vdd for as long as it is held. The
+device area is about 2 150 µm², mostly resistors (8 × 105 µm² and 8 × 67 µm²
+of res_high_po) and gate capacitance (8 × 64 µm² on `cgate` and 200 µm² on
+`vsense`), before spacing and the eight separate n-wells of the pass
+devices. The mirror is not drawn.
+
+Each sink's gate resistor adds thermal noise of its own to that sink, about
+kT/C on the sink's gate of about 1 pF. It is not common to the columns and
+is absent from `noise.common_rms_pct`. The noise bench was not run.
+
+## 7 Notes for power-down and merging
+
+At power-up the detectors start in the held state, because the detector's
+node starts at vss, and they clear once `vbp` biases the pull-ups. The
+start-up runs above include this.
+
+With `en` low the core holds `vbp` at vdd, so the pull-ups and `vsense` lose
+their bias and the detector nodes float. The power-down switches must hold
+each detector node (`free`) at vdd while `en` is low, or the inverters can sit
+between the rails and draw current in power-down. The resistors to `cgate`
+and `sgate` add about 0.1 and 0.3 µs to the discharge of the cascode and sink
+gates when `vbnc` and `nref` are pulled to vss.
+
+The guards sit in their own file and section of the mirror. The mirror's
+sink lines take their gates from `sgate0` to `sgate7` and their cascode gates
+from `vcg0` to `vcg7`, and the TEST unit is not guarded.
+
+## 8 Not run
+
+The column bench was not run at the crossed corners, nor with mismatch. The
+bench has no case of a column pulled to vss during start-up or while `en` is
+low. The rows supply, range, loop, function, model, noise, range_switch and
+the low range's start-up were not run on the kept circuit.
