@@ -28,8 +28,8 @@ def test_netlist_is_the_generators():
 
 
 def test_reference_units_are_the_sink_unit():
-    sink = re.search(r"^xs0 ys0 ngate vss vss sky130_fd_pr__nfet_01v8 w=(\S+) l=(\S+) ", MIRROR.read_text(), re.M)
-    cascode = re.search(r"^xc0 iout0 vbnc ys0 vss sky130_fd_pr__nfet_01v8 w=(\S+) l=(\S+) ", MIRROR.read_text(), re.M)
+    sink = re.search(r"^xs0 ys0 sgate0 vss vss sky130_fd_pr__nfet_01v8 w=(\S+) l=(\S+) ", MIRROR.read_text(), re.M)
+    cascode = re.search(r"^xc0 iout0 vcg0 ys0 vss sky130_fd_pr__nfet_01v8 w=(\S+) l=(\S+) ", MIRROR.read_text(), re.M)
     units = NFET.findall(subcircuit(NETLIST.read_text(), "oliwid_mirror_lowref"))
     bottoms = [unit for unit in units if unit[2] == "nref"]
     tops = [unit for unit in units if unit[2] == "vlr"]
