@@ -82,7 +82,7 @@ circuit of 356f3f3 with the bench of 2b8ea6b, which adds `settled_pct` only.
 | A4b | `column` at C, `psrr` at tt and ss_cold                             | ss_cold, tt, ff_hot   | aa4a09b                   |
 | A5  | `column` at C, `psrr` at tt and ss_cold, `startup` at ss_cold       | ss_cold, tt, ff_hot   | bc43ee6                   |
 | A5b | the same                                                            | ss_cold, tt, ff_hot   | c41e9a5                   |
-| F   | `column` at C and every bench of section 5                          | ss_cold, tt, ff_hot   | eb02721                   |
+| F   | `column` at C and every bench of section 5                          | ss_cold, tt, ff_hot   | eb02721, function 9e6f19c |
 
 ## 4 Attempts
 
@@ -186,6 +186,7 @@ with the results in the table below. trim and ptat ran nominally
 
 | Bench and corner         | Figure                                     | Baseline      | Kept          | Limit     |
 |--------------------------|--------------------------------------------|---------------|---------------|-----------|
+| function, tt             | error_pct                                  | 0.537         | 0.537         | ≤ 4 %     |
 | compliance, ss_cold      | change_pct, low_change_pct                 | 0.059, 0.040  | 0.059, 0.041  | ≤ 2 %     |
 | idd, tt                  | supply_ua                                  | 9.268         | 9.360         | ≤ 12 µA   |
 | startup, ss_cold         | settle_us at −40 °C, 85 °C                 | 43.471, 42.978| 43.115, 41.987| ≤ 50 µs   |
@@ -198,7 +199,13 @@ with the results in the table below. trim and ptat ran nominally
 | psrr, ss_cold            | psrr_band_pct_v, low_psrr_band_pct_v       | 2.143, 3.420  | 2.087, 2.552  |           |
 
 The 1 MHz figure sits in a dip where two paths cancel, and the isolation
-resistors shift it a little. The band figures improve slightly.
+resistors shift it a little. The band figures improve slightly. The function
+run at tt (commit eb02721 for the circuit) was repeated on 9e6f19c, whose
+circuit is the same.
+
+The planted fault that puts sink 3's cascode on `vbpc` now makes the slip in
+the guard's `vbnc` port. Applied to a copy of 9e6f19c, it takes sink 3 to
+1.073 µA and function_typical to 46.4 % at tt, so the row still catches it.
 
 The leakage into a low-range sink at ff_hot, code 31, was read from an
 operating point of the run F netlist with the pins held at 0.9 V. The second
@@ -242,5 +249,6 @@ from `vcg0` to `vcg7`, and the TEST unit is not guarded.
 
 The column bench was not run at the crossed corners, nor with mismatch. The
 bench has no case of a column pulled to vss during start-up or while `en` is
-low. The rows supply, range, loop, function, model, noise, range_switch and
-the low range's start-up were not run on the kept circuit.
+low. The rows supply, range, loop, model, noise, range_switch and the low
+range's start-up were not run on the kept circuit, and function ran at tt
+only.
