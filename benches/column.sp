@@ -125,6 +125,7 @@ foreach range 0 1
     if worst gt one
       let one = worst
     end
+    * settled part: the edges end at 10.02 and 15.02 us, each window opens 200 ns later
     let window = (time gt 10.22e-6) * (time lt 15e-6) + (time gt 15.22e-6) * (time lt 35e-6)
     let worst = vecmax(window * error)
     if worst gt settled_one
