@@ -102,7 +102,7 @@ xctd vdd vtd yst vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * vss and hands the sink to a second cascode from vdd. The guard also feeds
 * the sink's gate from ngate and the cascode gates from vbnc through
 * resistors of its own.
-xguardbias vdd vss vbp vsense oliwid_mirror_guard_bias
+xguardbias vdd vss vbp vsense enb oliwid_mirror_guard_bias
 xguard0 vdd vss vbp vbnc ngate vsense iout0 ys0 vcg0 sgate0 cgate0 enb oliwid_mirror_guard
 xguard1 vdd vss vbp vbnc ngate vsense iout1 ys1 vcg1 sgate1 cgate1 enb oliwid_mirror_guard
 xguard2 vdd vss vbp vbnc ngate vsense iout2 ys2 vcg2 sgate2 cgate2 enb oliwid_mirror_guard

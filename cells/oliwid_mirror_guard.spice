@@ -5,7 +5,7 @@
 * ---------------------------------------------------------------------------
 * Detector gate bias, shared by the eight guards
 * ---------------------------------------------------------------------------
-.subckt oliwid_mirror_guard_bias vdd vss vbp vsense
+.subckt oliwid_mirror_guard_bias vdd vss vbp vsense enb
 
 * about 110 nA at tt, the only static current of the guards
 xgp vsense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -14,6 +14,9 @@ xgp vsense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1.5 ad=1.45 as=1.45 pd=10.5
 xgd vsense vsense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * about 1.7 pF, so seven detectors turning on at once barely move vsense
 xgc vss vsense vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Held at vss while en is low. Left to the diode, vsense decays slowly, and
+* each detector, whose drain is then at vss, passes the pin's current.
+xpdv vsense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends oliwid_mirror_guard_bias
 
