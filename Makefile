@@ -7,7 +7,7 @@ BENCH   ?= function
 CORNER  ?= tt
 PYTHON  ?= python3
 
-BENCHES := trim range ptat supply compliance startup idd loop function model core_point noise psrr range_switch column
+BENCHES := trim range ptat supply compliance startup idd loop function model core_point noise psrr range_switch disable tmode column
 
 .PHONY: all setup netlists check-netlists layout layout-png test model-test model-sweep main sim mismatch signoff plots clean $(BENCHES)
 

@@ -53,6 +53,9 @@ CMOS level in the vdd domain.
 | iout0 … iout7 | output    | PTAT sinks, 2.0 µA at 25 °C after trim, 0.4 to 1.5 V        |
 | test          | output    | a ninth sink while tmode and en are high, otherwise off     |
 
+The mirror also takes en, and the test block takes vbp for a cascode bias
+of its own and drives two cascode gates of the TEST copy, vtc and vtd.
+
 The low range puts nine more units, each exactly a sink unit, on the
 reference diode of the sink mirror beside the one that the 2.0 µA range
 uses. Their cascode gates share the net vlr, which `oliwid_range` ties to
@@ -64,6 +67,24 @@ with any sink. The sinks and TEST take their gates from the diode through
 two RC sections, and the sinks' cascode bias has a bypass capacitor, which
 keep supply ripple and the reference's noise off the columns
 (`doc/notes/low-range.md`, `doc/notes/gate-line-filter.md`).
+
+The mirror's shared gate line and cascode bias are kept apart from every pin
+(`doc/notes/mirror-dynamics.md`). While en is low the mirror pulls its
+cascode bias vbnc and its reference diode nref to vss, so every sink turns
+off within tens of nanoseconds. The TEST unit stays in saturation in both
+states of tmode, because its current is steered between the TEST pin and vdd
+by two cascodes, which the test block exchanges make before break with
+ramped switch gates and a cascode bias of its own, vbt
+(`doc/notes/test-steering.md`). While TEST is off, its current flows from
+vdd. Each sink has a guard that takes its cascode gate to vss and hands the
+sink to a second cascode from vdd while its pin is held below about 0.1 V,
+and that feeds the sink's gate and cascode gate through resistors of its
+own, so a column held at vss leaves the others alone
+(`doc/notes/column-isolation.md`). A gate of about 170 fF on the drain of
+the reference's PMOS copy cancels the ripple current that the copy passes
+from vdd, and vbnc reaches the sinks from its diode through about 210 kΩ with
+a bypass of about 12 pF, so the supply rejection holds from 100 Hz to 10 MHz
+(`doc/notes/supply-rejection-band.md`).
 
 The design point of the core (M1 near an inversion coefficient of 7, κ = 2.19,
 p = 1.53, an all-res_high_po resistor of 0.51 µm units) is recorded in
@@ -395,11 +416,13 @@ zero or negative, is refused with a message and a non-zero exit.
 
 | Path                           | Contents                                                        |
 |--------------------------------|-----------------------------------------------------------------|
-| `cells/`                       | the five leaf blocks and the top level, hand-written SPICE except the two generated files below |
+| `cells/`                       | the five leaf blocks and the top level, hand-written SPICE except the three generated files below |
 | `cells/oliwid_core_res.spice`  | the resistor string, typed out by `scripts/gen_core_res.py`     |
 | `cells/oliwid_mirror_bank.spice` | the reference bank, typed out by `scripts/gen_mirror_bank.py` |
+| `cells/oliwid_mirror_low.spice` | the low-range units, the gate line filter and the rejection parts, typed out by `scripts/gen_mirror_low.py` |
+| `cells/oliwid_mirror_guard.spice` | the column guard and its detector bias, hand-written |
 | `layout/`                      | the Magic scripts of the drawn core and its resistor string     |
-| `scripts/`                     | the string's and the bank's generators, the trim law calculation, the layout and datasheet plots and the mismatch summary |
+| `scripts/`                     | the netlist generators, the trim law calculation, the layout and datasheet plots, the mismatch summary and the range bench comparison |
 | `model/`                       | the real-number model of the top cell                           |
 | `benches/`                     | ngspice decks, the trimmed benches (`trimmed.py`) and the model bench (`model.py`) |
 | `doc/datasheet.rst`            | the datasheet, with every figure's run and source              |
