@@ -66,8 +66,10 @@ xcas steer cgate ys vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * about 280 kOhm against the sink's own gate of about 1 pF; more delays the
 * sinks after start-up, less lets more of the charge reach ngate
 xrs ngate sgate vss sky130_fd_pr__res_high_po w=0.35 l=300
-* about 180 kOhm against 0.55 pF of its own and the two cascode gates
+* About 180 kOhm against 0.14 pF of its own and the two cascode gates.
+* With 0.55 pF each, M6 had to charge 4.4 pF more through vbnc at start-up,
+* and start-up at ss_cold rose to 54.4 us.
 xrc vbnc cgate vss sky130_fd_pr__res_high_po w=0.35 l=190
-xcc vss cgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcc vss cgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends oliwid_mirror_guard
