@@ -7,7 +7,7 @@ Each of the eight sinks has a guard of its own (`oliwid_mirror_guard`, in
 detectors their gate voltage `vsense`. In normal operation a guard draws no
 current and changes no operating point. The sink's gate reaches `ngate`
 through a resistor of about 280 kΩ, and its cascode gate reaches `vbnc`
-through a resistor of about 180 kΩ and a PMOS pass device, with 0.55 pF of
+through a resistor of about 180 kΩ and a PMOS pass device, with 0.14 pF of
 its own to vss. No DC current flows in either resistor.
 
 When a column is pulled below about 0.1 V, the guard's detector trips within
@@ -40,7 +40,7 @@ The devices are listed in the table below.
 | xcas    | nfet 4 / 1 µm                 | second cascode, gate on `cgate`                                     |
 | xrs     | res_high_po 0.35 × 300 µm     | sink gate from `ngate`, about 280 kΩ                                |
 | xrc     | res_high_po 0.35 × 190 µm     | cascode gates from `vbnc`, about 180 kΩ                             |
-| xcc     | nfet gate 8 × 8 µm            | about 0.55 pF on `cgate`                                            |
+| xcc     | nfet gate 4 × 4 µm            | about 0.14 pF on `cgate`                                            |
 
 The pass device is a PMOS alone in a well tied to its own source node,
 because a gate or a well on vdd couples supply ripple into the cascode gate,
@@ -213,6 +213,22 @@ cascode passes 3.1 pA into `ys` and the detector and the drain switch less
 than 1 fA, together 0.0016 % of 200 nA. With the pin at 0.4 V the detector
 passes 0.28 nA out of the pin (0.07 % of the 386 nA that flow at 85 °C).
 This deck was run by hand and is not part of the project.
+
+### 5.1 Guard capacitor after the merge
+
+Merged with the power-down switches, the TEST steering and the rejection
+parts, the guards slowed start-up at ss_cold to 54.4 µs, because M6 had to
+charge their 8 × 0.55 pF through vbnc (`doc/notes/startup-vbnc-charge.md`).
+The capacitor on `cgate` is therefore 4 × 4 µm (about 0.14 pF). On that
+circuit the column row gives 0.93 %, 0.47 % and 0.32 % at ss_cold, tt and
+ff_hot (`signoff sim signoff/oliwid.toml column`, scratch copy of 470aba8
+with the smaller capacitor). The figures of the tables above are those of
+0.55 pF.
+
+While en is low, each guard's detector node is held at vss, so the guard
+reads held and takes its cascode gate to vss, and the detector bias vsense
+is held at vss, because a detector whose drain sits at vss would otherwise
+pass its pin's current while vsense decays.
 
 ## 6 Cost
 
