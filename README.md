@@ -33,7 +33,7 @@ with estimated wire loads.
             ┌───────┴─────────┐  dn, k0 … k4                  │      │ vtc │ vlr
  trim[4:0]─►│ oliwid_trim     ├───────────────────────────────┘      │     │
             └─────────────────┘               ┌──────────────────┐   │     │
-                                tmode, en ───►│ oliwid_test      ├───┘     │
+                           tmode, en, vbp ───►│ oliwid_test      ├───┘     │
                                               └──────────────────┘         │
                                               ┌──────────────────┐         │
                                 low_range ───►│ oliwid_range     ├─────────┘
