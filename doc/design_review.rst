@@ -333,8 +333,10 @@ their schematics, unless the row says otherwise.
      - High
      - The mirror takes en through a buffer of its own and pulls vbnc and
        nref to vss while en is low (``doc/notes/mirror-dynamics.md``).
-     - ``disable.off_us`` at every corner, both ranges (row disable_off),
-       and ``disable.off_supply_ua`` at tt (row off_supply_current).
+     - ``disable.off_us`` at every corner, both ranges (row disable_off):
+       0.026 µs at worst (ss_cold); ``disable.off_supply_ua`` at tt (row
+       off_supply_current): 0.0033 µA (sign-off run in ``.ci/run`` at
+       4824d02, as every figure of rows X1 to Y3).
    * - X2
      - tmode toggled at ss_cold, code 31. Every sink moves by +3.4/−3.6 %
        (2.0 µA) and +6.2/−4.5 % (200 nA), and TEST needs 21.4 µs to come
@@ -344,15 +346,19 @@ their schematics, unless the row says otherwise.
      - The TEST device stays in saturation. Its current is steered between
        the TEST pin and vdd by a second cascode on the complement.
      - ``tmode.disturb_pct`` and ``tmode.settle_us`` at every corner, both
-       ranges (rows tmode_disturb and test_settle).
+       ranges (rows tmode_disturb and test_settle): 0.045 % and 1.98 µs at
+       worst (ss_cold).
    * - X3
      - One column held at vss for 5 µs at ss_cold, code 31. The other sinks
        move by +2.5/−3.4 % (2.0 µA) and +18.2/−11.8 % (200 nA), because that
        sink device falls into triode and its gate charge lands on ngate.
      - High
-     - See Y3 and ``doc/notes/column-isolation.md``.
+     - A guard on each sink takes its cascode gate to vss and hands the sink
+       to a second cascode from vdd while its pin is below about 0.1 V, and
+       feeds the sink's gate and cascode gate through resistors of its own
+       (``doc/notes/column-isolation.md``).
      - ``column.disturb_pct`` at every corner, both ranges (row
-       column_disturb).
+       column_disturb): 0.93 % at worst (ss_cold, seven columns, 2.0 µA).
    * - X4
      - The supply rejection peaks at 1.5/1.9 %/V near 72 to 87 kHz at tt and
        2.1/2.6 %/V at ss_cold, and reaches 3.4 %/V at 10 MHz in the 200 nA
@@ -366,7 +372,8 @@ their schematics, unless the row says otherwise.
        place.
      - ``psrr.psrr_band_pct_v`` and ``psrr.low_psrr_band_pct_v``, 100 Hz to
        10 MHz at 20 points a decade, at tt, ss_cold and ff_hot (rows
-       supply_rejection and low_supply_rejection).
+       supply_rejection and low_supply_rejection): 0.51 and 0.56 %/V at
+       worst (ss_cold).
    * - X5
      - The range bench solves every code from a cold start, about 275
        iterations each, because the direct Newton fails on the mirror's
@@ -374,8 +381,11 @@ their schematics, unless the row says otherwise.
      - Medium
      - The operating point skips the direct Newton and bounds each gmin
        step to 15 iterations, and only the ammeters are saved.
-     - ``scripts/compare_range.py`` against the bench before the change
-       (``doc/notes/mismatch.md``), and the range rows.
+     - ``scripts/compare_range.py`` against the bench before the change at
+       every corner in both ranges at 30 samples and in the low range at tt
+       at 300 samples: every current within 2.8e-6, no transient fallback,
+       a sample about four times cheaper (``doc/notes/range-bench-newton.md``).
+       The other 300-sample cases were not run with both benches.
    * - Y1
      - A lower filter corner, as the plan first proposed, breaks start-up.
        With the filter capacitors doubled, start-up at ss_cold, −40 °C,
@@ -388,7 +398,8 @@ their schematics, unless the row says otherwise.
        cancellation on M5's drain and the isolated, doubled vbnc bypass of
        X4, which add no capacitance that the reference current must charge.
      - ``startup.settle_us`` and ``range_switch.low_start_us`` at every
-       corner with the final filter.
+       corner: 38.0 µs and 28.3 µs at worst (ss_cold), against 43.5 µs and
+       34.2 µs before the change (``doc/notes/startup-vbnc-charge.md``).
    * - Y2
      - The TEST steering as planned is break-before-make. At ss_cold,
        −40 °C, code 16, vtd reaches 0 V while vtc is still at 0.83 V, so
@@ -402,7 +413,8 @@ their schematics, unless the row says otherwise.
        ramp over about 100 ns, and the TEST cascodes take their bias from
        a diode of their own, so no exchange touches vbnc
        (``doc/notes/test-steering.md``).
-     - ``tmode.disturb_pct`` in both ranges at every corner, spikes counted.
+     - ``tmode.disturb_pct`` in both ranges at every corner, spikes counted:
+       0.045 % at worst (ss_cold).
    * - Y3
      - A column clamp cannot act in time. With the clamp driven by an ideal
        source at the instant of the pull (ss_cold, 200 nA, code 31), the
@@ -420,12 +432,17 @@ their schematics, unless the row says otherwise.
        resistors of their own, so the charge taken before the detector trips
        stays off ngate and vbnc. The attempts are recorded in
        ``doc/notes/column-isolation.md``.
-     - ``column.disturb_pct`` in both ranges at every corner.
+     - ``column.disturb_pct`` in both ranges at every corner: 0.93 %, 0.47 %
+       and 0.32 % at ss_cold, tt and ff_hot. The guards draw about 92 nA at
+       tt, and a held column draws its sink current from vdd.
 
 2 What was run
 ==============
 
-Every row above was run at all three corners in the sign-off run, except the
+Rows X1 to Y3 were run at all three corners in the sign-off run that
+``.ci/run`` made at 4824d02. The crossed corners and the 300-sample runs
+were not repeated on that circuit. Every row above was run at all three
+corners in the sign-off run, except the
 ss_cold operating point of R4, which comes from
 ``signoff sim signoff/oliwid.toml core_point --corner ss_cold --schematic``,
 and the loop gain of R5, whose runs are named in its row. The 300-sample

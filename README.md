@@ -123,58 +123,69 @@ from the script and never committed. The picture below is drawn from it by
 ## 2 Results
 
 Every figure below comes from the sign-off run `signoff run signoff/oliwid.toml`
-at commit 748a5b7, in which the core is the extracted layout and the trim,
-mirror, test and range blocks are their schematics. The tt column gives the
-worst value at the typical corner (over 30 mismatch samples where the row has
-them), the next column the worst over tt, ss_cold and ff_hot. The limits of
-the first table are the specification's, as locked in
-`signoff/oliwid.limits.toml`.
+that `.ci/run` made at commit 4824d02, in which the core is the extracted
+layout and the trim, mirror, test and range blocks are their schematics. The
+tt column gives the worst value at the typical corner (over 30 mismatch
+samples where the row has them), the next column the worst over tt, ss_cold
+and ff_hot. The limits of the first table are the specification's, as locked
+in `signoff/oliwid.limits.toml`.
 
 | Row                  | Limit       | tt        | Worst corner        | Status  |
 |----------------------|-------------|-----------|---------------------|---------|
-| trimmed_error        | ≤ 4 %       | 1.43 %    | 1.95 % (ss_cold)    | met     |
+| trimmed_error        | ≤ 4 %       | 1.73 %    | 1.96 % (ss_cold)    | met     |
 | trim_cover           | ≥ 0 %       | 22.4 %    | 4.15 % (ff_hot)     | met     |
 | trim_lsb             | ≤ 2 %       | 1.89 %    | 1.92 % (ff_hot)     | met     |
-| ptat_error           | ≤ 4 %       | 1.79 %    | 2.24 % (ss_cold)    | met     |
-| ptat_error_stretch   | ≤ 2 %       | 1.79 %    | 2.24 % (ss_cold)    | missed, stretch |
+| ptat_error           | ≤ 4 %       | 1.79 %    | 2.28 % (ss_cold)    | met     |
+| ptat_error_stretch   | ≤ 2 %       | 1.79 %    | 2.28 % (ss_cold)    | missed, stretch |
 | supply               | ≤ 1 %       | 0.14 %    | 0.16 % (ss_cold)    | met     |
-| compliance           | ≤ 2 %       | not run   | 0.06 % (ss_cold)    | met     |
-| startup_settle       | ≤ 50 µs     | 38.3 µs   | 43.5 µs (ss_cold)   | met     |
+| compliance           | ≤ 2 %       | not run   | 0.060 % (ss_cold)   | met     |
+| startup_settle       | ≤ 50 µs     | 32.8 µs   | 38.0 µs (ss_cold)   | met     |
 | startup_alive        | ≥ 50 %      | 74.8 %    | 62.9 % (ss_cold)    | met     |
-| supply_current       | ≤ 12 µA     | 9.27 µA   | tt only             | met     |
+| supply_current       | ≤ 12 µA     | 11.50 µA  | tt only             | met     |
 | loop_gain            | ≤ −4 dB     | −5.39 dB  | −4.78 dB (ff_hot)   | met     |
 | function_typical     | ≤ 4 %       | 0.54 %    | tt only             | met     |
-| function             | ≤ 8 %       | 0.54 %    | 2.68 % (ss_cold)    | met     |
+| function             | ≤ 8 %       | 0.54 %    | 1.02 % (ss_cold)    | met     |
 | model_agreement      | ≤ 3 %       | 0.093 %   | 0.18 % (ff_hot)     | met     |
 
 The rows of the low range, noise and supply rejection are the project's own,
 in `signoff/oliwid.toml`. The low-range limits follow the specification's
 rows of the 2.0 µA range, and the noise and supply-rejection limits are the
-goals of 0.05 % and 1 %/V. Noise and supply rejection run at tt and ss_cold.
+goals of 0.05 % and 1 %/V. Noise runs at tt and ss_cold, supply rejection
+at every corner over the band from 100 Hz to 10 MHz.
 
 | Row                  | Limit       | tt        | Worst corner        | Status  |
 |----------------------|-------------|-----------|---------------------|---------|
-| low_trimmed_error    | ≤ 4 %       | 2.22 %    | 2.82 % (ff_hot)     | met     |
-| low_ptat_error       | ≤ 4 %       | 1.80 %    | 2.24 % (ss_cold)    | met     |
-| low_supply           | ≤ 1 %       | 0.13 %    | 0.16 % (ss_cold)    | met     |
-| low_compliance       | ≤ 2 %       | not run   | 0.04 % (ss_cold)    | met     |
-| range_switch_settle  | ≤ 50 µs     | 22.7 µs   | 25.2 µs (ss_cold)   | met     |
-| low_startup_settle   | ≤ 50 µs     | 31.1 µs   | 34.2 µs (ss_cold)   | met     |
+| low_trimmed_error    | ≤ 4 %       | 2.28 %    | 2.82 % (ff_hot)     | met     |
+| low_ptat_error       | ≤ 4 %       | 1.80 %    | 2.29 % (ss_cold)    | met     |
+| low_supply           | ≤ 1 %       | 0.13 %    | 0.15 % (ss_cold)    | met     |
+| low_compliance       | ≤ 2 %       | not run   | 0.041 % (ss_cold)   | met     |
+| range_switch_settle  | ≤ 50 µs     | 22.9 µs   | 25.5 µs (ss_cold)   | met     |
+| low_startup_settle   | ≤ 50 µs     | 26.2 µs   | 28.3 µs (ss_cold)   | met     |
 | low_startup_alive    | ≥ 50 %      | 75.8 %    | 66.1 % (ss_cold)    | met     |
-| low_supply_current   | ≤ 12 µA     | 9.27 µA   | tt only             | met     |
-| low_model_agreement  | ≤ 3 %       | 0.15 %    | 0.24 % (ff_hot)     | met     |
-| common_noise         | ≤ 0.05 %    | 0.027 %   | 0.031 % (ss_cold)   | met     |
-| low_common_noise     | ≤ 0.05 %    | 0.040 %   | 0.044 % (ss_cold)   | met     |
-| supply_rejection     | ≤ 1 %/V     | 0.16 %/V  | 0.31 %/V (ss_cold)  | met     |
-| low_supply_rejection | ≤ 1 %/V     | 0.11 %/V  | 0.20 %/V (ss_cold)  | met     |
+| low_supply_current   | ≤ 12 µA     | 9.70 µA   | tt only             | met     |
+| low_model_agreement  | ≤ 3 %       | 0.20 %    | 0.31 % (ff_hot)     | met     |
+| common_noise         | ≤ 0.05 %    | 0.025 %   | 0.027 % (ss_cold)   | met     |
+| low_common_noise     | ≤ 0.05 %    | 0.030 %   | 0.031 % (ss_cold)   | met     |
+| supply_rejection     | ≤ 1 %/V     | 0.35 %/V  | 0.51 %/V (ss_cold)  | met     |
+| low_supply_rejection | ≤ 1 %/V     | 0.44 %/V  | 0.56 %/V (ss_cold)  | met     |
 
-The start-up time rose from 27.5 µs to 43.5 µs at ss_cold with the gate line
-filter, which the noise and supply-rejection goals need
-(`doc/notes/gate-line-filter.md`). Without it the supply rejection at 1 MHz
-was 6.4 to 23.4 %/V and the common noise of the low range 0.071 to 0.076 %.
-The trim_lsb figure of the 30 samples moved from 1.88 % to 1.92 %, because
-the added devices draw mismatch of their own and the samples name other parts
-than before; the circuit of the 2.0 µA range is that of the bank law.
+The rows of the pins and columns driven with the supply up are the
+project's own too. Each runs both ranges at code 31 and takes the worse.
+
+| Row                  | Limit       | tt        | Worst corner        | Status  |
+|----------------------|-------------|-----------|---------------------|---------|
+| disable_off          | ≤ 1 µs      | 0.022 µs  | 0.026 µs (ss_cold)  | met     |
+| off_supply_current   | ≤ 0.1 µA    | 0.0033 µA | tt only             | met     |
+| tmode_disturb        | ≤ 0.5 %     | 0.028 %   | 0.045 % (ss_cold)   | met     |
+| test_settle          | ≤ 10 µs     | 1.3 µs    | 2.0 µs (ss_cold)    | met     |
+| column_disturb       | ≤ 1 %       | 0.47 %    | 0.93 % (ss_cold)    | met     |
+
+The supply current at tt rose from 9.27 µA to 11.50 µA, because the TEST
+copy's current now flows from vdd while TEST is off (about 2.0 µA), and the
+TEST cascodes' own bias and the guards' detector bias add about 0.2 µA.
+Start-up at ss_cold fell from 43.5 µs to 38.0 µs. The gate line filter is
+the one of the 200 nA range (`doc/notes/gate-line-filter.md`), and the
+start-up limit bounds the capacitance on vbnc (`doc/notes/startup-vbnc-charge.md`).
 
 The model and its fit are described in section 3.
 
@@ -201,7 +212,10 @@ meets its row in both ranges at every corner (worst 2.11 % at 2.0 µA and
 at ff_hot), and the range bench in the low range gives a largest step of
 1.89 %, 1.86 % and 1.94 % and a least cover of 21.75 %, 3.68 % and 3.40 % at
 tt, ss_cold and ff_hot. At every crossing each reading is accepted and
-each step stays below 2 %, and start-up settles within 43.6 µs.
+each step stays below 2 %, and start-up settles within 43.6 µs. These runs
+were made on the circuit before the mirror's power-down switches, TEST
+steering, column guards and rejection parts, and were not repeated on it,
+and the benches disable, tmode and column were not run at the crossings.
 
 ## 3 Model
 
@@ -292,27 +306,28 @@ corner's own temperature and the opposite end are always among the points.
 The bench takes about 5 minutes a corner on one core.
 
 The fitted parameters and the agreement are listed below. They come from the
-model bench in the sign-off run of 748a5b7, with the core extracted.
+model bench in the sign-off run that `.ci/run` made at 4824d02, with the core
+extracted.
 
 | Parameter     | Unit    | tt                 | ss_cold            | ff_hot             |
 |---------------|---------|--------------------|--------------------|--------------------|
 | I_READ        | µA      | 1.9893             | 1.6738             | 2.4668             |
 | P             |         | 1.5828             | 1.5335             | 1.6515             |
 | P_T           | 1e-3/K  | 1.030              | 0.832              | 1.224              |
-| P_TT          | 1e-6/K² | −2.59              | −2.62              | −1.94              |
-| Q             |         | 0.3168             | 0.2964             | 0.3421             |
-| Q_T           | 1e-3/K  | 1.118              | 0.930              | 1.240              |
-| Q_TT          | 1e-6/K² | −1.14              | −1.44              | −0.09              |
+| P_TT          | 1e-6/K² | −2.60              | −2.62              | −1.95              |
+| Q             |         | 0.3171             | 0.2956             | 0.3421             |
+| Q_T           | 1e-3/K  | 1.118              | 0.930              | 1.238              |
+| Q_TT          | 1e-6/K² | −1.27              | −1.03              | −0.14              |
 | M             |         | 0.9434             | 0.9097             | 0.9919             |
-| M_CURVE       |         | 0.0693             | 0.0783             | 0.0600             |
+| M_CURVE       |         | 0.0693             | 0.0781             | 0.0600             |
 | K_VDD         | %/V     | 0.283              | 0.282              | 0.238              |
-| TEST_GAIN     |         | 1.00029            | 1.00026            | 1.00032            |
-| LOW_RATIO     |         | 0.100086           | 0.100081           | 0.100091           |
-| LOW_RATIO_T   | 1e-6/K  | 0.22               | 0.13               | 0.71               |
-| LOW_RATIO_TT  | 1e-9/K² | 19.9               | 18.4               | 28.0               |
+| TEST_GAIN     |         | 1.00127            | 1.00112            | 1.00137            |
+| LOW_RATIO     |         | 0.100087           | 0.100082           | 0.100092           |
+| LOW_RATIO_T   | 1e-6/K  | 0.24               | 0.15               | 0.72               |
+| LOW_RATIO_TT  | 1e-9/K² | 21.1               | 22.8               | 29.0               |
 | TEMP_C        | °C      | 25                 | −40                | 85                 |
 | error_pct     | %       | 0.093              | 0.093              | 0.185              |
-| low_error_pct | %       | 0.148              | 0.144              | 0.244              |
+| low_error_pct | %       | 0.200              | 0.185              | 0.305              |
 | worst point   |         | 30, 1.62 V, −40 °C | 30, 1.62 V, −40 °C | 30, 1.62 V, −40 °C |
 
 The worst point of both ranges is set by K_VDD, which is fitted at 25 °C and

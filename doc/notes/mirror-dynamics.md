@@ -123,3 +123,29 @@ of `doc/design_review.rst`). Three points of it changed.
 
 Each bench runs both ranges in one session, with the supply up, column
 loads on the sinks and real edges on the pins.
+
+## 3 Results
+
+The rows of section 2 were run at every corner in the sign-off run that
+`.ci/run` made at 4824d02 (extracted core, other blocks as schematics). The
+table below gives the worst corner of each, in both ranges.
+
+| Row                   | Before the change                 | After              | Limit    |
+|-----------------------|-----------------------------------|--------------------|----------|
+| disable_off           | 67 to 84 µs to 1 %                | 0.026 µs (ss_cold) | ≤ 1 µs   |
+| off_supply_current    | not measured                      | 0.0033 µA (tt)     | ≤ 0.1 µA |
+| tmode_disturb         | 4.5 / 41 % (ss_cold)              | 0.045 % (ss_cold)  | ≤ 0.5 %  |
+| test_settle           | 21.4 µs (ss_cold)                 | 1.98 µs (ss_cold)  | ≤ 10 µs  |
+| column_disturb        | 377 % (ss_cold, seven, 200 nA)    | 0.93 % (ss_cold)   | ≤ 1 %    |
+| supply_rejection      | 2.14 %/V (ss_cold, band)          | 0.51 %/V (ss_cold) | ≤ 1 %/V  |
+| low_supply_rejection  | 3.42 %/V (ss_cold, band)          | 0.56 %/V (ss_cold) | ≤ 1 %/V  |
+| startup_settle        | 43.5 µs (ss_cold)                 | 38.0 µs (ss_cold)  | ≤ 50 µs  |
+| supply_current        | 9.27 µA (tt)                      | 11.50 µA (tt)      | ≤ 12 µA  |
+
+The figures before the change come from the benches of section 2 on
+356f3f3 at ss_cold, and from the sign-off run of 748a5b7 for start-up and
+supply current. The supply current rose by the TEST copy's current, which
+flows from vdd while TEST is off, and by the biases of the TEST cascodes and
+the guards' detectors. The way there is recorded in
+`doc/notes/test-steering.md`, `doc/notes/column-isolation.md`,
+`doc/notes/supply-rejection-band.md` and `doc/notes/startup-vbnc-charge.md`.
