@@ -373,16 +373,22 @@ above 10 %. It fits the low-range parameters from a known law, refuses a fit
 point that is missing or garbled, and requires the defaults of LOW_RATIO to
 be one over the reference units counted in `cells/oliwid_mirror.spice`.
 
-A second planted circuit fault ties the cascode gate of sink 3 to vbpc in
-place of vbnc (`tests/faults/mirror_sink_cascode_on_vbpc.patch`), which the
-function_typical row catches at tt (46.35 % in the same run). A third feeds
+A second planted circuit fault feeds the guard of sink 3, and with it that
+sink's cascode gate, from vbpc in place of vbnc
+(`tests/faults/mirror_sink_cascode_on_vbpc.patch`), which the
+function_typical row catches at tt (46.4 % on a copy at 6f2ef4b). A third feeds
 the range block from vbpc in place of vbnc at its instance in
 `cells/oliwid.spice` (`tests/faults/range_switch_on_vbpc.patch`), a slip that
 leaves the 2.0 µA range untouched and the nine added reference units in or
 near triode in the low range, which the low_ptat_error row catches
-(50.0 % at tt and 77.8 % at ss_cold). The datasheet, `doc/datasheet.rst`, gathers these figures with
-their runs and sources, and its plots are drawn by `make plots` from a
-finished sign-off run.
+(50.0 % at tt and 78.2 % at ss_cold in the sign-off run of 4824d02). A
+fourth ties the mirror's en port to vdd at its instance in
+`cells/oliwid.spice` (`tests/faults/mirror_en_tied_high.patch`), so the core
+powers down but the mirror's own switches never pull vbnc and nref to vss,
+and the disable_off row reads the whole 40 µs window at every corner. The
+datasheet, `doc/datasheet.rst`, gathers these figures with their runs and
+sources, and its plots are drawn by `make plots` from a finished sign-off
+run.
 
 ## 4 Use
 
