@@ -336,7 +336,7 @@ their schematics, unless the row says otherwise.
      - ``disable.off_us`` at every corner, both ranges (row disable_off):
        0.026 µs at worst (ss_cold); ``disable.off_supply_ua`` at tt (row
        off_supply_current): 0.0033 µA (sign-off run in ``.ci/run`` at
-       4824d02, as every figure of rows X1 to Y3).
+       5f5860b, as every figure of rows X1 to Y3).
    * - X2
      - tmode toggled at ss_cold, code 31. Every sink moves by +3.4/−3.6 %
        (2.0 µA) and +6.2/−4.5 % (200 nA), and TEST needs 21.4 µs to come
@@ -440,7 +440,7 @@ their schematics, unless the row says otherwise.
 ==============
 
 Rows X1 to Y3 were run at all three corners in the sign-off run that
-``.ci/run`` made at 4824d02. The crossed corners and the 300-sample runs
+``.ci/run`` made at 5f5860b. The crossed corners and the 300-sample runs
 were not repeated on that circuit. Every row above was run at all three
 corners in the sign-off run, except the
 ss_cold operating point of R4, which comes from

@@ -123,7 +123,7 @@ from the script and never committed. The picture below is drawn from it by
 ## 2 Results
 
 Every figure below comes from the sign-off run `signoff run signoff/oliwid.toml`
-that `.ci/run` made at commit 4824d02, in which the core is the extracted
+that `.ci/run` made at commit 5f5860b, in which the core is the extracted
 layout and the trim, mirror, test and range blocks are their schematics. The
 tt column gives the worst value at the typical corner (over 30 mismatch
 samples where the row has them), the next column the worst over tt, ss_cold
@@ -306,7 +306,7 @@ corner's own temperature and the opposite end are always among the points.
 The bench takes about 5 minutes a corner on one core.
 
 The fitted parameters and the agreement are listed below. They come from the
-model bench in the sign-off run that `.ci/run` made at 4824d02, with the core
+model bench in the sign-off run that `.ci/run` made at 5f5860b, with the core
 extracted.
 
 | Parameter     | Unit    | tt                 | ss_cold            | ff_hot             |
@@ -381,7 +381,7 @@ the range block from vbpc in place of vbnc at its instance in
 `cells/oliwid.spice` (`tests/faults/range_switch_on_vbpc.patch`), a slip that
 leaves the 2.0 µA range untouched and the nine added reference units in or
 near triode in the low range, which the low_ptat_error row catches
-(50.0 % at tt and 78.2 % at ss_cold in the sign-off run of 4824d02). A
+(50.0 % at tt and 78.2 % at ss_cold in the sign-off run of 5f5860b). A
 fourth ties the mirror's en port to vdd at its instance in
 `cells/oliwid.spice` (`tests/faults/mirror_en_tied_high.patch`), so the core
 powers down but the mirror's own switches never pull vbnc and nref to vss,
@@ -395,7 +395,7 @@ run.
 The project needs the sign-off command `signoff` on the PATH, besides ngspice,
 Magic, Netgen, KLayout, Icarus Verilog, Python 3.11 and make. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list. In the sign-off run of 748a5b7 both configurations end
+on the pending list. In the sign-off runs that `.ci/run` made at 5f5860b both configurations end
 SIGNOFF PASS. The items that `signoff/pending` still lists are the stretch
 goal, which gates nothing, and goals and runs beyond the specification's
 rows.

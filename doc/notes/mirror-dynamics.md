@@ -127,7 +127,7 @@ loads on the sinks and real edges on the pins.
 ## 3 Results
 
 The rows of section 2 were run at every corner in the sign-off run that
-`.ci/run` made at 4824d02 (extracted core, other blocks as schematics). The
+`.ci/run` made at 5f5860b (extracted core, other blocks as schematics). The
 table below gives the worst corner of each, in both ranges.
 
 | Row                   | Before the change                 | After              | Limit    |
