@@ -47,7 +47,7 @@ PYTHON_EXE ?= python3
 
 layout: build/gds/oliwid_core.gds
 
-build/gds/oliwid_core.gds: layout/oliwid_core.tcl layout/oliwid_core_res.tcl scripts/gen_core_res.py
+build/gds/oliwid_core.gds: layout/oliwid_lib.tcl layout/oliwid_core.tcl layout/oliwid_core_res.tcl scripts/gen_core_res.py
 	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
 	@mkdir -p build/layout build/gds
 	rm -f $@
