@@ -45,18 +45,25 @@ check-netlists:
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/gds/oliwid_core.gds
+# Each drawn block is built by its own script in layout/, which sources the
+# shared helpers of layout/oliwid_lib.tcl and any parts named after it.
+DRAWN := oliwid_core
 
-build/gds/oliwid_core.gds: layout/oliwid_lib.tcl layout/oliwid_core.tcl layout/oliwid_core_res.tcl scripts/gen_core_res.py
+layout: $(DRAWN:%=build/gds/%.gds)
+
+.SECONDEXPANSION:
+build/gds/%.gds: layout/%.tcl layout/oliwid_lib.tcl $$(wildcard layout/$$*_*.tcl)
 	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
-	@mkdir -p build/layout build/gds
+	@mkdir -p build/layout/$* build/gds
 	rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/oliwid_core.tcl > magic.log 2>&1 < /dev/null
-	@test -s $@ || { echo "magic wrote no $@; see build/layout/magic.log"; tail -n 20 build/layout/magic.log; exit 1; }
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@; see build/layout/$*/magic.log"; tail -n 20 build/layout/$*/magic.log; exit 1; }
+
+build/gds/oliwid_core.gds: scripts/gen_core_res.py
 
 # the klayout module is in the flow's Python, $(PYTHON_EXE)
-layout-png: build/gds/oliwid_core.gds
-	$(PYTHON_EXE) scripts/plot_layout.py $< --out doc/oliwid_core_layout.png
+layout-png: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/plot_layout.py build/gds/$$cell.gds --out doc/$${cell}_layout.png || exit 1; done
 
 # ---------------------------------------------------------------------------
 # Tests and the main job

@@ -168,6 +168,4 @@ foreach name {t1 t2 t3 t4 t5} {
     label_port $name metal2 {*}$res_pin($name)
 }
 
-select top cell
-puts [format "oliwid_core: %.2f um x %.2f um" [magic::i2u [box width]] [magic::i2u [box height]]]
-gds write ../gds/oliwid_core.gds
+write_gds oliwid_core

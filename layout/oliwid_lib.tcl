@@ -10,6 +10,15 @@ set track    0.8      ;# metal3 track pitch
 set spacing  1.0      ;# metal4 spine pitch
 set margin   1.2      ;# row contents to the centre line of its tap ring
 
+# GDS goes to build/gds of the project, whatever folder magic runs in
+set gds_dir [file normalize [file join [file dirname [info script]] .. build gds]]
+
+proc write_gds {cell} {
+    select top cell
+    puts [format "%s: %.2f um x %.2f um" $cell [magic::i2u [box width]] [magic::i2u [box height]]]
+    gds write [file join $::gds_dir $cell.gds]
+}
+
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
