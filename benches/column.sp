@@ -76,6 +76,7 @@ xhold7  col7 gseven 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.
 
 .control
 set num_threads=1
+option klu
 save time v(col3) v(col1) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 set wr_singlescale
 set wr_vecnames

@@ -58,6 +58,7 @@ rtest   ptest  test 1k
 
 .control
 set num_threads=1
+option klu
 save i(vdd) iout0 xload0.line iout7 xload7.line
 tran 20n 400u 0 200n
 

@@ -52,6 +52,7 @@ iinjn 0 xdut.xcore.vbn dc 0 ac 0
 
 .control
 set num_threads=1
+option klu
 set worst = -1e3
 set valid = 1
 

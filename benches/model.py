@@ -58,10 +58,7 @@ LOW_FITTED = ("LOW_RATIO", "LOW_RATIO_T", "LOW_RATIO_TT")
 
 def point_control(label, code, vdd, temp_c, low=False):
     """One operating point in test mode: the eight sinks, then TEST."""
-    lines = [f"alterparam code={code}", "alterparam tmode_level=1", f"alterparam vsup={vdd:.4f}"]
-    if low:
-        lines.append("alterparam low_level=1")
-    lines += ["reset", f"set temp={temp_c:g}", "op"]
+    lines = [trimmed.pins_control(code, True, low, vsup=vdd) + f"set temp={temp_c:g}", "op"]
     lines += [f"let s{k} = i(vo{k})" for k in range(SINKS)]
     lines.append("let copy = -i(vtest)")
     lines.append(f'echo "{label}" ' + " ".join(f"$&s{k}" for k in range(SINKS)) + " $&copy")

@@ -52,6 +52,7 @@ rtest   ptest  test 1k
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 

@@ -63,6 +63,7 @@ rtest  ptest test 1k
 
 .control
 set num_threads=1
+option klu
 * The direct Newton never converges on the mirror's reference side, so the
 * operating point skips it and starts with gmin stepping, each step held to
 * 15 iterations. A failed operating point falls back to a transient run,

@@ -61,6 +61,7 @@ rtest test 0 1meg
 
 .control
 set num_threads=1
+option klu
 save time v(vdd) v(low_range) v(xdut.vbnc) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 set wr_singlescale
 set wr_vecnames

@@ -68,6 +68,7 @@ rtest test 0 1meg
 
 .control
 set num_threads=1
+option klu
 save time v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 save v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.xcore.vbnc) v(xdut.xcore.vbn)
 * vectors stay with their own run, so results cross over as variables

@@ -62,6 +62,7 @@ rtest  ftest ptest 1k
 
 .control
 set num_threads=1
+option klu
 save time i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vm8)
 set wr_singlescale
 set wr_vecnames

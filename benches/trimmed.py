@@ -133,12 +133,24 @@ def column_sinks(vpix="1.4"):
 HELD_SINKS = "".join(f"vo{k} iout{k} 0 0.9\n" for k in range(SINKS))
 
 
+def pins_control(code, tmode, low=False, vsup=None):
+    """Pin sources for a code and mode, at the present supply or at vsup.
+
+    The sources are altered rather than the deck's parameters, because each
+    reset reads the whole deck again, which cost about 2.6 s a point.
+    """
+    lines = [] if vsup is None else [f"alter vsupply dc = {vsup:.4f}"]
+    lines.append("let vpin = @vsupply[dc]")
+    levels = {"ven": 1, "vtm": int(tmode), "vlow": int(low)}
+    levels.update({f"vb{bit}": (code >> bit) & 1 for bit in range(5)})
+    for source, level in levels.items():
+        lines += [f"let level = vpin * {level}", f"alter {source} dc = $&level"]
+    return "\n".join(lines) + "\n"
+
+
 def read_control(temp_c=25):
     """Control lines that read TEST at the read code and print it."""
-    return f"""\
-alterparam code={READ_CODE}
-alterparam tmode_level=1
-reset
+    return pins_control(READ_CODE, True) + f"""\
 set temp={temp_c}
 op
 let reading = -i(vtest)
@@ -147,13 +159,13 @@ echo "reading_a = $&reading"
 
 
 def set_code_control(code, temp_c):
-    """Apply the code and leave test mode. A reset restores the deck's own .temp, so the run's is set after it."""
-    return f"alterparam code={code}\nalterparam tmode_level=0\nreset\nset temp={temp_c}\n"
+    """Apply the code and leave test mode."""
+    return pins_control(code, False) + f"set temp={temp_c}\n"
 
 
-def range_control(low, temp_c):
+def range_control(low, code, temp_c):
     """Select a range with the supply up; the code and the mismatch draw stay."""
-    return f"alterparam low_level={int(low)}\nreset\nset temp={temp_c}\n"
+    return pins_control(code, False, low) + f"set temp={temp_c}\n"
 
 
 def sinks_control(label, held=False):
@@ -201,6 +213,7 @@ def deck(control, code=READ_CODE, held=False):
         HELD_SINKS if held else column_sinks(),
         ".control",
         "set num_threads=1",
+        "option klu",
         control,
         ".endc",
         ".end",
@@ -287,7 +300,7 @@ def reread_check(log, reading):
 def mode_trim():
     reading, code = read_and_trim()
     control = read_control() + set_code_control(code, 25) + sinks_control("sinks")
-    control += range_control(True, 25) + sinks_control("low_sinks")
+    control += range_control(True, code, 25) + sinks_control("low_sinks")
     log = run(deck(control), "trimmed")
     reread_check(log, reading)
     currents = rows(log, "sinks")[0]
@@ -300,7 +313,7 @@ def mode_ptat():
     reading, code = read_and_trim()
     control = read_control() + set_code_control(code, 25)
     for prefix, low in (("at", False), ("low_at", True)):
-        control += range_control(low, 25)
+        control += range_control(low, code, 25)
         for temp_c in PTAT_TEMPS:
             control += f"set temp={temp_c}\n" + sinks_control(f"{prefix}{temp_c + 100}")
     log = run(deck(control), "ptat")
@@ -313,7 +326,8 @@ def mode_ptat():
 def swept_change(name, steps, held=False, axis=None, span=False):
     """Trim, then compare every sink over a sweep with its value before the sweep, in both ranges.
 
-    steps holds the control lines that set each point of the sweep. With axis,
+    steps gives the control lines that set each point of the sweep, from the
+    code and the range. With axis,
     a (name, values) pair, the swept currents also go to NAME.csv and
     NAME_low.csv in the run folder. With span, each sink is judged by
     (max - min) / min over the sweep alone, since the point before the sweep
@@ -323,14 +337,14 @@ def swept_change(name, steps, held=False, axis=None, span=False):
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     control = read_control() + set_code_control(code, temp_c)
     for prefix, low in (("", False), ("low_", True)):
-        control += range_control(low, temp_c) + sinks_control(f"{prefix}nominal", held)
-        control += "".join(step + sinks_control(f"{prefix}swept", held) for step in steps)
+        control += range_control(low, code, temp_c) + sinks_control(f"{prefix}nominal", held)
+        control += "".join(step + sinks_control(f"{prefix}swept", held) for step in steps(code, low))
     log = run(deck(control, held=held), name)
     reread_check(log, reading)
     figures = []
     for prefix in ("", "low_"):
         nominal, swept = rows(log, f"{prefix}nominal")[0], rows(log, f"{prefix}swept")
-        if len(swept) != len(steps):
+        if len(swept) != len(steps(code, False)):
             raise BenchError(f"the {name} sweep lost a point")
         if axis:
             write_curve(name + ("_low" if prefix else ""), axis, swept)
@@ -353,7 +367,8 @@ def write_curve(name, axis, swept):
 def mode_supply():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     volts = [1.62 + 0.04 * step for step in range(10)]
-    steps = [f"alterparam vsup={level:.3f}\nreset\nset temp={temp_c}\n" for level in volts]
+    def steps(code, low):
+        return [pins_control(code, False, low, vsup=level) + f"set temp={temp_c}\n" for level in volts]
     high, low = swept_change('supply', steps, span=True)
     print(f"change_pct = {high:.4f}")
     print(f"low_change_pct = {low:.4f}")
@@ -361,7 +376,8 @@ def mode_supply():
 
 def mode_compliance():
     volts = [0.4 + 0.1 * step for step in range(12)]
-    steps = ["".join(f"alter vo{k} dc={level:.2f}\n" for k in range(SINKS)) for level in volts]
+    def steps(code, low):
+        return ["".join(f"alter vo{k} dc={level:.2f}\n" for k in range(SINKS)) for level in volts]
     high, low = swept_change('compliance', steps, held=True, axis=('vout_v', volts))
     print(f"change_pct = {high:.4f}")
     print(f"low_change_pct = {low:.4f}")
@@ -416,7 +432,7 @@ def function_deck(code, temp_c, stop_us, switch_us):
                'echo "reading_f = $&reading"', *measures,
                'echo "sinks" ' + " ".join(f"$&s{k}" for k in range(SINKS))]
     return "\n".join(["* oliwid function bench", circuit(), fixture, column_sinks("pwl(0 0 10u 1.4)"),
-                      ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+                      ".control", "set num_threads=1", "option klu", *control, ".endc", ".end", ""])
 
 
 def mode_function():

@@ -171,6 +171,24 @@ def test_low_range_rows_read_apart():
     assert trimmed.rows(log, "low_swept", width=2) == [[7.0, 8.0], [9.0, 10.0]]
 
 
+def pin_levels(control):
+    """Source name to the multiple of the supply that pins_control gives it."""
+    lines = control.splitlines()
+    return {lines[index + 1].split()[1]: int(lines[index].split("*")[1])
+            for index, line in enumerate(lines) if line.startswith("let level = vpin *")}
+
+
 def test_range_control_keeps_the_temperature():
-    assert trimmed.range_control(True, -40) == "alterparam low_level=1\nreset\nset temp=-40\n"
-    assert trimmed.range_control(False, 85.0) == "alterparam low_level=0\nreset\nset temp=85.0\n"
+    for low, temp in ((True, -40), (False, 85.0)):
+        lines = trimmed.range_control(low, 16, temp).splitlines()
+        assert lines[-1] == f"set temp={temp}"
+        assert "reset" not in lines
+        assert pin_levels("\n".join(lines))["vlow"] == int(low)
+
+
+def test_pins_control_sets_every_pin():
+    levels = pin_levels(trimmed.pins_control(19, True, False))
+    assert levels == {"ven": 1, "vtm": 1, "vlow": 0, "vb0": 1, "vb1": 1, "vb2": 0, "vb3": 0, "vb4": 1}
+    control = trimmed.pins_control(0, False, True, vsup=1.62)
+    assert control.splitlines()[0] == "alter vsupply dc = 1.6200"
+    assert pin_levels(control) == {"ven": 1, "vtm": 0, "vlow": 1, "vb0": 0, "vb1": 0, "vb2": 0, "vb3": 0, "vb4": 0}
