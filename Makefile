@@ -47,7 +47,7 @@ PYTHON_EXE ?= python3
 
 # Each drawn block is built by its own script in layout/, which sources the
 # shared helpers of layout/oliwid_lib.tcl and any parts named after it.
-DRAWN := oliwid_core oliwid_trim oliwid_test oliwid_range
+DRAWN := oliwid_core oliwid_trim oliwid_mirror oliwid_test oliwid_range
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
