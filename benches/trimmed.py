@@ -214,6 +214,10 @@ def deck(control, code=READ_CODE, held=False):
         ".control",
         "set num_threads=1",
         "option klu",
+        # The direct Newton never converges here, so the op goes straight to
+        # gmin stepping, with each step bounded.
+        "optran 0 1 1 1u 2m 0",
+        "option itl2=15",
         control,
         ".endc",
         ".end",
