@@ -106,13 +106,14 @@ $(BENCHES): setup layout
 # sign-off judges on the nominal part only (ptat) are counted from the sample
 # folders that each run keeps under --out.
 MISMATCH_SAMPLES := 300
+MISMATCH_JOBS    ?=
 MISMATCH_BENCHES := trim range ptat
 CORNERS          := tt ss_cold ff_hot
 
 mismatch: setup layout
 	@mkdir -p build/mismatch
 	for bench in $(MISMATCH_BENCHES); do for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) --out build/mismatch/$$bench.$$corner \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) $(if $(MISMATCH_JOBS),-j $(MISMATCH_JOBS)) --out build/mismatch/$$bench.$$corner \
 	    > build/mismatch/$$bench.$$corner.log 2>&1; \
 	  echo "$$bench $$corner: status $$?"; \
 	done; done
@@ -125,7 +126,7 @@ mismatch: setup layout
 mismatch-low: setup layout
 	@mkdir -p build/mismatch-low
 	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) range --corner $$corner --samples $(MISMATCH_SAMPLES) --at low=1 --out build/mismatch-low/range.$$corner \
+	  signoff sim $(CONFIG) range --corner $$corner --samples $(MISMATCH_SAMPLES) $(if $(MISMATCH_JOBS),-j $(MISMATCH_JOBS)) --at low=1 --out build/mismatch-low/range.$$corner \
 	    > build/mismatch-low/range.$$corner.log 2>&1; \
 	  echo "range $$corner, low range: status $$?"; \
 	done

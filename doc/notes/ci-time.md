@@ -1,0 +1,39 @@
+# CI over its 30-minute aim
+
+## 1 Failure
+
+`.ci/run` at 5f5860b took 45.8 minutes on 8 cores: the spec check of
+`signoff/oliwid.toml` 1800 s, its faults 868 s. The spec check is bound by
+the cores, not by its longest run. Its runs added up to about 13 700 s of
+one core, of which the range bench (90 runs) took 5 168 s, the model bench
+1 865 s, the trim bench 1 504 s, start-up 1 386 s and the function bench
+1 302 s. The faults run one after another, each at every corner of its
+row, so their time is the sum of their slowest corners: 453 s for the model
+row, 251 s for function_typical, 102 s for disable_off and 38 s for
+low_ptat_error.
+
+## 2 Causes and fixes
+
+Three changes to the benches, none to the circuit:
+
+- Every deck but the noise bench's takes KLU as its solver (`option klu`).
+  KLU breaks `.noise`, so that deck keeps Sparse 1.3. One operating point of
+  the range bench took 0.62 s of analysis against 0.95 s, and the disable
+  bench at tt 66 s against 86 s, with every printed figure the same.
+- The trimmed and model benches set the pin sources with `alter` instead of
+  `alterparam` and `reset`, since a reset reads the whole deck again. The
+  supply bench at tt took 70 s against 90 s, and the model bench at tt 415 s
+  against 491 s (both with KLU), with the same figures.
+- The trimmed and model benches skip the direct Newton, as the range bench
+  does (`optran 0 1 1 1u 2m 0`, `option itl2=15`). The model bench at
+  ss_cold took 289 s against 445 s and at ff_hot 300 s against 465 s. Its
+  166 printed currents at each corner were equal to the last digit, and no
+  point fell back to a transient operating point.
+
+## 3 What did not help
+
+A `.nodeset` of every node from the code-16 solution of the same sample took
+one operating point from 267 to 7 iterations, but the other codes did not
+converge from it and fell back to gmin stepping, so one sample of the range
+bench took 103 s against 38 s. Under `ngbehavior=hsa` a `.dc` sweep of a trim
+pin solves every point from a cold start too (230 iterations a point).
