@@ -16,7 +16,7 @@ import sys
 import tomllib
 
 ROW = re.compile(
-    r"^row (?P<row>\w+), (?P<verdict>met|missed) on the (?P<netlist>[\w ]+?): (?P<value>[-\d.eE+]+) (?P<unit>\S+) "
+    r"^row (?P<row>\w+), (?P<verdict>met|missed)(?: on the (?P<netlist>[\w ]+?))?: (?P<value>[-\d.eE+]+) (?P<unit>\S+) "
     r"\(at (?P<side>most|least) (?P<limit>[-\d.eE+]+)\) at (?P<where>[^;]+?)(?:; (?P<count>\d+) values from "
     r"(?P<low>[-\d.eE+]+) to (?P<high>[-\d.eE+]+)(?:, (?P<outside>\d+) outside)?)?$")
 SPREAD = re.compile(r"(?P<name>\w+)=(?P<low>[-\d.eE+]+)\.\.(?P<high>[-\d.eE+]+)")
@@ -44,7 +44,10 @@ def read_log(path, bench, expected):
     for line in path.read_text().splitlines():
         if line.startswith("Not a sign-off. Schematic of "):
             on_schematic = line.split("Schematic of ", 1)[1].split(";")[0].split(", ")
-            netlist = "schematic" if "oliwid_core" in on_schematic else "extracted core"
+            netlist = ("schematic" if "oliwid_core" in on_schematic
+                       else "extracted, schematic " + " ".join(on_schematic))
+        elif line.startswith("Not a sign-off. Configured netlists"):
+            netlist = "extracted blocks"
         if line.startswith("row "):
             match = ROW.match(line)
             if not match:

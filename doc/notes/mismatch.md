@@ -148,3 +148,26 @@ above 1.8 %) and a least cover of 3.68 %, and at tt on 62fce74 (`-j 6`,
 cover of 21.75 %. Every corner of the low range therefore has its
 300-sample range record, on the extracted core with the other blocks as
 schematics.
+
+## 6 Every block drawn
+
+With the trim, mirror, test and range blocks drawn, every bench simulates
+the extracted netlist of every block. The extraction is capacitance only, so
+it changes a DC figure only through the drawn devices themselves (the trim
+switches as 4 µm fingers, junction areas as drawn). The trim bench was run
+at 300 samples at each corner on 2349db8 with
+
+    make mismatch MISMATCH_BENCHES=trim MISMATCH_JOBS=4
+
+which reads both ranges in every run. The table below is its summary.
+
+| Corner  | Codes    | error_pct, 2.0 µA | low_error_pct, 200 nA | Samples outside |
+|---------|----------|-------------------|-----------------------|-----------------|
+| tt      | 14 to 18 | 0.210 to 1.976    | 0.477 to 2.862        | 0               |
+| ss_cold | 25 to 28 | 0.243 to 2.481    | 0.447 to 3.212        | 0               |
+| ff_hot  | 2 to 5   | 0.175 to 2.214    | 0.542 to 3.103        | 0               |
+
+Every sink of every sample meets the 4 % rows in both ranges. The worst
+samples are higher than in section 4 (2.481 % against 2.110 % at 2.0 µA,
+3.212 % against 3.129 % at 200 nA). Whether the two runs drew the same
+mismatch, sample by sample, was not checked.
