@@ -130,9 +130,11 @@ xfilter nref ngate vbnc vss oliwid_mirror_filter
 * ---------------------------------------------------------------------------
 * vbp lags vdd by the charge that the core's own wiring and junctions draw to
 * vss, so M5 passes a current into nref that grows with frequency like that
-* of a capacitor from vdd. A gate of about 170 fF on x5 draws the same
+* of a capacitor from vdd. A gate of about 370 fF on x5 draws the same
 * current to vss ahead of the cascode. M5 copies M4, so the match tracks the
-* corners. Keep x5 short, because every wire on it adds to that gate.
+* corners. The gate is sized on the drawn mirror, whose M5 pairs share their
+* drains and so put half the schematic's drain junction to vdd on x5. Keep
+* x5 short, because every wire on it adds to that gate.
 * The cascode bias is taken from the diode (vbncr) through about 210 kOhm to
 * the bypassed line, so ripple that M6's drain junction and the reference
 * cascode put on vbnc stays off the sinks' drains up to 10 MHz. No DC current

@@ -2,7 +2,8 @@
 # oliwid_mirror.tcl   Layout of the Oliwid sink mirror from kit devices
 # ---------------------------------------------------------------------------
 # The sink array sits over its eight column guards, and each sink reaches
-# its own guard and its output pin on metal4 drops that run straight down.
+# its own guard on metal4 drops that run straight down. The outputs go on
+# from their guards' ports to the bottom edge over nets of their own column.
 # The filter sits above the array, and the trim bank and the PMOS copies
 # right of a band of metal4 spines that carries every shared net. Outputs
 # leave on the bottom edge, and the inputs on the top edge, which is to face
@@ -265,10 +266,12 @@ set bias_x [expr {([lindex $column_x 2] - $bias_w) / 2}]
 part oliwid_mirror_guard_bias guardbias $bias_x 0.0
 
 # Channel over the parts
-# ngate and vbnc have vss beside them, away from vbp and vdd and from
-# vsense, which steps when a detector trips.
-set parts_nets {vbp vdd vsense enb ngate vss vbnc}
-set ::channels(parts) [list [expr {$parts_top + 0.9}] $parts_nets]
+# vbp and vdd take the two lowest levels, under vss, which covers them where
+# they pass the guards (see the plate below), and ngate and vbnc lie beside
+# vss, away from vsense, which steps when a detector trips. The channel
+# starts one level up, so that the guards' port squares stay clear of vbp.
+set parts_nets {vbp vdd vss ngate vbnc enb vsense}
+set ::channels(parts) [list [expr {$parts_top + 1.7}] $parts_nets]
 foreach sink {0 1 2 3 4 5 6 7} {
     foreach net $parts_nets {
         lassign $part_port(oliwid_mirror_guard,$net) px py
@@ -305,15 +308,18 @@ foreach {name nf x y} $corner_caps {
 
 # Array rows
 # Sources and dummies go to the tap line of their row, which the ring ties
-# to vss, and each sink gate and TEST lie under their drops. The outputs'
-# turns take the top level, away from vbnc.
-set array_nets(0) {nref vlr p_ys p_vcg p_iout}
-set array_nets(1) {vbnc nref vlr p_ys p_vcg p_iout p_test}
+# to vss, and each sink gate and TEST lie under their drops. The private
+# levels take the bottom of each channel and the outputs the lowest, so
+# that no riser of a sink crosses a shared track and an output crosses
+# shared tracks only on its way down through the lower row.
+set array_nets(0) {p_iout p_ys p_vcg nref vlr}
+set array_nets(1) {p_iout p_ys p_vcg p_test vbnc nref vlr}
 
 # T's nets run from column 9 to the spines, clear of the sinks' private
 # levels in columns 2 to 8, so they share those levels under names of their
-# own.
-set test_nets {vbnc nref vlr vtc vtd vdd ngate}
+# own. vdd takes the lowest, beside vtc, which the test block holds at vss
+# while TEST is off, and ngate lies between vtd and vbnc.
+set test_nets {vdd vtc vtd ngate vbnc nref vlr}
 set y [expr {$parts_channel_top + 1.0 + 2 * $margin}]
 set array_y0 $y
 set unit_height [expr {$sink_w / 2.0 + [gate_offset nfet] + 0.2}]
@@ -368,9 +374,9 @@ foreach row {0 1} {
                 hook test$row ngate $xs $gate_y
                 hook test$row vtc $xc $casc_gate_y
 
-                # TEST turns on metal4 into column 10 before it drops, so that
-                # it runs beside no sink's drops
-                set test_x [expr {[lindex $column_x 10] + 3.0}]
+                # TEST turns on metal4 to the gap between the last guard
+                # and the trim bank, beside the corridor of sink 7
+                set test_x [expr {$guard_x(7) + $guard_w + 2.8}]
                 drop_head test $casc_d $cy
                 rect metal4 [expr {$casc_d - 0.2}] [expr {$cy - 0.2}] [expr {$test_x + 0.2}] [expr {$cy + 0.2}]
                 set ::drops(test) [list $test_x $cy]
@@ -478,7 +484,7 @@ set items {
     {pdc  nfet 0.42 0.15 1 {vbnc vss enb}}
     {pdr  nfet 0.42 0.15 1 {nref vss enb}}
     {en1n nfet 0.42 0.15 1 {enb vss en}}
-    {cx   nfet 5    4.3  1 {vss vss x5}}
+    {cx   nfet 5.5  4.3  2 {vss vss x5}}
 }
 set local_row [row local p $right_x0 $y 1.0 $items {x5 vss vbncr}]
 lappend rings [ring $local_row p vss local]
@@ -567,8 +573,7 @@ foreach net [concat $spines {x5 x7}] {
     }
 }
 
-# Drops run from the guards up to their levels; the outputs go on down to
-# the bottom edge
+# Drops run from the guards up to their levels
 foreach net [lsort -dictionary [array names ::drops]] {
     set xs {}
     set ys {}
@@ -577,11 +582,75 @@ foreach net [lsort -dictionary [array names ::drops]] {
         lappend ys $y
     }
     set x [lindex $xs 0]
-    set bottom [expr {[regexp {^(iout|test)} $net] ? 0.0 : [tcl::mathfunc::min {*}$ys] - 0.2}]
-    rect metal4 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-    if {$bottom == 0.0} {
-        label_port $net metal4 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] 1.0
+    rect metal4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# ---------------------------------------------------------------------------
+# Output corridors
+# ---------------------------------------------------------------------------
+# An output that ran down over its guard took the supply from the detector's
+# pull-up and the tracks under it, so each output leaves its guard's port on
+# metal4 between the staircase lines of cgate and enb, turns right and goes
+# down to the bottom edge between the guard's sgate and cgate risers, over
+# nets of its own column only. A vss wire on metal4 covers the gap and the
+# next guard's vdd wiring and rises to the vss track. TEST goes down the gap
+# before the trim bank.
+set corridor_y [expr {$guard_h - 1.6}]
+set vss_y [track_y parts vss]
+foreach sink {0 1 2 3 4 5 6 7} {
+    set x [expr {$guard_x($sink) + [lindex $part_port(oliwid_mirror_guard,iout) 0]}]
+    set xc [expr {$guard_x($sink) + $guard_w - 1.5}]
+    rect metal4 [expr {$x - 0.2}] [expr {$corridor_y - 0.2}] [expr {$x + 0.2}] [lindex $part_port(oliwid_mirror_guard,iout) 1]
+    rect metal4 [expr {$x - 0.2}] [expr {$corridor_y - 0.2}] [expr {$xc + 0.2}] [expr {$corridor_y + 0.2}]
+    rect metal4 [expr {$xc - 0.2}] 0.0 [expr {$xc + 0.2}] [expr {$corridor_y + 0.2}]
+    label_port iout$sink metal4 [expr {$xc - 0.2}] 0.0 [expr {$xc + 0.2}] 1.0
+    set x1 [expr {$xc + 1.8}]
+    foreach other {0 1 2 3 4 5 6 7} {
+        set gx $guard_x($other)
+        if {$gx > $guard_x($sink) && $gx < $x1 + 2.0} {set x1 [expr {max($x1, $gx + 1.6)}]}
     }
+    lappend shields [expr {$xc + 0.6}] $x1
+}
+rect metal4 [expr {$test_x - 0.2}] 0.0 [expr {$test_x + 0.2}] [lindex $::drops(test) 1]
+label_port test metal4 [expr {$test_x - 0.2}] 0.0 [expr {$test_x + 0.2}] 1.0
+lappend shields [expr {$test_x + 0.6}] [expr {$test_x + 1.4}]
+foreach {x0 x1} $shields {
+    rect metal4 $x0 0.0 $x1 [expr {$vss_y + 0.2}]
+    via 3 [expr {($x0 + $x1) / 2}] $vss_y
+}
+
+# Over the guards vbp and vdd pass on metal1 under a vss plate that joins
+# the vss track, from each guard's vbp port to the next guard's vdd port, so
+# that no drop or port hook of a column crosses them and metal3 of theirs
+# ends far from every drop
+set crossings {}
+foreach sink {0 1 2 3 4 5 6 7} {
+    lappend crossings [list [expr {$guard_x($sink) + 5.0}] [expr {$guard_x($sink) + $guard_w + 0.7}]]
+}
+lappend crossings [list [expr {$test_x - 1.5}] [expr {$test_x + 1.5}]]
+set merged {}
+foreach range [lsort -real -index 0 $crossings] {
+    lassign $range x0 x1
+    if {[llength $merged] && $x0 < [lindex $merged end 1] + 1.0} {
+        lset merged end 1 [expr {max([lindex $merged end 1], $x1)}]
+    } else {
+        lappend merged $range
+    }
+}
+set y0 [track_y parts vbp]
+foreach range $merged {
+    lassign $range x0 x1
+    foreach net {vbp vdd} {
+        set y [track_y parts $net]
+        box values [um $x0] [um [expr {$y - 0.2}]] [um $x1] [um [expr {$y + 0.2}]]
+        erase metal3
+        foreach x [list [expr {$x0 - 0.3}] [expr {$x1 + 0.3}]] {
+            via 2 $x $y
+            via 1 $x $y
+        }
+        rect metal1 [expr {$x0 - 0.45}] [expr {$y - 0.14}] [expr {$x1 + 0.45}] [expr {$y + 0.14}]
+    }
+    rect metal3 [expr {$x0 + 0.3}] [expr {$y0 - 0.165}] [expr {$x1 - 0.3}] [expr {$vss_y + 0.165}]
 }
 
 write_gds oliwid_mirror

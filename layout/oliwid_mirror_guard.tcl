@@ -87,12 +87,14 @@ proc oliwid_mirror_guard::start {cell uses} {
 # line of its own, which runs left to the port's square on the top edge.
 # Ports lie left of or over their risers and lower lines belong to ports
 # further left, so no two metal3 shapes cross. Internal nets rise too, left
-# of the ports' risers, and stop at their highest track.
-proc oliwid_mirror_guard::finish {ports internal x0 y0} {
+# of the ports' risers, and stop at their highest track. A net in gaps
+# leaves an empty slot before its riser.
+proc oliwid_mirror_guard::finish {ports internal x0 y0 {gaps {}}} {
     variable riser
     array unset riser
     set index 0
     foreach net [concat $internal $ports] {
+        if {$net in $gaps} {incr index}
         set riser($net) [list [expr {$x0 + $index * 0.6}]]
         incr index
     }
@@ -190,23 +192,79 @@ proc oliwid_mirror_guard::draw_guard {} {
     }
     set y [expr {$base + 3 * $::track + 1.4}]
 
-    # Second cascode, its steering switch and the cascode gate capacitor
-    set bounds [row low p 2.0 $y 0.8 {
-        {steer nfet 0.42 0.5  1 {vdd steer held}}
-        {cas   nfet 4    1    1 {steer ys cgate}}
-        {cc    nfet 4    4    1 {vss vss cgate}}
-    } {vss}]
+    # Second cascode, its steering switch and the cascode gate capacitor.
+    # steer floats while the switch is off, and through the cascode in
+    # triode any charge on it reaches the sink's drain, so it is joined to
+    # the cascode's drain on metal1 and takes no track.
+    variable strap
+    set strap {}
+    rename ::hook ::oliwid_mirror_guard::lib_hook
+    proc ::hook {channel net x y} {
+        if {$net eq "steer"} {
+            lappend ::oliwid_mirror_guard::strap $x $y
+        } else {
+            ::oliwid_mirror_guard::lib_hook $channel $net $x $y
+        }
+    }
+    try {
+        set bounds [row low p 2.0 $y 0.8 {
+            {steer nfet 0.42 0.5  1 {vdd steer held}}
+            {cas   nfet 4    1    1 {steer ys cgate}}
+            {cc    nfet 4    4    1 {vss vss cgate}}
+        } {ys vss cgate held vdd}]
+    } finally {
+        rename ::hook {}
+        rename ::oliwid_mirror_guard::lib_hook ::hook
+    }
+    lassign $strap x0 strap_y x1
+    rect metal1 [expr {$x0 - 0.13}] [expr {$strap_y - 0.13}] [expr {$x1 + 0.13}] [expr {$strap_y + 0.13}]
+    set ::channels(low) [list [lindex $::channels(low) 0] {ys vss cgate held vdd}]
+    lset bounds 3 [expr {[lindex $bounds 3] - $::track}]
     hook low vss 1.3 [expr {[lindex $::channels(low) 0] - 0.9}]
+
+    # The switch's vdd leaves on the left edge for the pull-up's channel, so
+    # the vdd riser stops above the detector's channel
+    set vdd_low [track_y low vdd]
+    set vdd_x [lindex $::hooks(low,vdd) 0]
+    unset ::hooks(low,vdd)
+    rect metal3 [expr {0.7 - 0.25}] [expr {$vdd_low - 0.165}] [expr {$vdd_x + 0.25}] [expr {$vdd_low + 0.165}]
     set y [expr {[lindex $bounds 3] + 0.8}]
 
-    # Detector, power-down, inverter and cascode gate pull-down
-    set bounds [row high p 2.0 $y 0.8 {
-        {det  nfet 1    0.5  1 {free iout vsense}}
-        {pden nfet 0.42 0.15 1 {free vss enb}}
-        {h1n  nfet 0.42 0.15 1 {held vss free}}
-        {off  nfet 0.42 0.15 1 {vcg vss held}}
-    } {vss}]
+    # Detector, power-down, inverter and cascode gate pull-down. The pin
+    # takes the lowest level, under vss, from a hook right of every hook of
+    # free, and free leaves on the left edge, so no track of free or vdd
+    # meets iout. free follows vdd, so the detector has one contact on each
+    # side and its pin stub runs 0.7 um further right before it rises, which
+    # keeps the drain's metal small and away from the pin's.
+    rename ::hook ::oliwid_mirror_guard::lib_hook
+    rename ::place ::oliwid_mirror_guard::lib_place
+    proc ::place {name args} {
+        if {$name eq "det"} {lappend args diffcov 20 viasrc 20 viadrn 20}
+        ::oliwid_mirror_guard::lib_place $name {*}$args
+    }
+    proc ::hook {channel net x y} {
+        if {$net eq "iout"} {
+            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.83}] [expr {$y + 0.13}]
+            set x [expr {$x + 0.7}]
+        }
+        ::oliwid_mirror_guard::lib_hook $channel $net $x $y
+    }
+    try {
+        set bounds [row high p 2.0 $y 0.8 {
+            {h1n  nfet 0.42 0.15 1 {held vss free}}
+            {pden nfet 0.42 0.15 1 {free vss enb}}
+            {det  nfet 1    0.5  1 {free iout vsense}}
+            {off  nfet 0.42 0.15 1 {vcg vss held}}
+        } {iout vss vcg vsense enb held free}]
+    } finally {
+        rename ::hook {}
+        rename ::oliwid_mirror_guard::lib_hook ::hook
+        rename ::place {}
+        rename ::oliwid_mirror_guard::lib_place ::place
+    }
     hook high vss 1.3 [expr {[lindex $::channels(high) 0] - 0.9}]
+    set free_high [track_y high free]
+    lappend ::hooks(high,free) 1.3
     set y [expr {[lindex $bounds 3] + 1.4}]
 
     # Pull-up and inverter, in a well on vdd
@@ -218,6 +276,17 @@ proc oliwid_mirror_guard::draw_guard {} {
     rect nwell 1.55 [expr {$y - 0.4}] [expr {[lindex $bounds 2] + $::margin + 0.45}] [expr {[lindex $::channels(pull) 0] - 0.45}]
     set y [expr {[lindex $bounds 3] + 1.8}]
 
+    # Left links of vdd and free
+    set vdd_pull [track_y pull vdd]
+    set free_pull [track_y pull free]
+    lappend ::hooks(pull,vdd) 0.7
+    lappend ::hooks(pull,free) 1.3
+    foreach {x y_low y_high} [list 0.7 $vdd_low $vdd_pull 1.3 $free_high $free_pull] {
+        via 2 $x $y_low
+        via 2 $x $y_high
+        rect metal2 [expr {$x - 0.13}] $y_low [expr {$x + 0.13}] $y_high
+    }
+
     # Pass device, in a well of its own on cgate
     set bounds [row pass n 3.2 $y 0.8 {
         {tgp pfet 2 0.15 1 {vcg cgate held}}
@@ -226,7 +295,7 @@ proc oliwid_mirror_guard::draw_guard {} {
     rect nwell 1.55 [expr {$y - 0.4}] [expr {[lindex $bounds 2] + $::margin + 0.45}] [expr {[lindex $::channels(pass) 0] - 0.45}]
     set y [expr {[lindex $bounds 3] + 1.0}]
 
-    set top [finish {vdd vss vbp vbnc ngate vsense iout ys vcg sgate cgate enb} {free held} 12.6 $y]
+    set top [finish {vdd vss vbp vbnc ngate vsense iout ys vcg sgate cgate enb} {held} 13.2 $y]
     bound 21.0 $top
 }
 
@@ -251,16 +320,20 @@ proc oliwid_mirror_guard::draw_bias {} {
     hook diode vss 1.3 [expr {[lindex $::channels(diode) 0] - 0.9}]
     set y [expr {[lindex $bounds 3] + 1.4}]
 
+    # vsense leaves the source's right contact on the lowest level, under a
+    # vss track and away from vbp and vdd, and its riser stands one slot
+    # clear of vbp's
     set bounds [row source n 3.2 $y 0.8 {
-        {gp pfet 5 1.5 1 {vsense vdd vbp}}
-    } {vdd}]
+        {gp pfet 5 1.5 1 {vdd vsense vbp}}
+    } {vsense vss vbp vdd}]
     hook source vdd 2.5 [expr {[lindex $::channels(source) 0] - 0.9}]
+    lappend ::hooks(source,vss) 4.0
     rect nwell 1.55 [expr {$y - 0.4}] [expr {[lindex $bounds 2] + $::margin + 0.45}] [expr {[lindex $::channels(source) 0] - 0.45}]
     set y [expr {[lindex $bounds 3] + 1.0}]
 
     set x0 [expr {$right + 1.2}]
-    set top [finish {vdd vss vbp vsense enb} {} $x0 $y]
-    bound [expr {$x0 + 0.6 * 4 + 0.6}] $top
+    set top [finish {vdd vss vbp vsense enb} {} $x0 $y {vsense}]
+    bound [expr {$x0 + 0.6 * 5 + 0.6}] $top
 }
 
 oliwid_mirror_guard::enter

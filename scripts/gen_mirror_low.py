@@ -34,7 +34,7 @@ BYPASS_L     = 10.0    # um
 
 # Supply rejection: cascode bias isolation and ripple cancellation
 ISOLATION    = 10      # res_high_po units from the vbnc diode to the bypassed line
-CANCEL_W     = 5.0     # um, nfet_01v8 gate on the drain of M5
+CANCEL_W     = 11.0    # um, nfet_01v8 gate on the drain of M5
 CANCEL_L     = 4.3     # um
 
 
@@ -92,8 +92,9 @@ def rejection():
         below = "vbnc" if index == ISOLATION - 1 else f"ni{index}"
         lines.append(f"xri{index} {node} {below} vss sky130_fd_pr__res_high_po w={RES_W:g} l={RES_L:g}")
         node = below
-    lines.append("* ripple cancellation, about 170 fF: the smallest band peak at every corner,")
-    lines.append("* between 150 and 180 fF; 120 fF or 220 fF still keep it below 1 %/V")
+    lines.append("* ripple cancellation, about 370 fF: the drawn M5 pairs share their drains, so")
+    lines.append("* x5 has half the drain junction of separate devices; 11 um gave the smallest")
+    lines.append("* band peak of the extracted mirror at tt, ss_cold and ff_hot (10 to 14 um run)")
     lines.append(nfet("cx", "vss", "x5", "vss", CANCEL_W, CANCEL_L))
     lines += ["", ".ends oliwid_mirror_rejection"]
     return lines

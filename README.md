@@ -80,7 +80,7 @@ vdd. Each sink has a guard that takes its cascode gate to vss and hands the
 sink to a second cascode from vdd while its pin is held below about 0.1 V,
 and that feeds the sink's gate and cascode gate through resistors of its
 own, so a column held at vss leaves the others alone
-(`doc/notes/column-isolation.md`). A gate of about 170 fF on the drain of
+(`doc/notes/column-isolation.md`). A gate of about 370 fF on the drain of
 the reference's PMOS copy cancels the ripple current that the copy passes
 from vdd, and vbnc reaches the sinks from its diode through about 210 kΩ with
 a bypass of about 12 pF, so the supply rejection holds from 100 Hz to 10 MHz
@@ -104,21 +104,42 @@ The steps of the resistor grow with the code and those of the bank shrink
 with it, so their sum is nearly even, 1.71 % to 1.78 % at the locked corners
 without mismatch.
 
-The core, with its resistor string and start-up, is drawn by the Magic script
-`layout/oliwid_core.tcl`, which places the string from
-`layout/oliwid_core_res.tcl` and reads its unit counts from
-`scripts/gen_core_res.py`. The 1:8 pair is a 3×3 array with M1 at its centre
-inside a ring of dummies, M3, M4 and the cascode-bias copy are interleaved in
-two rows with dummies at both ends, Rbase and every trim segment share one
-centroid, and the pair and the PMOS rows sit in their own guard rings. The
-segment of bit 0 has three units, two above Rbase and one below it, with the
-fourth slot shorted (`doc/notes/odd-lsb-layout.md`). The drawn core is
-34 772 µm² in the sign-off's area figure. The trim, mirror (with the bank)
-and test blocks are not drawn. The GDS is built
-from the script and never committed. The picture below is drawn from it by
-`make layout-png` (`scripts/plot_layout.py`).
+Every leaf block is drawn by a Magic script of its own in `layout/`, from the
+kit's device generators, with the shared drawing helpers of
+`layout/oliwid_lib.tcl`, and `make layout` builds each GDS from its script.
+The GDS is never committed. Every bench of `signoff/oliwid.toml` simulates
+the capacitance-only extraction of every block, and each block has its own
+configuration of kind analog with DRC, LVS, its extraction and one row on
+the block alone. The table below lists the drawn blocks with the area of
+the sign-off's figure (`CELL.area_um2`) in the sign-off run of .ci/run
+(RUN_COMMIT).
+
+| Block | Script | Area | Matching | Own row |
+|-------|--------|------|----------|---------|
+| oliwid_core | `layout/oliwid_core.tcl`, `layout/oliwid_core_res.tcl` | 34 772 µm² | 1:8 pair as a 3×3 array with M1 at the centre in a ring of dummies; M3, M4 and the cascode-bias copy interleaved in two rows; Rbase and every segment on one centroid | loop current at code 16 |
+| oliwid_trim | `layout/oliwid_trim.tcl` | 5 383 µm² | the five switches built from one 4 µm finger, 2 to 32 fingers each, their taps on the edge facing the core | on-resistance of each switch against the calculator's value |
+| oliwid_mirror | `layout/oliwid_mirror.tcl`, `layout/oliwid_mirror_bank.tcl`, `layout/oliwid_mirror_guard.tcl` | MIRROR_AREA µm² | the reference unit, the eight sinks, TEST and the nine low-range units in one common-centroid array with dummies at both ends; the bank's 31 units and its 34-unit diode on one centroid; the PMOS copies of the reference, the bank and the cascode bias interleaved with dummies | spread of the eight sinks and TEST in both ranges with ideal biases |
+| oliwid_test | `layout/oliwid_test.tcl` | 18 738 µm² | none needed | off and on levels of vtc and vtd |
+| oliwid_range | `layout/oliwid_range.tcl` | 594 µm² | none needed | on and off levels of vlr |
+
+The segment of bit 0 in the core has three units, two above Rbase and one
+below it, with the fourth slot shorted (`doc/notes/odd-lsb-layout.md`). The
+mirror misses the area that its drawing aims at, twice the sum of its gate
+areas and resistor bodies (27 021 µm²), which stands in `signoff/pending`
+with its attempts (`doc/notes/mirror-layout.md`). No leaf block held
+estimated wire loads of its own, so `cells/oliwid.spice` keeps only those of
+the wires between blocks, with their source. The pictures are drawn from the
+GDS by `make layout-png` (`scripts/plot_layout.py`).
 
 ![Layout of oliwid_core](doc/oliwid_core_layout.png)
+
+![Layout of oliwid_mirror](doc/oliwid_mirror_layout.png)
+
+![Layout of oliwid_trim](doc/oliwid_trim_layout.png)
+
+![Layout of oliwid_test](doc/oliwid_test_layout.png)
+
+![Layout of oliwid_range](doc/oliwid_range_layout.png)
 
 ## 2 Results
 
@@ -414,9 +435,9 @@ Other targets:
 | `make sim BENCH=x CORNER=c`     | one bench at one corner, through `signoff sim`          |
 | `make signoff`                  | the whole sign-off of every configuration in `signoff/` |
 | `make netlists`                 | types out the resistor string and the mirror's bank again |
-| `make layout`                   | builds `build/gds/oliwid_core.gds` from the Magic script |
-| `make layout-png`               | draws `doc/oliwid_core_layout.png` from that GDS        |
-| `make mismatch`                 | trim, range and ptat at 300 samples at every corner, both ranges for trim and ptat |
+| `make layout`                   | builds `build/gds/CELL.gds` of each block from its Magic script |
+| `make layout-png`               | draws `doc/CELL_layout.png` of each block from its GDS  |
+| `make mismatch`                 | trim, range and ptat at 300 samples at every corner, both ranges for trim and ptat (`MISMATCH_BENCHES`, `MISMATCH_JOBS` narrow it) |
 | `make mismatch-low`             | range at 300 samples at every corner in the low range   |
 | `make crossings`                | each block's shortest bench at the crossed corners      |
 | `make ptat-heads`               | ptat with res_high_po head coefficients, three corners  |
@@ -442,13 +463,13 @@ zero or negative, is refused with a message and a non-zero exit.
 | `cells/oliwid_mirror_bank.spice` | the reference bank, typed out by `scripts/gen_mirror_bank.py` |
 | `cells/oliwid_mirror_low.spice` | the low-range units, the gate line filter and the rejection parts, typed out by `scripts/gen_mirror_low.py` |
 | `cells/oliwid_mirror_guard.spice` | the column guard and its detector bias, hand-written |
-| `layout/`                      | the Magic scripts of the drawn core and its resistor string     |
+| `layout/`                      | the Magic script of each drawn block, its parts, and the shared drawing helpers (`oliwid_lib.tcl`) |
 | `scripts/`                     | the netlist generators, the trim law calculation, the layout and datasheet plots, the mismatch summary and the range bench comparison |
 | `model/`                       | the real-number model of the top cell                           |
 | `benches/`                     | ngspice decks, the trimmed benches (`trimmed.py`) and the model bench (`model.py`) |
 | `doc/datasheet.rst`            | the datasheet, with every figure's run and source              |
 | `python/oliwid_calc/`          | the trim calculator and its design constants                    |
-| `signoff/`                     | the sign-off configuration, the locked limits and the pending list |
+| `signoff/`                     | the sign-off configurations (the whole circuit, and one for each drawn block), the locked limits and the pending list |
 | `crossings/`, `sensitivity/`   | configurations of the crossed corners and of the head-coefficient runs, outside CI |
 | `doc/notes/`                   | design failures with their cause and fix                        |
 | `tests/`                       | tests of the calculator and of the benches' figures             |

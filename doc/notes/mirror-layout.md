@@ -64,3 +64,60 @@ private nets, since they run in columns that those nets never reach, the
 sources and dummies of the array tie to their tap lines instead of a vss
 track, and the filter resistors lie along x, stacked, so that the 20 µm
 gates set the height of their row (59 900 to 56 400 µm²).
+
+## Supply on the outputs at 10 MHz
+
+Failure. With the drawn mirror in the whole circuit, the rejection rows of
+`signoff/oliwid.toml` failed at ss_cold with 11.0 %/V in the 2.0 µA range
+and 108 %/V in the 200 nA range, both at 10 MHz. The schematic mirror gives
+0.51 and 0.56 %/V.
+
+Cause. At 10 MHz, 1 fF from a net that follows vdd into a pin injects
+63 nA per volt, 3 %/V of 2.0 µA and 31 %/V of 200 nA. Each output ran down
+on metal4 over its whole guard, over the tracks of the detector's drain
+`free` (which the pull-up holds at vdd), of vdd and of `held`, and took
+about 2 fF from them. The steering node of the second cascode shared a
+track pair with vdd (0.31 fF). It floats while the switch is off, and the
+second cascode, in triode, passes its charge straight into the sink's
+drain. The detector bias ran vsense between vbp and vdd. Hand runs of the
+psrr deck, with chosen extracted capacitors moved to vss, ranked the paths.
+
+Fix. The following changes were made, each checked with the extracted
+couplings and the psrr bench.
+
+| Part                 | Change                                                                                  |
+|----------------------|-----------------------------------------------------------------------------------------|
+| output               | leaves its guard's port on metal4, turns right between the staircase lines of cgate and enb and goes down between the guard's sgate and cgate risers |
+| corridor shield      | vss metal4 beside each output over the gap and the next guard's vdd wiring              |
+| parts channel        | vbp and vdd on the two lowest levels, on metal1 under a vss plate from each guard's vbp port to the next guard's vdd port |
+| array channels       | private levels at the bottom, outputs lowest; T's vdd beside vtc, away from ngate       |
+| guard, low row       | steer joined on metal1 and given no track; vdd leaves on the left edge for the pull-up's channel, so the vdd riser stops above the detector |
+| guard, high row      | detector last but one, its pin on the lowest level under vss from a hook right of every hook of free; free leaves on the left edge |
+| guard, detector      | one contact on drain and source (`diffcov`, `viasrc`, `viadrn` 20), pin stub 0.7 µm longer |
+| detector bias        | vsense on the lowest level under a vss track, its riser one slot clear of vbp           |
+
+The sum of the couplings from the noisy nets (vdd, vbp, vbpc, x5, x7,
+vbncr and each guard's `free`) fell from 2.0 to 0.10 fF for iout0, of which
+0.053 fF comes from `free` across the detector's own channel. For the column
+nodes of sink 0 it fell from 0.57 to 0.41 fF (cgate0), with 0.02 fF on ys0
+and sgate0 and 0.05 fF on the steering node, and for ngate from 7.1 to
+3.0 fF and for vsense from 30 to 8.4 fF. The block keeps its size of
+371.6 × 151.8 µm.
+
+The rejection of the extracted mirror, with the cancellation gate retuned
+as described in the supply rejection note (section 7), is given in the
+following table as the largest value from 100 Hz to 10 MHz.
+
+| Corner  | 2.0 µA          | 200 nA          |
+|---------|-----------------|-----------------|
+| tt      | 0.67 (63 kHz)   | 5.06 (10 MHz)   |
+| ss_cold | 0.97 (500 kHz)  | 6.38 (10 MHz)   |
+| ff_hot  | 0.62 (63 kHz)   | 3.54 (10 MHz)   |
+
+The 200 nA range still misses its limit of 1 %/V. Hand runs at ss_cold
+split the 6.4 %/V as follows. The detector's drain to its source takes
+about 2.4 %/V, the other noisy couplings into the output (vbp, vdd, and vlr,
+which follows nref in this range) about 2.0 %/V, and those into vsense about
+0.5 %/V. With every coupling of a noisy net moved to vss, 1.5 %/V remains
+at 250 kHz. `free` follows vdd to beyond 10 MHz, and its contact faces the
+pin's across the detector's gate, so the first part cannot be drawn away.

@@ -29,7 +29,7 @@ The parts are listed in the following table. The arrays are typed out by
 
 | Part                    | Device                                   | Value                | Node              |
 |-------------------------|------------------------------------------|----------------------|-------------------|
-| cancellation gate       | 1 × nfet_01v8 5 × 4.3 µm                 | about 170 fF         | `x5` to vss       |
+| cancellation gate       | 1 × nfet_01v8 11 × 4.3 µm (section 7)    | about 370 fF         | `x5` to vss       |
 | cascode bias isolation  | 10 × res_high_po 0.35 × 20 µm in series  | about 210 kΩ at tt   | `vbncr` to `vbnc` |
 | cascode bias bypass     | 16 × nfet_01v8 10 × 10 µm (8 before)     | about 12 pF at 1 V   | `vbnc` to vss     |
 
@@ -166,3 +166,55 @@ since nothing was added on `vbp` or `vbpc`. Start-up at ss_cold on 356f3f3
 was run for the reference, but not at ff_hot. The mismatch run and the
 benches of the other mirror work (en, tmode, column) were not run on this
 change.
+
+## 7 Retune for the drawn mirror
+
+The drawn M5 units are pairs of fingers that share their drain, so `x5`
+carries half the drain junction of sixteen separate devices, and the
+5 × 4.3 µm gate of section 1 no longer balances the ripple of M5. With the
+drawn mirror, and once the output couplings of the layout had been shielded
+(section "Supply on the outputs at 10 MHz" of the mirror layout note), the
+2.0 µA range still peaked near 60 kHz at 2.88 %/V at ss_cold, 2.15 %/V at tt
+and 1.72 %/V at ff_hot.
+
+The gate was swept by hand runs of the psrr deck, as in section 4.3, on the
+extracted mirror with the width of its cancellation gate edited. The layout
+was then at the stage before the array levels, the detector's contacts and
+the detector bias were changed. The largest rejection over the band is given
+in the following table as 2.0 µA / 200 nA.
+
+| Width  | tt          | ss_cold     | ff_hot      |
+|--------|-------------|-------------|-------------|
+| 10 µm  | 1.02 / 5.93 | 1.32 / 7.50 | 0.88 / 4.07 |
+| 11 µm  | 0.80 / 5.90 | 1.13 / 7.34 | 0.72 / 4.04 |
+| 12 µm  | 0.82 / 5.88 | 1.21 / 7.19 | 0.56 / 4.01 |
+| 13 µm  | 0.89 / 5.86 | 1.30 / 7.05 | 0.60 / 3.98 |
+| 14 µm  | 0.98 / 5.84 | 1.40 / 6.92 | 0.67 / 3.96 |
+
+The 200 nA figures are the 10 MHz coupling of the layout and move little
+with the gate, so the width was chosen by the 2.0 µA range. 11 µm gives the
+smallest largest figure (1.13 %/V at ss_cold). Below it the peak near 56 kHz
+returns, and above it a second one between 400 and 600 kHz grows. The gate
+is drawn as two fingers of 5.5 µm in the row of the cascode bias diode.
+On the final layout, hand runs with 10 and 12 µm gave 1.11 and 1.07 %/V at
+ss_cold against 0.97 %/V for 11 µm.
+
+The rows with the gate of 11 µm, from `signoff sim signoff/oliwid.toml psrr`
+on the final layout, are given in the following table.
+
+| Corner  | 2.0 µA          | 200 nA          |
+|---------|-----------------|-----------------|
+| tt      | 0.67 (63 kHz)   | 5.06 (10 MHz)   |
+| ss_cold | 0.97 (500 kHz)  | 6.38 (10 MHz)   |
+| ff_hot  | 0.62 (63 kHz)   | 3.54 (10 MHz)   |
+
+Start-up at ss_cold settles in 46.6 µs at −40 °C and 43.2 µs at 85 °C
+(46.4 µs at −40 °C in a hand run with the 5 µm gate), and the range switch
+at ss_cold settles in 26.1 µs, with the low range started after 35.1 µs.
+The other benches were not run on this change.
+
+The 200 nA range misses its limit at every corner, for the reasons given
+in the mirror layout note. With every coupling of a noisy net moved to vss
+in a hand run at ss_cold, it still peaks at 1.50 %/V near 250 kHz, against
+0.84 %/V for the schematic (section 2).
+
