@@ -121,3 +121,22 @@ which follows nref in this range) about 2.0 %/V, and those into vsense about
 0.5 %/V. With every coupling of a noisy net moved to vss, 1.5 %/V remains
 at 250 kHz. `free` follows vdd to beyond 10 MHz, and its contact faces the
 pin's across the detector's gate, so the first part cannot be drawn away.
+
+## Third pass on the area, not kept
+
+A third pass on a copy of the drawing took the block to 353.2 × 124.45 µm
+(43 958 µm², 1.63 times the target) and passed `signoff/oliwid_mirror.toml`.
+Rows that share one channel by facing each other (the two PMOS rows, two
+pairs of rows in each guard) gained most, with the guards at 21 × 64.5 µm,
+the bank at 130.6 × 49.5 µm with its k lines dropping straight onto its
+ports, and tighter spines, gaps and filter gates. Further cuts would have to
+come off both halves of the block, since they are now equally tall, and the
+eight guards still take 10 800 µm² for about 2 900 µm² of gate and resistor.
+
+The same shielding was then drawn into that layout, with the pins on metal5
+over vss metal4 and the cancellation gate at 10 µm. It left the 2.0 µA
+rejection at 1.05 %/V (tt), 1.59 %/V (ss_cold, at 10 MHz) and 0.91 %/V
+(ff_hot), and the 200 nA rejection at 9.1, 8.6 and 6.6 %/V, with up to
+0.30 fF from the noisy nets on each pin against 0.10 fF in the kept
+drawing. The denser guard brings the pin's track closer to vdd, vbp and the
+detector's drain. That pass is not kept, so the block stays at 56 426 µm².
