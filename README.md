@@ -118,7 +118,7 @@ the sign-off's figure (`CELL.area_um2`) in the sign-off run of .ci/run
 |-------|--------|------|----------|---------|
 | oliwid_core | `layout/oliwid_core.tcl`, `layout/oliwid_core_res.tcl` | 34 772 µm² | 1:8 pair as a 3×3 array with M1 at the centre in a ring of dummies; M3, M4 and the cascode-bias copy interleaved in two rows; Rbase and every segment on one centroid | loop current at code 16 |
 | oliwid_trim | `layout/oliwid_trim.tcl` | 5 383 µm² | the five switches built from one 4 µm finger, 2 to 32 fingers each, their taps on the edge facing the core | on-resistance of each switch against the calculator's value |
-| oliwid_mirror | `layout/oliwid_mirror.tcl`, `layout/oliwid_mirror_bank.tcl`, `layout/oliwid_mirror_guard.tcl` | MIRROR_AREA µm² | the reference unit, the eight sinks, TEST and the nine low-range units in one common-centroid array with dummies at both ends; the bank's 31 units and its 34-unit diode on one centroid; the PMOS copies of the reference, the bank and the cascode bias interleaved with dummies | spread of the eight sinks and TEST in both ranges with ideal biases |
+| oliwid_mirror | `layout/oliwid_mirror.tcl`, `layout/oliwid_mirror_bank.tcl`, `layout/oliwid_mirror_guard.tcl` | 56 426 µm² | the reference unit, the eight sinks, TEST and the nine low-range units in one common-centroid array with dummies at both ends; the bank's 31 units and its 34-unit diode on one centroid; the PMOS copies of the reference, the bank and the cascode bias interleaved with dummies | spread of the eight sinks and TEST in both ranges with ideal biases |
 | oliwid_test | `layout/oliwid_test.tcl` | 18 738 µm² | none needed | off and on levels of vtc and vtd |
 | oliwid_range | `layout/oliwid_range.tcl` | 594 µm² | none needed | on and off levels of vlr |
 
