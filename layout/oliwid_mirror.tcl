@@ -590,8 +590,8 @@ foreach net [lsort -dictionary [array names ::drops]] {
 # ---------------------------------------------------------------------------
 # An output that ran down over its guard took the supply from the detector's
 # pull-up and the tracks under it, so each output leaves its guard's port on
-# metal4 between the staircase lines of cgate and enb, turns right and goes
-# down to the bottom edge between the guard's sgate and cgate risers, over
+# metal4 between the staircase lines of cgate and vbnc, turns right and goes
+# down to the bottom edge between the guard's vcg and cgate risers, over
 # nets of its own column only. A vss wire on metal4 covers the gap and the
 # next guard's vdd wiring and rises to the vss track. TEST goes down the gap
 # before the trim bank.

@@ -211,14 +211,14 @@ proc oliwid_mirror_guard::draw_guard {} {
             {steer nfet 0.42 0.5  1 {vdd steer held}}
             {cas   nfet 4    1    1 {steer ys cgate}}
             {cc    nfet 4    4    1 {vss vss cgate}}
-        } {ys vss cgate held vdd}]
+        } {ys cgate vss held vdd}]
     } finally {
         rename ::hook {}
         rename ::oliwid_mirror_guard::lib_hook ::hook
     }
     lassign $strap x0 strap_y x1
     rect metal1 [expr {$x0 - 0.13}] [expr {$strap_y - 0.13}] [expr {$x1 + 0.13}] [expr {$strap_y + 0.13}]
-    set ::channels(low) [list [lindex $::channels(low) 0] {ys vss cgate held vdd}]
+    set ::channels(low) [list [lindex $::channels(low) 0] {ys cgate vss held vdd}]
     lset bounds 3 [expr {[lindex $bounds 3] - $::track}]
     hook low vss 1.3 [expr {[lindex $::channels(low) 0] - 0.9}]
 
@@ -231,11 +231,13 @@ proc oliwid_mirror_guard::draw_guard {} {
     set y [expr {[lindex $bounds 3] + 0.8}]
 
     # Detector, power-down, inverter and cascode gate pull-down. The pin
-    # takes the lowest level, under vss, from a hook right of every hook of
-    # free, and free leaves on the left edge, so no track of free or vdd
-    # meets iout. free follows vdd, so the detector has one contact on each
-    # side and its pin stub runs 0.7 um further right before it rises, which
-    # keeps the drain's metal small and away from the pin's.
+    # takes the lowest level, under vcg and vss, from a hook right of every
+    # hook of free, and free leaves on the left edge, so no track of free or
+    # vdd meets iout. free follows vdd, so the detector has one contact on
+    # each side and its pin stub runs 0.7 um further right before it rises,
+    # which keeps the drain's metal small and away from the pin's. held
+    # swings 1.8 V when the column is held or released, so its track keeps
+    # clear of vcg here and of cgate in the row below.
     rename ::hook ::oliwid_mirror_guard::lib_hook
     rename ::place ::oliwid_mirror_guard::lib_place
     proc ::place {name args} {
@@ -255,7 +257,7 @@ proc oliwid_mirror_guard::draw_guard {} {
             {pden nfet 0.42 0.15 1 {free vss enb}}
             {det  nfet 1    0.5  1 {free iout vsense}}
             {off  nfet 0.42 0.15 1 {vcg vss held}}
-        } {iout vss vcg vsense enb held free}]
+        } {iout vcg vss vsense enb held free}]
     } finally {
         rename ::hook {}
         rename ::oliwid_mirror_guard::lib_hook ::hook
@@ -295,7 +297,12 @@ proc oliwid_mirror_guard::draw_guard {} {
     rect nwell 1.55 [expr {$y - 0.4}] [expr {[lindex $bounds 2] + $::margin + 0.45}] [expr {[lindex $::channels(pass) 0] - 0.45}]
     set y [expr {[lindex $bounds 3] + 1.0}]
 
-    set top [finish {vdd vss vbp vbnc ngate vsense iout ys vcg sgate cgate enb} {held} 13.2 $y]
+    # Riser order: vsense between vss and enb, the sink gate between ngate
+    # and ys, vbnc last beside cgate. Risers of vcg and cgate beside the sink
+    # gate (about 4 fF each) moved ngate whenever a column was held or
+    # released. The res channel's nets keep clear of the cgate hook near
+    # x = 17.9.
+    set top [finish {vdd vbp vss vsense enb ngate sgate ys iout vcg cgate vbnc} {held} 13.2 $y]
     bound 21.0 $top
 }
 

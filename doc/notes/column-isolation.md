@@ -230,6 +230,86 @@ reads held and takes its cascode gate to vss, and the detector bias vsense
 is held at vss, because a detector whose drain sits at vss would otherwise
 pass its pin's current while vsense decays.
 
+### 5.2 Drawn mirror
+
+With every block drawn and extracted, the column row gave 7.29 % at
+ss_cold (0.53 % for one column, 3.55 % for seven, 1.11 % and 7.29 % in the
+200 nA range), against 0.93 % with the schematic mirror. The slow part
+(`settled_pct`) was 3.55 %.
+
+The cause was the guard's metal2 risers, which run side by side at a pitch
+of 0.6 µm over most of the guard's height. The sink gate `sgate` lay between
+`vcg` and `cgate` (about 4 fF to each), and both swing when their column is
+held or released. The charge that they put on the isolated sink gate
+reached `ngate` through the gate resistor, and ngate moved every other sink.
+The detector bias `vsense` lay between `ngate` and the pin (2.7 and 4.0 fF
+in each guard), so seven pins falling at once stepped vsense, which set the
+spikes in the 200 nA range.
+
+Hand runs of the column deck at ss_cold, with chosen extracted capacitances
+between two nets other than vss removed, are listed in the table below.
+The first group uses the netlist before the fix and the 200 nA range only,
+the second the netlist after the riser order and the 2.0 µA range only.
+
+| Netlist        | Removed or changed                                 | Figure, %  | Settled, % |
+|----------------|----------------------------------------------------|------------|------------|
+| before         | none                                               | 7.29       | 3.46       |
+| before         | every capacitance on vsense                        | 3.39       | 3.39       |
+| before         | every capacitance on held and free                 | 10.05      | 3.41       |
+| before         | sgate to vcg and cgate of its own column           | 6.94       | 1.61       |
+| before         | vsense, and sgate to vcg and cgate                 | 1.40       | 1.40       |
+| before         | vsense, and every capacitance on vcg and cgate     | 1.21       | 1.21       |
+| riser order    | none                                               | 3.20       | 3.20       |
+| riser order    | every capacitance between two nets other than vss  | 1.20       | 1.20       |
+| riser order    | every capacitance on sgate and ngate               | 3.07       | 3.07       |
+| riser order    | every capacitance on held, free and steer          | 2.00       | 2.00       |
+| riser order    | held to vcg and cgate                              | 2.60       | 2.60       |
+| riser order    | every capacitance on vcg, cgate and vbnc           | 1.76       | 1.76       |
+| riser order    | cgate capacitor 4 × 8 µm                           | 2.87       | 2.87       |
+| riser order    | sink gate resistor 1.5 times longer (about 420 kΩ) | 2.55       | 2.55       |
+| riser order    | pull-up 2 / 1 µm, 4 / 1 µm                         | 3.22, 2.97 | 3.22, 2.97 |
+
+The guard's risers now run in the order vdd, vbp, vss, vsense, enb, ngate,
+sgate, ys, iout, vcg, cgate and vbnc, so that vsense lies between vss and
+enb and the sink gate between ngate and ys (section "Held columns" of
+`doc/notes/mirror-layout.md`). The tracks of held keep clear of vcg and
+cgate. The column row then gives the figures in the table below, in
+percent.
+
+| Corner  | disturb_pct | one   | seven | low one | low seven | settled_pct |
+|---------|-------------|-------|-------|---------|-----------|-------------|
+| ss_cold | 2.95        | 0.45  | 2.95  | 0.72    | 1.43      | 2.95        |
+| tt      | 1.34        | 0.18  | 1.34  | 0.94    | 1.27      | 1.34        |
+| ff_hot  | 0.89        | 0.15  | 0.89  | 0.68    | 0.78      | 0.89        |
+
+The row is still missed at ss_cold and tt. The rest comes from the
+release of seven columns in the 2.0 µA range. Each guard then recharges
+`vcg` from `cgate`, so cgate and vbnc dip (vbnc by about 18 mV at ss_cold),
+the sinks' drains follow, and ngate falls by about 4.5 mV within 200 ns of
+the release, which moves every other sink by up to 3 %. The wiring on vcg
+and the coupling from held to vcg and cgate deepen the dip. With every
+capacitance between two nets other than vss removed, the drawn mirror
+still gives 1.20 %, so the layout cannot reach the limit by itself. A
+larger gate resistor or cgate capacitor costs start-up time, which is
+45.9 µs of 50 µs at ss_cold and −40 °C, and on the final netlist both
+together (about 420 kΩ and 4 × 8 µm) still gave 2.25 % at ss_cold in a
+hand run.
+
+The other rows run on the new layout are listed in the table below. The
+tmode row was already missed before the change, with 0.543 % and 11.67 µs.
+
+| Bench and corner | Figure                                   | Result         | Limit     |
+|------------------|------------------------------------------|----------------|-----------|
+| psrr, ss_cold    | psrr_band_pct_v, low_psrr_band_pct_v     | 0.882, 5.25    | ≤ 1 %/V   |
+| psrr, tt         | psrr_band_pct_v, low_psrr_band_pct_v     | 0.633, 4.32    | ≤ 1 %/V   |
+| startup, ss_cold | settle_us at −40 °C, 85 °C               | 45.94, 42.79   | ≤ 50 µs   |
+| tmode, ss_cold   | disturb_pct, settle_us                   | 0.543, 11.67   | ≤ 0.5 %, ≤ 10 µs |
+| disable, ss_cold | off_us, off_supply_ua                    | 0.457, 0.00097 | ≤ 1 µs, ≤ 0.1 µA |
+
+`signoff run signoff/oliwid_mirror.toml` passes DRC, LVS, its row and its
+fault, and the fault of `signoff/oliwid.toml` that puts sink 3's cascode on
+vbpc still applies and its drawing still matches.
+
 ## 6 Cost
 
 The guards add about 92 nA to the supply current at tt (9.268 to 9.360 µA,

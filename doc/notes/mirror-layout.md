@@ -140,3 +140,48 @@ rejection at 1.05 %/V (tt), 1.59 %/V (ss_cold, at 10 MHz) and 0.91 %/V
 0.30 fF from the noisy nets on each pin against 0.10 fF in the kept
 drawing. The denser guard brings the pin's track closer to vdd, vbp and the
 detector's drain. That pass is not kept, so the block stays at 56 426 µm².
+
+## Held columns
+
+Failure. With the drawn mirror, the column_disturb row of
+`signoff/oliwid.toml` gave 7.29 % at ss_cold (limit 1 %), against 0.93 %
+with the schematic mirror.
+
+Cause. Each guard takes its ports to the top edge on metal2 risers at a
+pitch of 0.6 µm, and neighbouring risers run together for most of the
+guard's height. The sink gate's riser lay between those of vcg and cgate,
+about 4 fF to each, and vsense lay between ngate (2.7 fF) and the pin
+(4.0 fF). In the detector's channel vcg lay beside held, and in the row
+below cgate beside held.
+
+Fix. The risers, and with them the guard's ports, now run in the order
+given in the following table, and held keeps clear of vcg and cgate in
+both channels. The output corridor runs between the risers of vcg and
+cgate, and its vss shield and the crossings of vbp and vdd are unchanged.
+
+| Riser x (µm) | Net    | Neighbours        |
+|--------------|--------|-------------------|
+| 13.2         | held   | vdd               |
+| 13.8         | vdd    | held, vbp         |
+| 14.4         | vbp    | vdd, vss          |
+| 15.0         | vss    | vbp, vsense       |
+| 15.6         | vsense | vss, enb          |
+| 16.2         | enb    | vsense, ngate     |
+| 16.8         | ngate  | enb, sgate        |
+| 17.4         | sgate  | ngate, ys         |
+| 18.0         | ys     | sgate, iout       |
+| 18.6         | iout   | ys, vcg           |
+| 19.2         | vcg    | iout, corridor    |
+| 19.8         | cgate  | corridor, vbnc    |
+| 20.4         | vbnc   | cgate             |
+
+The resistor nets (ngate, sgate, vbnc) keep their risers clear of the
+cgate hook at x = 17.9, which a riser of vbnc at 18.0 shorted in a first
+cut. The coupling from sgate0 to vcg0 and cgate0 fell from 4.1 and 4.2 fF
+to 0.21 and 0.45 fF, from vsense to each pin from 2.85 to 0.18 fF, and from
+held0 to vcg0 and cgate0 from 1.60 and 1.49 fF to 1.53 and 0.82 fF. The
+column row gives 2.95, 1.34 and 0.89 % at ss_cold, tt and ff_hot, so it is
+still missed (section 5.2 of the column isolation note). The
+supply rejection at ss_cold is 0.88 and 5.25 %/V in the 2.0 µA and 200 nA
+ranges (0.97 and 6.38 %/V before), and at tt 0.63 and 4.32 %/V (0.67 and
+5.06 %/V before). The block keeps its size.
