@@ -171,3 +171,21 @@ Every sink of every sample meets the 4 % rows in both ranges. The worst
 samples are higher than in section 4 (2.481 % against 2.110 % at 2.0 µA,
 3.212 % against 3.129 % at 200 nA). Whether the two runs drew the same
 mismatch, sample by sample, was not checked.
+
+The range bench in the 2.0 µA range was run on the drawn blocks with
+
+    signoff sim signoff/oliwid.toml range --corner CORNER --samples 300 -j 4
+
+at tt on f3f9952 (whose DC netlists are those of 2349db8) and at ff_hot on
+8357848. The ff_hot run was stopped after 197 of its 300 samples, to leave
+the cores to the sign-off, and its figures below are read from the run logs
+of those samples.
+
+| Corner | Samples    | Largest step | Samples above 1.8 % | Least cover |
+|--------|------------|--------------|---------------------|-------------|
+| tt     | 300        | 1.912 %      | 42                  | 21.67 %     |
+| ff_hot | 197 of 300 | 1.934 %      | 123                 | 3.14 %      |
+
+Both meet the rows (step at most 2 %, cover at least 0 %). The range bench
+was not run on the drawn blocks at ss_cold or in the 200 nA range, and the
+ptat bench not at 300 samples.
