@@ -9,17 +9,22 @@ on 8357848 and 4f502e8 against the same run with the mirror as a schematic (test
 trim and range drawn, 2349db8) and against the sign-off run of 5f5860b
 (every block but the core as a schematic).
 
-| Row            | Limit     | Schematic blocks | Mirror schematic | Every block drawn | Guard risers reordered |
-|----------------|-----------|------------------|------------------|-------------------|------------------------|
-| tmode_disturb  | ≤ 0.5 %   | 0.045 %          | 0.17 %           | 0.54 %            | 0.54 %                 |
-| test_settle    | ≤ 10 µs   | 1.98 µs          | 7.85 µs          | 11.7 µs           | 11.7 µs                |
-| disable_off    | ≤ 1 µs    | 0.026 µs         | 0.032 µs         | 2.19 µs           | 0.46 µs                |
-| column_disturb | ≤ 1 %     | 0.93 %           | not run          | 7.29 %            | 2.95 %                 |
+| Row            | Limit     | Schematic blocks | Mirror schematic | Every block drawn | Guard risers reordered | Test block drawn again |
+|----------------|-----------|------------------|------------------|-------------------|------------------------|------------------------|
+| tmode_disturb  | ≤ 0.5 %   | 0.045 %          | 0.17 %           | 0.54 %            | 0.54 %                 | 0.446 %                |
+| test_settle    | ≤ 10 µs   | 1.98 µs          | 7.85 µs          | 11.7 µs           | 11.7 µs                | 9.67 µs                |
+| disable_off    | ≤ 1 µs    | 0.026 µs         | 0.032 µs         | 2.19 µs           | 0.46 µs                | 0.46 µs                |
+| column_disturb | ≤ 1 %     | 0.93 %           | not run          | 7.29 %            | 2.95 %                 | 2.95 %                 |
 
-The last column is 4f502e8, whose guards run the sink gate and vsense
+The fifth column is 4f502e8, whose guards run the sink gate and vsense
 between quiet nets (`doc/notes/mirror-layout.md`, held columns). There
 disable_off is met at ss_cold and ff_hot (0.27 µs) and missed at tt
-(1.45 µs), and column_disturb gives 1.34 % at tt and 0.89 % at ff_hot.
+(1.45 µs), and column_disturb gives 1.34 % at tt and 0.89 % at ff_hot. The
+last column has the test block drawn again with short gate lines that cross
+no switching net (`doc/notes/test-layout.md`). There tmode_disturb is
+0.381, 0.446 and 0.332 % and test_settle 7.55, 9.67 and 6.11 µs at tt,
+ss_cold and ff_hot, and disable_off 0.35, 0.46 and 0.26 µs, all met. The
+old test block's wiring had cost disable_off most of its 2.19 µs.
 
 ## 2 Cause
 
@@ -35,9 +40,10 @@ so the drawn devices alone already miss the 1 % limit there.
 
 ## 3 State
 
-The rows stand in `signoff/pending` with these figures. The supply
-rejection of the 200 nA range has the same cause at 10 MHz
-(`doc/notes/mirror-layout.md`). A fix needs the mirror and the test block
-drawn again with every pin, gate and cascode node of a column shielded from
-the other columns, from vsense and from the supply nets, and a guard whose
-detector drain does not follow vdd. It was not made.
+column_disturb stands in `signoff/pending` with these figures, and the
+supply rejection of the 200 nA range, missed at 10 MHz for the same reason,
+with it (`doc/notes/mirror-layout.md`). With every coupling between two
+signal nets removed, the drawn mirror still gives 1.20 % at ss_cold, so the
+guard must release a column differently, for example by keeping its second
+cascode on until the cascode gate has recovered (`doc/notes/column-isolation.md`
+section 5.2). That change was not made.
