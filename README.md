@@ -112,14 +112,14 @@ the capacitance-only extraction of every block, and each block has its own
 configuration of kind analog with DRC, LVS, its extraction and one row on
 the block alone. The table below lists the drawn blocks with the area of
 the sign-off's figure (`CELL.area_um2`) in the sign-off run of .ci/run
-(RUN_COMMIT).
+(63a2fe7).
 
 | Block | Script | Area | Matching | Own row |
 |-------|--------|------|----------|---------|
 | oliwid_core | `layout/oliwid_core.tcl`, `layout/oliwid_core_res.tcl` | 34 772 µm² | 1:8 pair as a 3×3 array with M1 at the centre in a ring of dummies; M3, M4 and the cascode-bias copy interleaved in two rows; Rbase and every segment on one centroid | loop current at code 16 |
 | oliwid_trim | `layout/oliwid_trim.tcl` | 5 383 µm² | the five switches built from one 4 µm finger, 2 to 32 fingers each, their taps on the edge facing the core | on-resistance of each switch against the calculator's value |
 | oliwid_mirror | `layout/oliwid_mirror.tcl`, `layout/oliwid_mirror_bank.tcl`, `layout/oliwid_mirror_guard.tcl` | 56 426 µm² | the reference unit, the eight sinks, TEST and the nine low-range units in one common-centroid array with dummies at both ends; the bank's 31 units and its 34-unit diode on one centroid; the PMOS copies of the reference, the bank and the cascode bias interleaved with dummies | spread of the eight sinks and TEST in both ranges with ideal biases |
-| oliwid_test | `layout/oliwid_test.tcl` | 18 738 µm² | none needed | off and on levels of vtc and vtd |
+| oliwid_test | `layout/oliwid_test.tcl` | 21 728 µm² | none needed | off and on levels of vtc and vtd |
 | oliwid_range | `layout/oliwid_range.tcl` | 594 µm² | none needed | on and off levels of vlr |
 
 The segment of bit 0 in the core has three units, two above Rbase and one
@@ -144,8 +144,8 @@ GDS by `make layout-png` (`scripts/plot_layout.py`).
 ## 2 Results
 
 Every figure below comes from the sign-off run `signoff run signoff/oliwid.toml`
-that `.ci/run` made at commit 5f5860b, in which the core is the extracted
-layout and the trim, mirror, test and range blocks are their schematics. The
+that `.ci/run` made at commit 63a2fe7, in which every block is its extracted
+layout (capacitance only). The
 tt column gives the worst value at the typical corner (over 30 mismatch
 samples where the row has them), the next column the worst over tt, ss_cold
 and ff_hot. The limits of the first table are the specification's, as locked
@@ -153,20 +153,20 @@ in `signoff/oliwid.limits.toml`.
 
 | Row                  | Limit       | tt        | Worst corner        | Status  |
 |----------------------|-------------|-----------|---------------------|---------|
-| trimmed_error        | ≤ 4 %       | 1.73 %    | 1.96 % (ss_cold)    | met     |
-| trim_cover           | ≥ 0 %       | 22.4 %    | 4.15 % (ff_hot)     | met     |
-| trim_lsb             | ≤ 2 %       | 1.89 %    | 1.92 % (ff_hot)     | met     |
-| ptat_error           | ≤ 4 %       | 1.79 %    | 2.28 % (ss_cold)    | met     |
-| ptat_error_stretch   | ≤ 2 %       | 1.79 %    | 2.28 % (ss_cold)    | missed, stretch |
-| supply               | ≤ 1 %       | 0.14 %    | 0.16 % (ss_cold)    | met     |
-| compliance           | ≤ 2 %       | not run   | 0.060 % (ss_cold)   | met     |
-| startup_settle       | ≤ 50 µs     | 32.8 µs   | 38.0 µs (ss_cold)   | met     |
+| trimmed_error        | ≤ 4 %       | 1.78 %    | 2.07 % (ff_hot)     | met     |
+| trim_cover           | ≥ 0 %       | 21.5 %    | 3.14 % (ff_hot)     | met     |
+| trim_lsb             | ≤ 2 %       | 1.84 %    | 1.88 % (ff_hot)     | met     |
+| ptat_error           | ≤ 4 %       | 1.78 %    | 2.28 % (ss_cold)    | met     |
+| ptat_error_stretch   | ≤ 2 %       | 1.78 %    | 2.28 % (ss_cold)    | missed, stretch |
+| supply               | ≤ 1 %       | 0.15 %    | 0.16 % (ss_cold)    | met     |
+| compliance           | ≤ 2 %       | not run   | 0.059 % (ss_cold)   | met     |
+| startup_settle       | ≤ 50 µs     | 39.7 µs   | 45.9 µs (ss_cold)   | met     |
 | startup_alive        | ≥ 50 %      | 74.8 %    | 62.9 % (ss_cold)    | met     |
-| supply_current       | ≤ 12 µA     | 11.50 µA  | tt only             | met     |
+| supply_current       | ≤ 12 µA     | 11.5 µA   | tt only             | met     |
 | loop_gain            | ≤ −4 dB     | −5.39 dB  | −4.78 dB (ff_hot)   | met     |
 | function_typical     | ≤ 4 %       | 0.54 %    | tt only             | met     |
-| function             | ≤ 8 %       | 0.54 %    | 1.02 % (ss_cold)    | met     |
-| model_agreement      | ≤ 3 %       | 0.093 %   | 0.18 % (ff_hot)     | met     |
+| function             | ≤ 8 %       | 0.54 %    | 1.01 % (ss_cold)    | met     |
+| model_agreement      | ≤ 3 %       | 0.10 %    | 0.10 % (tt)         | met     |
 
 The rows of the low range, noise and supply rejection are the project's own,
 in `signoff/oliwid.toml`. The low-range limits follow the specification's
@@ -176,37 +176,45 @@ at every corner over the band from 100 Hz to 10 MHz.
 
 | Row                  | Limit       | tt        | Worst corner        | Status  |
 |----------------------|-------------|-----------|---------------------|---------|
-| low_trimmed_error    | ≤ 4 %       | 2.28 %    | 2.82 % (ff_hot)     | met     |
-| low_ptat_error       | ≤ 4 %       | 1.80 %    | 2.29 % (ss_cold)    | met     |
-| low_supply           | ≤ 1 %       | 0.13 %    | 0.15 % (ss_cold)    | met     |
-| low_compliance       | ≤ 2 %       | not run   | 0.041 % (ss_cold)   | met     |
-| range_switch_settle  | ≤ 50 µs     | 22.9 µs   | 25.5 µs (ss_cold)   | met     |
-| low_startup_settle   | ≤ 50 µs     | 26.2 µs   | 28.3 µs (ss_cold)   | met     |
+| low_trimmed_error    | ≤ 4 %       | 2.47 %    | 2.83 % (ff_hot)     | met     |
+| low_ptat_error       | ≤ 4 %       | 1.79 %    | 2.29 % (ss_cold)    | met     |
+| low_supply           | ≤ 1 %       | 0.15 %    | 0.16 % (ss_cold)    | met     |
+| low_compliance       | ≤ 2 %       | not run   | 0.073 % (ss_cold)   | met     |
+| range_switch_settle  | ≤ 50 µs     | 23.6 µs   | 26.0 µs (ss_cold)   | met     |
+| low_startup_settle   | ≤ 50 µs     | 23.1 µs   | 32.1 µs (ss_cold)   | met     |
 | low_startup_alive    | ≥ 50 %      | 75.8 %    | 66.1 % (ss_cold)    | met     |
 | low_supply_current   | ≤ 12 µA     | 9.70 µA   | tt only             | met     |
-| low_model_agreement  | ≤ 3 %       | 0.20 %    | 0.31 % (ff_hot)     | met     |
-| common_noise         | ≤ 0.05 %    | 0.025 %   | 0.027 % (ss_cold)   | met     |
-| low_common_noise     | ≤ 0.05 %    | 0.030 %   | 0.031 % (ss_cold)   | met     |
-| supply_rejection     | ≤ 1 %/V     | 0.35 %/V  | 0.51 %/V (ss_cold)  | met     |
-| low_supply_rejection | ≤ 1 %/V     | 0.44 %/V  | 0.56 %/V (ss_cold)  | met     |
+| low_model_agreement  | ≤ 3 %       | 0.21 %    | 0.21 % (ff_hot)     | met     |
+| common_noise         | ≤ 0.05 %    | 0.024 %   | 0.027 % (ss_cold)   | met     |
+| low_common_noise     | ≤ 0.05 %    | 0.029 %   | 0.030 % (ss_cold)   | met     |
+| supply_rejection     | ≤ 1 %/V     | 0.65 %/V  | 0.84 %/V (ss_cold)  | met     |
+| low_supply_rejection | ≤ 1 %/V     | 4.32 %/V  | 5.26 %/V (ss_cold)  | missed, pending |
 
 The rows of the pins and columns driven with the supply up are the
 project's own too. Each runs both ranges at code 31 and takes the worse.
 
 | Row                  | Limit       | tt        | Worst corner        | Status  |
 |----------------------|-------------|-----------|---------------------|---------|
-| disable_off          | ≤ 1 µs      | 0.022 µs  | 0.026 µs (ss_cold)  | met     |
-| off_supply_current   | ≤ 0.1 µA    | 0.0033 µA | tt only             | met     |
-| tmode_disturb        | ≤ 0.5 %     | 0.028 %   | 0.045 % (ss_cold)   | met     |
-| test_settle          | ≤ 10 µs     | 1.3 µs    | 2.0 µs (ss_cold)    | met     |
-| column_disturb       | ≤ 1 %       | 0.47 %    | 0.93 % (ss_cold)    | met     |
+| disable_off          | ≤ 1 µs      | 0.35 µs   | 0.46 µs (ss_cold)   | met     |
+| off_supply_current   | ≤ 0.1 µA    | 0.0036 µA | tt only             | met     |
+| tmode_disturb        | ≤ 0.5 %     | 0.38 %    | 0.45 % (ss_cold)    | met     |
+| test_settle          | ≤ 10 µs     | 7.55 µs   | 9.67 µs (ss_cold)   | met     |
+| column_disturb       | ≤ 1 %       | 1.34 %    | 2.95 % (ss_cold)    | missed, pending |
 
-The supply current at tt rose from 9.27 µA to 11.50 µA, because the TEST
-copy's current now flows from vdd while TEST is off (about 2.0 µA), and the
-TEST cascodes' own bias and the guards' detector bias add about 0.2 µA.
-Start-up at ss_cold fell from 43.5 µs to 38.0 µs. The gate line filter is
-the one of the 200 nA range (`doc/notes/gate-line-filter.md`), and the
-start-up limit bounds the capacitance on vbnc (`doc/notes/startup-vbnc-charge.md`).
+Two rows of the project's own are missed since the mirror is drawn, and
+stand in `signoff/pending`. The fF-level couplings of the drawn mirror from
+nets that follow vdd into the pins set the 200 nA rejection at 10 MHz, and
+those from held pins and the detector bias into the other columns, with the
+drawn devices themselves, set the held-column disturbance
+(`doc/notes/mirror-layout.md`, `doc/notes/drawn-dynamics.md`). The drawn
+blocks also lengthen start-up at ss_cold from 38.0 µs to 45.9 µs, slow
+TEST's settling from 2.0 µs to 9.7 µs, and raise the disturbance of tmode
+from 0.045 % to 0.45 %, all still within their limits. The supply current
+at tt is 11.5 µA, because the TEST copy's current flows from vdd while TEST
+is off (about 2.0 µA), and the TEST cascodes' own bias and the guards'
+detector bias add about 0.2 µA. The gate line filter is the one of the
+200 nA range (`doc/notes/gate-line-filter.md`), and the start-up limit bounds
+the capacitance on vbnc (`doc/notes/startup-vbnc-charge.md`).
 
 The model and its fit are described in section 3.
 
@@ -216,15 +224,20 @@ at code 0. The compliance rows are set at ss_cold alone, and the supply
 current and function_typical rows at tt alone. Every item that is not met or
 not built is listed with its reason in `signoff/pending`, which CI prints.
 
-The drawn core has its own sign-off, `signoff run signoff/oliwid_core.toml`,
-which passes with zero DRC errors in Magic's full rules and the kit's KLayout
-deck, an LVS match of 291 devices and 10 ports, a capacitance-only extraction
-(2446 fF of wiring), its one row and its planted layout fault (one M2 drain
-drawn onto M1's net, which LVS refuses). The row runs the core with the trim
-block at code 16 and the tap wires of the top level, and holds the core's loop
-current between 1.886 µA (ss_cold) and 2.768 µA (ff_hot) at 25 °C, inside the
-1.742 to 2.953 µA from which codes 0 to 31 can trim the sinks to 2.0 µA. Those
-figures come from that run at commit 748a5b7.
+Each drawn block has its own sign-off, `signoff run signoff/oliwid_BLOCK.toml`,
+and every one passed in `.ci/run` at 63a2fe7 with zero DRC errors in Magic's
+full rules and the kit's KLayout deck, an LVS match (291 devices in the core,
+40 in the trim block, 478 in the mirror, 78 in the test block and 7 in the
+range block), a capacitance-only extraction and its one row. The core's row
+holds its loop current at code 16 and 25 °C between 1.886 µA (ss_cold) and
+2.768 µA (ff_hot), inside the 1.742 to 2.953 µA from which codes 0 to 31 can
+trim the sinks to 2.0 µA. The trim block's switches lie within 0.74 % of the
+calculator's on-resistances at tt, the mirror's eight sinks and TEST within
+0.00074 % of their mean with ideal biases in both ranges, and the test and
+range switches leave their off gates within 0.018 mV of vss and their on
+gates within 0.0002 mV of their bias. The core and the mirror each carry a
+planted layout fault (one M2 drain drawn onto M1's net, one sink drawn at
+18.0 µm), which LVS refuses.
 
 The 300-sample runs and the crossed corners are recorded in
 `doc/notes/mismatch.md` and `doc/notes/crossings.md`. At 300 samples the trim

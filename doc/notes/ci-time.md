@@ -37,3 +37,13 @@ one operating point from 267 to 7 iterations, but the other codes did not
 converge from it and fell back to gmin stepping, so one sample of the range
 bench took 103 s against 38 s. Under `ngbehavior=hsa` a `.dc` sweep of a trim
 pin solves every point from a cold start too (230 iterations a point).
+
+## 4 Result
+
+`.ci/run` on a fresh clone of 63a2fe7 with an empty HOME took 2 196 s
+(36.6 minutes): the spec check of `signoff/oliwid.toml` 1 422 s and its
+faults 631 s, with every block now drawn and extracted, and the five block
+configurations about 2 minutes together. That is 9 minutes less than at
+5f5860b, and still over the 30-minute aim, which stands in `signoff/pending`.
+The range bench (90 runs of 32 operating points) remains the largest part
+of the spec check.
