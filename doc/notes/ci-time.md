@@ -45,5 +45,6 @@ pin solves every point from a cold start too (230 iterations a point).
 faults 631 s, with every block now drawn and extracted, and the five block
 configurations about 2 minutes together. That is 9 minutes less than at
 5f5860b, and still over the 30-minute aim, which stands in `signoff/pending`.
-The range bench (90 runs of 32 operating points) remains the largest part
-of the spec check.
+The spec check's runs added up to 10 831 s of one core against about
+13 700 s, and the range bench (90 runs of 32 operating points) took 4 109 s
+of them, 38 %, with start-up next at 1 601 s.
