@@ -83,8 +83,10 @@ own, so a column held at vss leaves the others alone
 (`doc/notes/column-isolation.md`). A gate of about 370 fF on the drain of
 the reference's PMOS copy cancels the ripple current that the copy passes
 from vdd, and vbnc reaches the sinks from its diode through about 210 kΩ with
-a bypass of about 12 pF, so the supply rejection holds from 100 Hz to 10 MHz
-(`doc/notes/supply-rejection-band.md`).
+a bypass of about 12 pF, so the rejection of the 2.0 µA range holds from
+100 Hz to 10 MHz (`doc/notes/supply-rejection-band.md`). The 200 nA range
+meets it with the schematic mirror and misses it at 10 MHz with the drawn
+one (section 2).
 
 The design point of the core (M1 near an inversion coefficient of 7, κ = 2.19,
 p = 1.53, an all-res_high_po resistor of 0.51 µm units) is recorded in
