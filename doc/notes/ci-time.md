@@ -48,3 +48,8 @@ configurations about 2 minutes together. That is 9 minutes less than at
 The spec check's runs added up to 10 831 s of one core against about
 13 700 s, and the range bench (90 runs of 32 operating points) took 4 109 s
 of them, 38 %, with start-up next at 1 601 s.
+
+A second `.ci/run` on a fresh clone of 84a761d, whose changes since 63a2fe7
+are text only, took 2 486 s (41.4 minutes): spec check 1 661 s, faults
+675 s, with the same verdicts. The time of one run therefore varies by about
+5 minutes on this machine.
