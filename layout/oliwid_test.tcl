@@ -158,32 +158,30 @@ foreach items [concat $nmos_rows $pmos_rows] {
     set right [expr {max($right, [row_width [lrange $items 1 end] 1.0])}]
 }
 
+# Rows flush with the right edge, each in its own tap ring, stacked upward
+# from y; each row is its track order followed by its items
+proc stack_rows {rows prefix tap net} {
+    set index 0
+    foreach items $rows {
+        set x [expr {$::right - [row_width [lrange $items 1 end] 1.0]}]
+        set bounds [row $prefix$index $tap $x $::y 1.0 [lrange $items 1 end] [lindex $items 0]]
+        set ::row_x0($prefix$index) $x
+        lappend ::rings [ring $bounds $tap $net $prefix$index]
+        set ::y [expr {[lindex $::rings end 3] + 1.0 + $::margin}]
+        incr index
+    }
+}
+
 set y 0.0
 set rings {}
-set index 0
-foreach items $nmos_rows {
-    set x [expr {$right - [row_width [lrange $items 1 end] 1.0]}]
-    set bounds [row nmos$index p $x $y 1.0 [lrange $items 1 end] [lindex $items 0]]
-    set row_x0(nmos$index) $x
-    lappend rings [ring $bounds p vss nmos$index]
-    set y [expr {[lindex $rings end 3] + 1.0 + $margin}]
-    incr index
-}
+stack_rows $nmos_rows nmos p vss
 
 # n-well rows start clear of the p-tap rings
 set y [expr {[lindex $rings end 3] + 3.0 + $margin}]
 set well_y0 [expr {$y - $margin - 0.6}]
 set first_well [llength $rings]
 
-set index 0
-foreach items $pmos_rows {
-    set x [expr {$right - [row_width [lrange $items 1 end] 1.0]}]
-    set bounds [row pmos$index n $x $y 1.0 [lrange $items 1 end] [lindex $items 0]]
-    set row_x0(pmos$index) $x
-    lappend rings [ring $bounds n vdd pmos$index]
-    set y [expr {[lindex $rings end 3] + 1.0 + $margin}]
-    incr index
-}
+stack_rows $pmos_rows pmos n vdd
 
 # One n-well holds every PMOS row and its ring
 set well_rings [lrange $rings $first_well end]
