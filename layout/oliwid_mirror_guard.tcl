@@ -42,6 +42,24 @@ proc oliwid_mirror_guard::enter {} {
     proc ::jog {l} {expr {$l <= 0.5 ? 0.4 : 0.0}}
 }
 
+# Runs script in the caller with some of the shared helpers replaced, each
+# given as name, arguments and body; the replaced one stays callable as
+# ::oliwid_mirror_guard::lib_NAME.
+proc oliwid_mirror_guard::with_procs {overrides script} {
+    foreach {name arguments body} $overrides {
+        rename ::$name ::oliwid_mirror_guard::lib_$name
+        proc ::$name $arguments $body
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        foreach {name arguments body} $overrides {
+            rename ::$name {}
+            rename ::oliwid_mirror_guard::lib_$name ::$name
+        }
+    }
+}
+
 proc oliwid_mirror_guard::leave {} {
     variable saved
     rename ::jog {}
@@ -198,23 +216,20 @@ proc oliwid_mirror_guard::draw_guard {} {
     # the cascode's drain on metal1 and takes no track.
     variable strap
     set strap {}
-    rename ::hook ::oliwid_mirror_guard::lib_hook
-    proc ::hook {channel net x y} {
-        if {$net eq "steer"} {
-            lappend ::oliwid_mirror_guard::strap $x $y
-        } else {
-            ::oliwid_mirror_guard::lib_hook $channel $net $x $y
+    with_procs {
+        hook {channel net x y} {
+            if {$net eq "steer"} {
+                lappend ::oliwid_mirror_guard::strap $x $y
+            } else {
+                ::oliwid_mirror_guard::lib_hook $channel $net $x $y
+            }
         }
-    }
-    try {
+    } {
         set bounds [row low p 2.0 $y 0.8 {
             {steer nfet 0.42 0.5  1 {vdd steer held}}
             {cas   nfet 4    1    1 {steer ys cgate}}
             {cc    nfet 4    4    1 {vss vss cgate}}
         } {ys cgate vss held vdd}]
-    } finally {
-        rename ::hook {}
-        rename ::oliwid_mirror_guard::lib_hook ::hook
     }
     lassign $strap x0 strap_y x1
     rect metal1 [expr {$x0 - 0.13}] [expr {$strap_y - 0.13}] [expr {$x1 + 0.13}] [expr {$strap_y + 0.13}]
@@ -238,31 +253,25 @@ proc oliwid_mirror_guard::draw_guard {} {
     # which keeps the drain's metal small and away from the pin's. held
     # swings 1.8 V when the column is held or released, so its track keeps
     # clear of vcg here and of cgate in the row below.
-    rename ::hook ::oliwid_mirror_guard::lib_hook
-    rename ::place ::oliwid_mirror_guard::lib_place
-    proc ::place {name args} {
-        if {$name eq "det"} {lappend args diffcov 20 viasrc 20 viadrn 20}
-        ::oliwid_mirror_guard::lib_place $name {*}$args
-    }
-    proc ::hook {channel net x y} {
-        if {$net eq "iout"} {
-            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.83}] [expr {$y + 0.13}]
-            set x [expr {$x + 0.7}]
+    with_procs {
+        place {name args} {
+            if {$name eq "det"} {lappend args diffcov 20 viasrc 20 viadrn 20}
+            ::oliwid_mirror_guard::lib_place $name {*}$args
         }
-        ::oliwid_mirror_guard::lib_hook $channel $net $x $y
-    }
-    try {
+        hook {channel net x y} {
+            if {$net eq "iout"} {
+                rect metal1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.83}] [expr {$y + 0.13}]
+                set x [expr {$x + 0.7}]
+            }
+            ::oliwid_mirror_guard::lib_hook $channel $net $x $y
+        }
+    } {
         set bounds [row high p 2.0 $y 0.8 {
             {h1n  nfet 0.42 0.15 1 {held vss free}}
             {pden nfet 0.42 0.15 1 {free vss enb}}
             {det  nfet 1    0.5  1 {free iout vsense}}
             {off  nfet 0.42 0.15 1 {vcg vss held}}
         } {iout vcg vss vsense enb held free}]
-    } finally {
-        rename ::hook {}
-        rename ::oliwid_mirror_guard::lib_hook ::hook
-        rename ::place {}
-        rename ::oliwid_mirror_guard::lib_place ::place
     }
     hook high vss 1.3 [expr {[lindex $::channels(high) 0] - 0.9}]
     set free_high [track_y high free]
