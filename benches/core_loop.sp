@@ -56,8 +56,9 @@ cvbpc vbpc 0 15f
 .control
 set num_threads=1
 op
-let segment4 = 16 * 305.1
-let loop_ua = 1e6 * (i(vloop) + (v(t5) - v(t4)) / segment4)
+* M5 has twice M4's fingers, so the sinks follow both branches together
+let segment4 = 16 * 609.6
+let loop_ua = 2e6 * (i(vloop) + (v(t5) - v(t4)) / segment4)
 if loop_ua < 0.1
   echo "Error: the loop is off"
 end

@@ -9,9 +9,10 @@
 .subckt oliwid_mirror vdd vss en vbp vbpc vbnc vtc vtd vlr dn k0 k1 k2 k3 k4 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test
 
 * ---------------------------------------------------------------------------
-* PMOS copy of the loop current into the reference diode
+* PMOS copy of both loop branches into the reference diode
 * ---------------------------------------------------------------------------
-* same fingers and cascode as M4, so it copies the loop at the same Vsd and bin
+* twice M4's fingers with the same cascode, so it copies both branches at the
+* same Vsd and bin
 xm5_0 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xm5_1 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xm5_2 x5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -44,7 +45,7 @@ xlowref nref vlr vss oliwid_mirror_lowref
 * ---------------------------------------------------------------------------
 * Trim bank
 * ---------------------------------------------------------------------------
-* Quarter copy of the loop into the bank's diode of 34 units, so each unit
+* Quarter of M5's current into the bank's diode of 34 units, so each unit
 * carries I/136. The groups that oliwid_trim turns on take 31 - code units
 * from the reference, which evens out the steps of the resistor trim.
 xm7_0 x7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -58,7 +59,7 @@ xbank dn nref k0 k1 k2 k3 k4 vss oliwid_mirror_bank
 * ---------------------------------------------------------------------------
 * NMOS cascode bias
 * ---------------------------------------------------------------------------
-* quarter-current copy into a long diode: the sinks keep 0.23 to 0.31 V,
+* quarter of M5's current into a long diode: the sinks keep 0.23 to 0.31 V,
 * 60 mV or more above their Vdsat, and their cascodes 0.1 V at a 0.4 V pin
 xm6_0 vbncr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xm6_1 vbncr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -119,7 +120,7 @@ xguard7 vdd vss vbp vbnc ngate vsense iout7 ys7 vcg7 sgate7 cgate7 enb oliwid_mi
 * supply ripple and the reference's noise above about 10 kHz off the columns.
 * One section alone cannot meet the 1 MHz rejection and settle within 50 us
 * at ss_cold, because the reference current must charge the capacitance.
-* Each section has about 105 kOhm at tt and 10 pF at 0.6 V. No DC current
+* Each section has about 105 kOhm at tt, and 7.5 and 12.5 pF at 0.6 V. No DC current
 * flows through the resistors, so the sinks keep their ratio. vbnc ripple
 * reaches the sinks' drains through their cascodes, so vbnc gets about 12 pF,
 * which also holds it when the range switch charges vlr.
@@ -131,7 +132,7 @@ xfilter nref ngate vbnc vss oliwid_mirror_filter
 * vbp lags vdd by the charge that the core's own wiring and junctions draw to
 * vss, so M5 passes a current into nref that grows with frequency like that
 * of a capacitor from vdd. A gate of about 370 fF on x5 draws the same
-* current to vss ahead of the cascode. M5 copies M4, so the match tracks the
+* current to vss ahead of the cascode. M5 is twice M4, so the match tracks the
 * corners. The gate is sized on the drawn mirror, whose M5 pairs share their
 * drains and so put half the schematic's drain junction to vdd on x5. Keep
 * x5 short, because every wire on it adds to that gate.

@@ -108,8 +108,9 @@ xpdrc vss pdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 p
 * ---------------------------------------------------------------------------
 * Each exchange charges a cascode gate line. Taken from vbnc, that charge
 * dipped the bias of every sink cascode and kicked each sink for about a
-* nanosecond, so the TEST cascodes have a bias of their own: one finger of
-* M4 into a diode a quarter of the mirror's, at the same current density.
+* nanosecond, so the TEST cascodes have a bias of their own: one finger on
+* vbp (a sixteenth of M5) into a diode a quarter of the mirror's, at the same
+* current density.
 xmb vbt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
 * four of the mirror's 0.42/14 diode in series with one gate act as one 0.42/56
 xnb0 vbt vbt nb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -15,9 +15,10 @@ review of the first circuit (V1 to V3), and the findings of the review of
 the drawn core and the model (T0, W1 to W5) and of the plan of the trim law
 with a reference bank (T1 to T6), of the plan of the 200 nA range
 (L1 to L6), of the mirror's dynamics found outside CI (X1 to X5) and of
-the plan that fixes them (Y1 to Y3). Every figure named under "Covered by"
-comes from the sign-off run ``signoff run signoff/oliwid.toml`` at commit
-12ea015, in which the core is the extracted layout and the other blocks are
+the plan that fixes them (Y1 to Y3), of the plan that halves the loop
+current (H1 to H4) and of the supply current at 85 °C (Z1). Every figure
+named under "Covered by" comes from the sign-off run
+``signoff run signoff/oliwid.toml`` at commit 12ea015, in which the core is the extracted layout and the other blocks are
 their schematics, unless the row says otherwise.
 
 .. list-table::
@@ -435,6 +436,44 @@ their schematics, unless the row says otherwise.
      - ``column.disturb_pct`` in both ranges at every corner: 0.93 %, 0.47 %
        and 0.32 % at ss_cold, tt and ff_hot. The guards draw about 92 nA at
        tt, and a held column draws its sink current from vdd.
+
+   * - H1
+     - With trim switches of 4/0.15 µm the step at the 15 to 16 carry is
+       2.47 to 2.54 % at every corner, because three more switch
+       on-resistances leave R than enter it.
+     - Medium
+     - None needed. The case assumed its switch sizes. The drawn switches
+       have 5.9 to 94 Ω, and R doubles, so their share of R halves.
+     - ``range.lsb_pct`` at every corner, 30 samples.
+   * - H2
+     - At 85 °C and 1.98 V the supply current passes 12 µA above code 22
+       (12.89 µA at code 31).
+     - Low
+     - None. A tt part reads near 2.0 µA at code 16 and is trimmed there,
+       and the row is judged at that code.
+     - ``idd.supply_ua`` at code 16, tt, −40 to 85 °C, 1.62 to 1.98 V.
+   * - H3
+     - M5's cascode ran at twice the current density of M4's, so at
+       ss_cold M4 kept 93 mV and M5 68 mV of Vsd, and M5/(2·M4) drifted from
+       0.976 at −40 °C to 0.993 at 85 °C.
+     - Medium
+     - M3's and M4's cascodes have two fingers each, so M4 and M5 run their
+       cascodes at one density. The trimmed sinks then follow the loop's own
+       curvature.
+     - ``ptat.error_pct`` at every corner.
+   * - H4
+     - R is res_high_po alone, not a mix with a null first-order
+       coefficient, and no mix of the kit's two resistors can have one.
+     - Low
+     - None in this plan; R0 keeps the reason.
+     - As R0.
+   * - Z1
+     - Supply current reached 13.87 µA at tt, 85 °C, 1.98 V, because every
+       branch copies the PTAT loop current.
+     - High
+     - Each loop branch carries half of the sink current
+       (``doc/notes/supply-current.md``).
+     - ``idd.supply_ua`` over −40 to 85 °C and the supply range.
 
 2 What was run
 ==============

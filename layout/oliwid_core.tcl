@@ -39,11 +39,11 @@ for {set r 0} {$r < 5} {incr r} {
     set items {}
     for {set c 0} {$c < 5} {incr c} {
         if {$r == 0 || $r == 4 || $c == 0 || $c == 4} {
-            lappend items [list pd$r$c nfet 5.1 12 1 vss]
+            lappend items [list pd$r$c nfet 2.55 12 1 vss]
         } elseif {$r == 2 && $c == 2} {
-            lappend items [list m1 nfet 5.1 12 1 {x1 vss vbn}]
+            lappend items [list m1 nfet 2.55 12 1 {x1 vss vbn}]
         } else {
-            lappend items [list m2_$r$c nfet 5.1 12 1 {x2 rtop vbn}]
+            lappend items [list m2_$r$c nfet 2.55 12 1 {x2 rtop vbn}]
         }
     }
     # every channel has all five tracks, so the array pitch stays even
@@ -82,12 +82,12 @@ set well_y0 [expr {$y - $margin - 0.6}]
 # ---------------------------------------------------------------------------
 # PMOS row: cascodes, self-cascode bias, start-up and power-down
 # ---------------------------------------------------------------------------
-# The 40 um cascodes are folded into four fingers of 10 um, which keeps the
+# The 20 um cascodes are folded into two fingers of 10 um, which keeps the
 # row low and their diffusion within the latch-up distance of its taps.
 
 set pmos_row [row pmos n 0.0 $y 2.0 {
-    {m3c   pfet 10   1    4 {x3 vbn vbpc}}
-    {m4c   pfet 10   1    4 {x4 vbp vbpc}}
+    {m3c   pfet 10   1    2 {x3 vbn vbpc}}
+    {m4c   pfet 10   1    2 {x4 vbp vbpc}}
     {mpx   pfet 10   1    1 {vbpc pc1 vbpc}}
     {mpy   pfet 0.42 1    1 {pc1 vdd vbpc}}
     {wk1   pfet 0.42 20   1 {wk vdd enb}}
@@ -96,6 +96,8 @@ set pmos_row [row pmos n 0.0 $y 2.0 {
     {pdpc  pfet 0.42 0.15 1 {vbpc vdd enbuf}}
     {en1p  pfet 0.84 0.15 1 {enb vdd en}}
     {en2p  pfet 0.84 0.15 1 {enbuf vdd enb}}
+    {ck    pfet 3    4    1 {vdd vdd x2}}
+    {cbpc  pfet 10   6    2 {vdd vdd vbpc}}
 }]
 lappend rings [ring $pmos_row n vdd pmos]
 set y [expr {[lindex $rings end 3] + 1.0 + $margin}]
@@ -103,12 +105,12 @@ set y [expr {[lindex $rings end 3] + 1.0 + $margin}]
 # ---------------------------------------------------------------------------
 # PMOS mirror
 # ---------------------------------------------------------------------------
-# Units of two 25 um fingers share a drain: M3 (A) and M4 (B) eight each, and
-# xmb1 (C) two, in two rows as D A B A B C B A B A D over D B A B A C A B A B D.
+# Units of two 25 um fingers share a drain: M3 (A) and M4 (B) four each, and
+# xmb1 (C) two, in two rows as D A B C B A D over D B A C A B D.
 # M3 and M4 swap places between the rows, so both share one centroid with
 # xmb1, and the dummies (D) at vdd give the end units neighbours.
 
-foreach {index pattern} {0 {D A B A B C B A B A D} 1 {D B A B A C A B A B D}} {
+foreach {index pattern} {0 {D A B C B A D} 1 {D B A C A B D}} {
     set mirror {}
     set unit 0
     foreach letter $pattern {

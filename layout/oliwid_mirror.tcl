@@ -434,8 +434,8 @@ foreach sink {0 1 2 3 4 5 6 7} {
 
 set y [expr {[lindex $rings end 3] + 1.0 + $margin}]
 set filter_row [strip filter p 0.0 $y 1.0 {
-    {cf0  nfet 20 20 4 {vss vss nmid0}}
-    {cf1  nfet 20 20 4 {vss vss ngate}}
+    {cf0  nfet 20 20 3 {vss vss nmid0}}
+    {cf1  nfet 20 20 5 {vss vss ngate}}
     {r    res  {{rf 10 20 {nref - - - - nmid0 - - - - ngate}} {ri 10 20 {vbncr - - - - - - - - - vbnc}}}}
     {cb0  nfet 10 10 7 {vss vss vbnc}}
 } {vss nmid0 ngate nref vbncr vbnc}]

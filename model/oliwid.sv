@@ -5,8 +5,8 @@
 module oliwid #(
     // fitted at one corner by benches/model.py
     parameter real I_READ       = 2.0e-6,   // A, sink at the read code, VDD_READ and T_READ_C
-    parameter real P            = 1.5865,     // loop law I ~ R^-p at the read code and T_READ_C
-    parameter real Q            = 0.3183,     // rise of p with the current
+    parameter real P            = 1.6008,     // loop law I ~ R^-p at the read code and T_READ_C
+    parameter real Q            = 0.3062,     // rise of p with the current
     parameter real P_T          = 0.0,      // 1/K, change of P with temperature
     parameter real P_TT         = 0.0,      // 1/K^2
     parameter real Q_T          = 0.0,      // 1/K, change of Q with temperature
@@ -25,8 +25,8 @@ module oliwid #(
     parameter real TEMP_C       = 25.0,
 
     // resistor string and bank, as in python/oliwid_calc/design.toml
-    parameter real RBASE        = 49791.6,
-    parameter real RLSB         = 304.8,
+    parameter real RBASE        = 101558.7,
+    parameter real RLSB         = 609.6,
     parameter real RSW_0        = 7.8,
     parameter real RSW_1        = 15.6,
     parameter real RSW_2        = 27.3,

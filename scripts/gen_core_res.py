@@ -21,10 +21,11 @@ BASE_W      = 1.41     # um, 395 ohm at tt
 SEGMENT_W   = 5.73     # um, 102 ohm at tt; wide for matching of the steps
 
 # String
-# The reference bank of oliwid_mirror takes half of the trim's reach, so Rlsb
-# is half of its former six units and R(0)/R(31) is 1.19.
-BASE_UNITS  = 126      # Rbase, in base units; centres the range with the bank
-LSB_UNITS   = 3        # Rlsb, in segment units
+# The reference bank of oliwid_mirror takes half of the trim's reach, and each
+# loop branch carries half of the sink current, so R(0)/R(31) is 1.18 and R is
+# about 110 kOhm at the read code.
+BASE_UNITS  = 257      # Rbase, in base units; centres the range with the bank
+LSB_UNITS   = 6        # Rlsb, in segment units
 BITS        = 5
 
 

@@ -51,4 +51,4 @@ def test_filter_runs_from_the_diode_to_the_sinks_gates():
         node = second
     assert len(resistors) == 10 and node == "ngate"
     gates = [unit[2] for unit in NFET.findall(text)]
-    assert gates.count("ngate") == 4 and gates.count("nmid0") == 4 and gates.count("vbnc") == 16
+    assert gates.count("ngate") == 5 and gates.count("nmid0") == 3 and gates.count("vbnc") == 16

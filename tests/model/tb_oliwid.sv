@@ -146,19 +146,19 @@ module tb_oliwid;
         #1;
         verify(iout[0] == 2.0e-6, "2.0 uA at the read code with the default parameters");
 
-        // R(16) = 49791.6 + 97.9 + 15 * 304.8 and R(31) = 49791.6 + 199.5 ohm
+        // R(16) = 101558.7 + 97.9 + 15 * 609.6 and R(31) = 101558.7 + 199.5 ohm
         trim = 5'd31;
         #1;
-        stretch  = $ln(54461.5 / 49991.1);
-        expected = 2.0e-6 * $exp(1.5865 * stretch + 0.3183 * stretch * stretch) * 136.0 / 121.0;
+        stretch  = $ln(110800.6 / 101758.2);
+        expected = 2.0e-6 * $exp(1.6008 * stretch + 0.3062 * stretch * stretch) * 136.0 / 121.0;
         verify($abs(iout[0] / expected - 1.0) < 1.0e-9, "code 31 follows the loop law and the bank");
         at_top = iout[0];
 
-        // R(0) = 49791.6 + 31 * 304.8 ohm
+        // R(0) = 101558.7 + 31 * 609.6 ohm
         trim = 5'd0;
         #1;
-        stretch  = $ln(54461.5 / 59240.4);
-        expected = 2.0e-6 * $exp(1.5865 * stretch + 0.3183 * stretch * stretch) * 105.0 / 121.0;
+        stretch  = $ln(110800.6 / 120456.3);
+        expected = 2.0e-6 * $exp(1.6008 * stretch + 0.3062 * stretch * stretch) * 105.0 / 121.0;
         verify($abs(iout[0] / expected - 1.0) < 1.0e-9, "code 0 follows the loop law and the bank");
 
         // bank alone
@@ -173,12 +173,12 @@ module tb_oliwid;
         // temperature law at -40 C, 65 K below the read temperature
         trim = 5'd0;
         #1;
-        stretch      = $ln(54461.5 / 59240.4);
+        stretch      = $ln(110800.6 / 120456.3);
         warm         = -65.0;
         kelvin_ratio = $ln(233.15 / 298.15);
         expected     = 2.0e-6 * 105.0 / 121.0
-                     * $exp((1.5865 + 8.0e-4 * warm - 1.0e-6 * warm * warm) * stretch
-                          + (0.3183 + 1.0e-3 * warm + 2.0e-6 * warm * warm) * stretch * stretch)
+                     * $exp((1.6008 + 8.0e-4 * warm - 1.0e-6 * warm * warm) * stretch
+                          + (0.3062 + 1.0e-3 * warm + 2.0e-6 * warm * warm) * stretch * stretch)
                      * $exp((0.95 + 0.1 * kelvin_ratio) * kelvin_ratio);
         verify($abs(cold_iout[0] / expected - 1.0) < 1.0e-9,
                "code 0 at -40 C follows the temperature terms of p, q and m");
