@@ -1,6 +1,6 @@
 Oliwid supply current
 * ---------------------------------------------------------------------------
-* idd.sp   Supply current after start-up, test off
+* idd.sp   Supply current after start-up, both ranges, test off and on
 * ---------------------------------------------------------------------------
 
 .include ../cells/oliwid.spice
@@ -16,14 +16,15 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 tmode low_range
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 test oliwid
 
 * ---------------------------------------------------------------------------
-* Input pins, code 16, test off
+* Input pins, code 16
 * ---------------------------------------------------------------------------
 * High pins ramp with the supply but from separate sources, which keeps
 * their current out of i(vdd).
 ven    pen    0 pwl(0 0 10u {vdd})
-vtmode ptmode 0 0
-* low range from 200 us, after the first reading
-vlow   plow   0 pwl(0 0 200u 0 200.02u {vdd})
+* low range from 200 us to 600 us, tmode high from 400 us: each state is
+* read over the last 20 us before the next change
+vtmode ptmode 0 pwl(0 0 400u 0 400.02u {vdd})
+vlow   plow   0 pwl(0 0 200u 0 200.02u {vdd} 600u {vdd} 600.02u 0)
 vtrim0 ptrim0 0 0
 vtrim1 ptrim1 0 0
 vtrim2 ptrim2 0 0
@@ -59,8 +60,8 @@ rtest   ptest  test 1k
 .control
 set num_threads=1
 option klu
-save i(vdd) iout0 xload0.line iout7 xload7.line
-tran 20n 400u 0 200n
+save i(vdd) iout0 xload0.line iout7 xload7.line i(vtest)
+tran 20n 800u 0 200n
 
 * A dead loop draws almost nothing and would pass the limit. The sinks are
 * therefore checked before each figure is taken.
@@ -79,9 +80,28 @@ if low0 < 1.0e-7 or low0 > 4.0e-7 or low7 < 1.0e-7 or low7 > 4.0e-7
   quit 1
 end
 
+meas tran test_high find sink0 at=799u
+meas tran test_low find sink0 at=599u
+if abs(test_high / high0 - 1) > 0.05 or abs(test_low / low0 - 1) > 0.05
+  echo Error: the sinks moved by more than 5 % with tmode high
+  quit 1
+end
+
+* With tmode high the TEST copy flows from the TEST pin, so it leaves i(vdd)
+* and a TEST that draws nothing would pass the limit.
+let test = -1e6 * i(vtest)
+meas tran test_ua avg test from=780u to=800u
+meas tran low_test_ua avg test from=580u to=600u
+if test_ua < 1.0 or test_ua > 4.0 or low_test_ua < 0.1 or low_test_ua > 0.4
+  echo Error: TEST draws $&test_ua and $&low_test_ua uA with tmode high
+  quit 1
+end
+
 let supply = -1e6 * i(vdd)
 meas tran supply_ua avg supply from=180u to=200u
 meas tran low_supply_ua avg supply from=380u to=400u
+meas tran low_test_supply_ua avg supply from=580u to=600u
+meas tran test_supply_ua avg supply from=780u to=800u
 .endc
 
 .end
