@@ -18,7 +18,7 @@ xen2p enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 * ---------------------------------------------------------------------------
 * 1:8 pair, bodies at vss
 * ---------------------------------------------------------------------------
-* M1 near IC 7: below it VR falls behind UT in these models, above it p grows.
+* M1 near IC 8.6: below about 7 VR falls behind UT in these models, above it p grows.
 * 2.55 um wide, since each branch carries half of the current that M5 copies.
 xm1 x1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.55 l=12 ad=0.74 as=0.74 pd=5.68 ps=5.68
 * M2: eight copies of the M1 unit

@@ -444,14 +444,16 @@ their schematics, unless the row says otherwise.
      - Medium
      - None needed. The case assumed its switch sizes. The drawn switches
        have 5.9 to 94 Ω, and R doubles, so their share of R halves.
-     - ``range.lsb_pct`` at every corner, 30 samples.
+     - ``range.lsb_pct`` at every corner, 30 samples: 1.91 % at worst
+       (ff_hot).
    * - H2
      - At 85 °C and 1.98 V the supply current passes 12 µA above code 22
        (12.89 µA at code 31).
      - Low
      - None. A tt part reads near 2.0 µA at code 16 and is trimmed there,
        and the row is judged at that code.
-     - ``idd.supply_ua`` at code 16, tt, −40 to 85 °C, 1.62 to 1.98 V.
+     - ``idd.supply_ua`` at code 16, tt, −40 to 85 °C, 1.62 to 1.98 V:
+       11.23 µA at worst (85 °C, 1.98 V).
    * - H3
      - M5's cascode ran at twice the current density of M4's, so at
        ss_cold M4 kept 93 mV and M5 68 mV of Vsd, and M5/(2·M4) drifted from
@@ -460,7 +462,8 @@ their schematics, unless the row says otherwise.
      - M3's and M4's cascodes have two fingers each, so M4 and M5 run their
        cascodes at one density. The trimmed sinks then follow the loop's own
        curvature.
-     - ``ptat.error_pct`` at every corner.
+     - ``ptat.error_pct`` at every corner: 2.77 % at worst (ss_cold), up
+       from 2.28 % with the former loop.
    * - H4
      - R is res_high_po alone, not a mix with a null first-order
        coefficient, and no mix of the kit's two resistors can have one.
@@ -477,6 +480,12 @@ their schematics, unless the row says otherwise.
 
 2 What was run
 ==============
+
+Rows H1 to H4 come from the review of the plan that halves the loop current,
+whose failing cases were worked on a netlist rebuilt from the plan with
+assumed switch, bank and bias sizes. Their covering figures, and those of
+Z1, come from the sign-off run that ``.ci/run`` made at 2b40423, in which
+every block is its extracted layout.
 
 Rows X1 to Y3 were run at all three corners in the sign-off run that
 ``.ci/run`` made at 5f5860b. The crossed corners and the 300-sample runs

@@ -4,8 +4,9 @@ Oliwid is a trimmed 2.0 µA bias generator for the column readout of a CMOS
 image sensor, on sky130A with 1.8 V devices only. A self-biased Widlar loop
 sets a current proportional to absolute temperature (PTAT), so the column
 loads' transconductance, and with it the column settling time, holds steady
-across temperature. A cascoded NMOS bank copies the loop current into eight
-column sinks and, in test mode, into a ninth copy on the TEST pin. A
+across temperature. Each loop branch carries half of the sink current, and
+a PMOS copy of both branches feeds a cascoded NMOS bank that copies it into
+eight column sinks and, in test mode, into a ninth copy on the TEST pin. A
 production tester reads TEST at 25 °C, the calculator in `python/oliwid_calc`
 turns the reading into a 5-bit code. The code switches segments of the
 Widlar resistor and, with the same bits, a bank of NMOS units that takes part
@@ -88,16 +89,18 @@ a bypass of about 12 pF, so the rejection of the 2.0 µA range holds from
 meets it with the schematic mirror and misses it at 10 MHz with the drawn
 one (section 2).
 
-The design point of the core (M1 near an inversion coefficient of 7, κ = 2.19,
-p = 1.53, an all-res_high_po resistor of 0.51 µm units) is recorded in
+The design point of the core (1.15 µA a branch at code 18, M1 near an
+inversion coefficient of 8.6, κ = 2.35, an all-res_high_po resistor of
+0.51 µm units) is recorded in
 `doc/notes/core-design-point.md`, the trim law in `doc/notes/trim-law.md`, and
 the findings of the design review with the runs that cover them in
 `doc/design_review.rst`.
 
-The trim law is given below. Rbase is 126 units and Rlsb three units of
+The trim law is given below, where I_loop is the current of both loop
+branches, which M5 copies. Rbase is 257 units and Rlsb six units of
 res_high_po, and the reference bank holds 31 units in groups of 1 to 16, each
-group on while its bit is low. A quarter copy of the loop current feeds the
-bank's own diode of 34 units, so each unit takes I/136.
+group on while its bit is low. A quarter of M5's current feeds the bank's own
+diode of 34 units, so each unit takes I/136.
 
     I_sink(c) = I_loop(c) · (1 − (31 − c)/136)
     I_loop(c) ∝ R(c)^(−p),   R(c) = Rbase + Σ (1 − b_i)·2^i·Rlsb + Σ b_i·Rsw_i
@@ -114,18 +117,17 @@ the capacitance-only extraction of every block, and each block has its own
 configuration of kind analog with DRC, LVS, its extraction and one row on
 the block alone. The table below lists the drawn blocks with the area of
 the sign-off's figure (`CELL.area_um2`) in the sign-off run of .ci/run
-(63a2fe7).
+(2b40423).
 
 | Block | Script | Area | Matching | Own row |
 |-------|--------|------|----------|---------|
-| oliwid_core | `layout/oliwid_core.tcl`, `layout/oliwid_core_res.tcl` | 34 772 µm² | 1:8 pair as a 3×3 array with M1 at the centre in a ring of dummies; M3, M4 and the cascode-bias copy interleaved in two rows; Rbase and every segment on one centroid | loop current at code 16 |
+| oliwid_core | `layout/oliwid_core.tcl`, `layout/oliwid_core_res.tcl` | 43 423 µm² | 1:8 pair as a 3×3 array with M1 at the centre in a ring of dummies; M3, M4 and the cascode-bias copy interleaved in two rows; Rbase and every segment on one centroid | current that M5 copies at code 16 |
 | oliwid_trim | `layout/oliwid_trim.tcl` | 5 383 µm² | the five switches built from one 4 µm finger, 2 to 32 fingers each, their taps on the edge facing the core | on-resistance of each switch against the calculator's value |
 | oliwid_mirror | `layout/oliwid_mirror.tcl`, `layout/oliwid_mirror_bank.tcl`, `layout/oliwid_mirror_guard.tcl` | 56 426 µm² | the reference unit, the eight sinks, TEST and the nine low-range units in one common-centroid array with dummies at both ends; the bank's 31 units and its 34-unit diode on one centroid; the PMOS copies of the reference, the bank and the cascode bias interleaved with dummies | spread of the eight sinks and TEST in both ranges with ideal biases |
 | oliwid_test | `layout/oliwid_test.tcl` | 21 728 µm² | none needed | off and on levels of vtc and vtd |
 | oliwid_range | `layout/oliwid_range.tcl` | 594 µm² | none needed | on and off levels of vlr |
 
-The segment of bit 0 in the core has three units, two above Rbase and one
-below it, with the fourth slot shorted (`doc/notes/odd-lsb-layout.md`). The
+The
 mirror misses the area that its drawing aims at, twice the sum of its gate
 areas and resistor bodies (27 021 µm²), which stands in `signoff/pending`
 with its attempts (`doc/notes/mirror-layout.md`). No leaf block held
@@ -146,94 +148,105 @@ GDS by `make layout-png` (`scripts/plot_layout.py`).
 ## 2 Results
 
 Every figure below comes from the sign-off run `signoff run signoff/oliwid.toml`
-that `.ci/run` made at commit 63a2fe7, in which every block is its extracted
-layout (capacitance only). The
-tt column gives the worst value at the typical corner (over 30 mismatch
-samples where the row has them), the next column the worst over tt, ss_cold
-and ff_hot. The limits of the first table are the specification's, as locked
-in `signoff/oliwid.limits.toml`.
+that `.ci/run` made at commit 2b40423, in which every block is its extracted
+layout (capacitance only), except the low range's supply current and the
+supply current with tmode high, which come from
+`signoff sim signoff/oliwid.toml idd --corner tt` at 7780266 on the same
+circuit. The tt column gives the worst value at the typical corner
+(over 30 mismatch samples where the row has them), the next column the worst
+over tt, ss_cold and ff_hot. The limits of the first table are the
+specification's, as locked in `signoff/oliwid.limits.toml`.
 
 | Row                  | Limit       | tt        | Worst corner        | Status  |
 |----------------------|-------------|-----------|---------------------|---------|
-| trimmed_error        | ≤ 4 %       | 1.78 %    | 2.07 % (ff_hot)     | met     |
-| trim_cover           | ≥ 0 %       | 21.5 %    | 3.14 % (ff_hot)     | met     |
-| trim_lsb             | ≤ 2 %       | 1.84 %    | 1.88 % (ff_hot)     | met     |
-| ptat_error           | ≤ 4 %       | 1.78 %    | 2.28 % (ss_cold)    | met     |
-| ptat_error_stretch   | ≤ 2 %       | 1.78 %    | 2.28 % (ss_cold)    | missed, stretch |
-| supply               | ≤ 1 %       | 0.15 %    | 0.16 % (ss_cold)    | met     |
-| compliance           | ≤ 2 %       | not run   | 0.059 % (ss_cold)   | met     |
-| startup_settle       | ≤ 50 µs     | 39.7 µs   | 45.9 µs (ss_cold)   | met     |
-| startup_alive        | ≥ 50 %      | 74.8 %    | 62.9 % (ss_cold)    | met     |
-| supply_current       | ≤ 12 µA     | 11.5 µA   | tt only             | met     |
-| loop_gain            | ≤ −4 dB     | −5.39 dB  | −4.78 dB (ff_hot)   | met     |
-| function_typical     | ≤ 4 %       | 0.54 %    | tt only             | met     |
-| function             | ≤ 8 %       | 0.54 %    | 1.01 % (ss_cold)    | met     |
-| model_agreement      | ≤ 3 %       | 0.10 %    | 0.10 % (tt)         | met     |
+| trimmed_error        | ≤ 4 %       | 1.72 %    | 1.93 % (ss_cold)    | met     |
+| trim_cover           | ≥ 0 %       | 21.3 %    | 3.29 % (ff_hot)     | met     |
+| trim_lsb             | ≤ 2 %       | 1.87 %    | 1.91 % (ff_hot)     | met     |
+| ptat_error           | ≤ 4 %       | 2.36 %    | 2.77 % (ss_cold)    | met     |
+| ptat_error_stretch   | ≤ 2 %       | 2.36 %    | 2.77 % (ss_cold)    | missed, stretch |
+| supply               | ≤ 1 %       | 0.12 %    | 0.12 % (ss_cold)    | met     |
+| compliance           | ≤ 2 %       | not run   | 0.058 % (ss_cold)   | met     |
+| startup_settle       | ≤ 50 µs     | 32.8 µs   | 32.8 µs (tt)        | met     |
+| startup_alive        | ≥ 50 %      | 74.9 %    | 63.2 % (ss_cold)    | met     |
+| supply_current       | ≤ 12 µA     | 11.23 µA  | 11.23 µA (tt, 85 °C, 1.98 V) | met |
+| loop_gain            | ≤ −4 dB     | −5.32 dB  | −4.75 dB (ff_hot)   | met     |
+| function_typical     | ≤ 4 %       | 0.26 %    | tt only             | met     |
+| function             | ≤ 8 %       | 0.26 %    | 2.80 % (ss_cold)    | met     |
+| model_agreement      | ≤ 3 %       | 0.10 %    | 0.10 % (ss_cold)    | met     |
+
+The supply current is judged at tt, as the specification sets it, over
+−40 to 85 °C and 1.62 to 1.98 V at code 16 with tmode low, and its worst
+point is 85 °C and 1.98 V. Every branch follows the PTAT current, so the
+figure grows with temperature, from 7.44 µA at −40 °C and 1.62 V. While TEST
+is off, the TEST copy's current (2.38 µA at 85 °C) flows from vdd, and with
+tmode high it leaves through the TEST pin, so the part then draws 8.85 µA
+at worst (`doc/notes/supply-current.md`).
 
 The rows of the low range, noise and supply rejection are the project's own,
 in `signoff/oliwid.toml`. The low-range limits follow the specification's
 rows of the 2.0 µA range, and the noise and supply-rejection limits are the
 goals of 0.05 % and 1 %/V. Noise runs at tt and ss_cold, supply rejection
-at every corner over the band from 100 Hz to 10 MHz.
+at every corner over the band from 100 Hz to 10 MHz. The rows of the supply
+current with tmode high run in both ranges over the same supply and
+temperature as the locked row.
 
-| Row                  | Limit       | tt        | Worst corner        | Status  |
-|----------------------|-------------|-----------|---------------------|---------|
-| low_trimmed_error    | ≤ 4 %       | 2.47 %    | 2.83 % (ff_hot)     | met     |
-| low_ptat_error       | ≤ 4 %       | 1.79 %    | 2.29 % (ss_cold)    | met     |
-| low_supply           | ≤ 1 %       | 0.15 %    | 0.16 % (ss_cold)    | met     |
-| low_compliance       | ≤ 2 %       | not run   | 0.073 % (ss_cold)   | met     |
-| range_switch_settle  | ≤ 50 µs     | 23.6 µs   | 26.0 µs (ss_cold)   | met     |
-| low_startup_settle   | ≤ 50 µs     | 23.1 µs   | 32.1 µs (ss_cold)   | met     |
-| low_startup_alive    | ≥ 50 %      | 75.8 %    | 66.1 % (ss_cold)    | met     |
-| low_supply_current   | ≤ 12 µA     | 9.70 µA   | tt only             | met     |
-| low_model_agreement  | ≤ 3 %       | 0.21 %    | 0.21 % (ff_hot)     | met     |
-| common_noise         | ≤ 0.05 %    | 0.024 %   | 0.027 % (ss_cold)   | met     |
-| low_common_noise     | ≤ 0.05 %    | 0.029 %   | 0.030 % (ss_cold)   | met     |
-| supply_rejection     | ≤ 1 %/V     | 0.65 %/V  | 0.84 %/V (ss_cold)  | met     |
-| low_supply_rejection | ≤ 1 %/V     | 4.32 %/V  | 5.26 %/V (ss_cold)  | missed, pending |
+| Row                     | Limit       | tt        | Worst corner        | Status  |
+|-------------------------|-------------|-----------|---------------------|---------|
+| low_trimmed_error       | ≤ 4 %       | 2.12 %    | 2.90 % (ff_hot)     | met     |
+| low_ptat_error          | ≤ 4 %       | 2.37 %    | 2.78 % (ss_cold)    | met     |
+| low_supply              | ≤ 1 %       | 0.12 %    | 0.12 % (ss_cold)    | met     |
+| low_compliance          | ≤ 2 %       | not run   | 0.073 % (ss_cold)   | met     |
+| range_switch_settle     | ≤ 50 µs     | 24.7 µs   | 27.2 µs (ss_cold)   | met     |
+| low_startup_settle      | ≤ 50 µs     | 27.5 µs   | 30.6 µs (ss_cold)   | met     |
+| low_startup_alive       | ≥ 50 %      | 76.4 %    | 67.2 % (ss_cold)    | met     |
+| low_supply_current      | ≤ 12 µA     | 9.09 µA   | 9.09 µA (tt, 85 °C, 1.98 V) | met |
+| test_supply_current     | ≤ 12 µA     | 8.85 µA   | 8.85 µA (tt, 85 °C, 1.98 V) | met |
+| low_test_supply_current | ≤ 12 µA     | 8.85 µA   | 8.85 µA (tt, 85 °C, 1.98 V) | met |
+| low_model_agreement     | ≤ 3 %       | 0.21 %    | 0.21 % (tt)         | met     |
+| common_noise            | ≤ 0.05 %    | 0.032 %   | 0.034 % (ss_cold)   | met     |
+| low_common_noise        | ≤ 0.05 %    | 0.036 %   | 0.037 % (ss_cold)   | met     |
+| supply_rejection        | ≤ 1 %/V     | 0.84 %/V  | 0.95 %/V (ss_cold)  | met     |
+| low_supply_rejection    | ≤ 1 %/V     | 4.22 %/V  | 4.75 %/V (ss_cold)  | missed, pending |
 
 The rows of the pins and columns driven with the supply up are the
 project's own too. Each runs both ranges at code 31 and takes the worse.
 
 | Row                  | Limit       | tt        | Worst corner        | Status  |
 |----------------------|-------------|-----------|---------------------|---------|
-| disable_off          | ≤ 1 µs      | 0.35 µs   | 0.46 µs (ss_cold)   | met     |
-| off_supply_current   | ≤ 0.1 µA    | 0.0036 µA | tt only             | met     |
-| tmode_disturb        | ≤ 0.5 %     | 0.38 %    | 0.45 % (ss_cold)    | met     |
-| test_settle          | ≤ 10 µs     | 7.55 µs   | 9.67 µs (ss_cold)   | met     |
-| column_disturb       | ≤ 1 %       | 1.34 %    | 2.95 % (ss_cold)    | missed, pending |
+| disable_off          | ≤ 1 µs      | 0.35 µs   | 0.47 µs (ss_cold)   | met     |
+| off_supply_current   | ≤ 0.1 µA    | 0.0034 µA | tt only             | met     |
+| tmode_disturb        | ≤ 0.5 %     | 0.34 %    | 0.40 % (ss_cold)    | met     |
+| test_settle          | ≤ 10 µs     | 7.80 µs   | 9.93 µs (ss_cold)   | met     |
+| column_disturb       | ≤ 1 %       | 1.25 %    | 2.73 % (ss_cold)    | missed, pending |
 
-Two rows of the project's own are missed since the mirror is drawn, and
-stand in `signoff/pending`. The fF-level couplings of the drawn mirror from
-nets that follow vdd into the pins set the 200 nA rejection at 10 MHz, and
-those from held pins and the detector bias into the other columns, with the
-drawn devices themselves, set the held-column disturbance
-(`doc/notes/mirror-layout.md`, `doc/notes/drawn-dynamics.md`). The drawn
-blocks also lengthen start-up at ss_cold from 38.0 µs to 45.9 µs, slow
-TEST's settling from 2.0 µs to 9.7 µs, and raise the disturbance of tmode
-from 0.045 % to 0.45 %, all still within their limits. The supply current
-at tt is 11.5 µA, because the TEST copy's current flows from vdd while TEST
-is off (about 2.0 µA), and the TEST cascodes' own bias and the guards'
-detector bias add about 0.2 µA. The gate line filter is the one of the
-200 nA range (`doc/notes/gate-line-filter.md`), and the start-up limit bounds
-the capacitance on vbnc (`doc/notes/startup-vbnc-charge.md`).
+Two rows of the project's own are missed on the drawn mirror and stand in
+`signoff/pending`. The fF-level couplings of the drawn mirror from nets that
+follow vdd into the pins set the 200 nA rejection at 10 MHz, and those from
+held pins and the detector bias into the other columns, with the drawn
+devices themselves, set the held-column disturbance
+(`doc/notes/mirror-layout.md`, `doc/notes/drawn-dynamics.md`). TEST settles
+within 9.93 µs of tmode rising at ss_cold, 0.07 µs inside its limit. The gate
+line filter is the one of the 200 nA range (`doc/notes/gate-line-filter.md`),
+with one of its first section's gates moved to the second, and the start-up
+limit bounds the capacitance on vbnc (`doc/notes/startup-vbnc-charge.md`).
 
 The model and its fit are described in section 3.
 
 The start-up rows take the worse of a supply ramp and an en edge at codes 0,
 16 and 31. The low-range start-up rows take a supply ramp with low_range high
-at code 0. The compliance rows are set at ss_cold alone, and the supply
-current and function_typical rows at tt alone. Every item that is not met or
+at code 0. The compliance rows are set at ss_cold alone, the supply-current
+rows at tt over −40 to 85 °C and 1.62 to 1.98 V, and function_typical at tt
+alone. Every item that is not met or
 not built is listed with its reason in `signoff/pending`, which CI prints.
 
 Each drawn block has its own sign-off, `signoff run signoff/oliwid_BLOCK.toml`,
-and every one passed in `.ci/run` at 63a2fe7 with zero DRC errors in Magic's
-full rules and the kit's KLayout deck, an LVS match (291 devices in the core,
+and every one passed in `.ci/run` at 2b40423 with zero DRC errors in Magic's
+full rules and the kit's KLayout deck, an LVS match (498 devices in the core,
 40 in the trim block, 478 in the mirror, 78 in the test block and 7 in the
 range block), a capacitance-only extraction and its one row. The core's row
-holds its loop current at code 16 and 25 °C between 1.886 µA (ss_cold) and
-2.768 µA (ff_hot), inside the 1.742 to 2.953 µA from which codes 0 to 31 can
-trim the sinks to 2.0 µA. The trim block's switches lie within 0.74 % of the
+holds the current that M5 copies, twice a loop branch, at code 16 and 25 °C
+between 1.907 µA (ss_cold) and 2.780 µA (ff_hot), inside the 1.742 to
+2.953 µA from which codes 0 to 31 can trim the sinks to 2.0 µA. The trim block's switches lie within 0.74 % of the
 calculator's on-resistances at tt, the mirror's eight sinks and TEST within
 0.00074 % of their mean with ideal biases in both ranges, and the test and
 range switches leave their off gates within 0.018 mV of vss and their on
@@ -249,9 +262,10 @@ at ff_hot), and the range bench in the low range gives a largest step of
 1.89 %, 1.86 % and 1.94 % and a least cover of 21.75 %, 3.68 % and 3.40 % at
 tt, ss_cold and ff_hot. At every crossing each reading is accepted and
 each step stays below 2 %, and start-up settles within 43.6 µs. These runs
-were made on the circuit before the mirror's power-down switches, TEST
-steering, column guards and rejection parts, and were not repeated on it,
-and the benches disable, tmode and column were not run at the crossings.
+were made on circuits before the loop branches were halved (the crossings
+before the mirror's power-down switches, TEST steering, column guards and
+rejection parts too), and none was repeated on the present circuit. The
+benches disable, tmode and column were never run at the crossings.
 
 ## 3 Model
 
@@ -269,11 +283,11 @@ range (low_range high) I_low:
     I_low = I · LOW_RATIO · (1 + LOW_RATIO_T · (T − 25 °C) + LOW_RATIO_TT · (T − 25 °C)²)
 
 R(code) is the resistance of `python/oliwid_calc/law.py`, with the resistor
-string of `design.toml`, and k(code) is the share of the loop current that the
+string of `design.toml`, and k(code) is the share of M5's current that the
 reference bank leaves to the sinks. The Q term lets the exponent rise with the
 current, because M1 moves further out of weak inversion at the high codes.
 Both P and Q rise with temperature (P by about 0.13 from −40 to 85 °C at tt),
-and the local temperature exponent of code 16 rises from 0.93 to 0.96. With
+and the local temperature exponent of code 16 rises from 0.89 to 0.93. With
 P and Q linear in T and a single M, all fitted at 25 °C and one end of the
 range, the model was up to 0.97 % off at the other end (ss_cold, against a
 grid of 304 operating points a corner on the same cells), so P and Q are
@@ -342,28 +356,28 @@ corner's own temperature and the opposite end are always among the points.
 The bench takes about 5 minutes a corner on one core.
 
 The fitted parameters and the agreement are listed below. They come from the
-model bench in the sign-off run that `.ci/run` made at 5f5860b, with the core
-extracted.
+model bench in the sign-off run that `.ci/run` made at 2b40423, with every
+block extracted.
 
 | Parameter     | Unit    | tt                 | ss_cold            | ff_hot             |
 |---------------|---------|--------------------|--------------------|--------------------|
-| I_READ        | µA      | 1.9893             | 1.6738             | 2.4668             |
-| P             |         | 1.5828             | 1.5335             | 1.6515             |
-| P_T           | 1e-3/K  | 1.030              | 0.832              | 1.224              |
-| P_TT          | 1e-6/K² | −2.60              | −2.62              | −1.95              |
-| Q             |         | 0.3171             | 0.2956             | 0.3421             |
-| Q_T           | 1e-3/K  | 1.118              | 0.930              | 1.238              |
-| Q_TT          | 1e-6/K² | −1.27              | −1.03              | −0.14              |
-| M             |         | 0.9434             | 0.9097             | 0.9919             |
-| M_CURVE       |         | 0.0693             | 0.0781             | 0.0600             |
-| K_VDD         | %/V     | 0.283              | 0.282              | 0.238              |
-| TEST_GAIN     |         | 1.00127            | 1.00112            | 1.00137            |
+| I_READ        | µA      | 2.0053             | 1.6939             | 2.4750             |
+| P             |         | 1.5960             | 1.5508             | 1.6594             |
+| P_T           | 1e-3/K  | 1.075              | 0.872              | 1.358              |
+| P_TT          | 1e-6/K² | −2.98              | −2.93              | −2.68              |
+| Q             |         | 0.3052             | 0.2869             | 0.3274             |
+| Q_T           | 1e-3/K  | 1.146              | 0.979              | 1.321              |
+| Q_TT          | 1e-6/K² | −0.85              | −1.29              | −0.75              |
+| M             |         | 0.9148             | 0.8842             | 0.9595             |
+| M_CURVE       |         | 0.0479             | 0.0608             | 0.0271             |
+| K_VDD         | %/V     | 0.231              | 0.218              | 0.233              |
+| TEST_GAIN     |         | 1.00125            | 1.00110            | 1.00136            |
 | LOW_RATIO     |         | 0.100087           | 0.100082           | 0.100092           |
-| LOW_RATIO_T   | 1e-6/K  | 0.24               | 0.15               | 0.72               |
-| LOW_RATIO_TT  | 1e-9/K² | 21.1               | 22.8               | 29.0               |
+| LOW_RATIO_T   | 1e-6/K  | 0.29               | 0.20               | 0.73               |
+| LOW_RATIO_TT  | 1e-9/K² | 23.6               | 19.7               | 27.5               |
 | TEMP_C        | °C      | 25                 | −40                | 85                 |
-| error_pct     | %       | 0.093              | 0.093              | 0.185              |
-| low_error_pct | %       | 0.200              | 0.185              | 0.305              |
+| error_pct     | %       | 0.101              | 0.102              | 0.077              |
+| low_error_pct | %       | 0.208              | 0.192              | 0.197              |
 | worst point   |         | 30, 1.62 V, −40 °C | 30, 1.62 V, −40 °C | 30, 1.62 V, −40 °C |
 
 The worst point of both ranges is set by K_VDD, which is fitted at 25 °C and
@@ -400,7 +414,7 @@ unknown once every input is driven.
 The planted fault `tests/faults/trim_msb_pins_swapped.patch` swaps trim3 and
 trim4 at the trim block's instance in `cells/oliwid.spice`, and with them two
 segments and two bank groups. Under it the model bench reads 23.7 % to 24.6 %
-in the sign-off run of 748a5b7, so the model_agreement row fails, as its
+in the sign-off run of 2b40423, so the model_agreement row fails, as its
 [[fault]] entry requires. At commit 5394a42, on a copy with the patch applied,
 the bench at tt reads 24.07 % in the 2.0 µA range and 24.03 % in the low
 range. `tests/test_model.py` also feeds the fit and the
@@ -412,12 +426,13 @@ be one over the reference units counted in `cells/oliwid_mirror.spice`.
 A second planted circuit fault feeds the guard of sink 3, and with it that
 sink's cascode gate, from vbpc in place of vbnc
 (`tests/faults/mirror_sink_cascode_on_vbpc.patch`), which the
-function_typical row catches at tt (46.4 % on a copy at 6f2ef4b). A third feeds
+function_typical row catches at tt (46.5 % in the sign-off run of 2b40423).
+A third feeds
 the range block from vbpc in place of vbnc at its instance in
 `cells/oliwid.spice` (`tests/faults/range_switch_on_vbpc.patch`), a slip that
 leaves the 2.0 µA range untouched and the nine added reference units in or
 near triode in the low range, which the low_ptat_error row catches
-(50.0 % at tt and 78.2 % at ss_cold in the sign-off run of 5f5860b). A
+(55.3 % at tt and 78.2 % at ss_cold in the sign-off run of 2b40423). A
 fourth ties the mirror's en port to vdd at its instance in
 `cells/oliwid.spice` (`tests/faults/mirror_en_tied_high.patch`), so the core
 powers down but the mirror's own switches never pull vbnc and nref to vss,
@@ -431,10 +446,12 @@ run.
 The project needs the sign-off command `signoff` on the PATH, besides ngspice,
 Magic, Netgen, KLayout, Icarus Verilog, Python 3.11 and make. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list. In the sign-off runs that `.ci/run` made at 5f5860b both configurations end
-SIGNOFF PASS. The items that `signoff/pending` still lists are the stretch
-goal, which gates nothing, and goals and runs beyond the specification's
-rows.
+on the pending list. In the sign-off run that `.ci/run` made at 2b40423,
+signoff/oliwid.toml ends SIGNOFF OPEN, with the two rows of the project's own
+that the drawn mirror misses on the pending list, and each block's own
+configuration ends SIGNOFF PASS. The other items that `signoff/pending`
+lists are the stretch goal, which gates nothing, and goals and runs beyond
+the specification's rows.
 
 On a fresh machine, these two commands do the set-up and run the main job, the
 whole circuit trimmed at tt with the eight sink currents printed, and the

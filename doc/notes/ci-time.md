@@ -53,3 +53,9 @@ A second `.ci/run` on a fresh clone of 84a761d, whose changes since 63a2fe7
 are text only, took 2 486 s (41.4 minutes): spec check 1 661 s, faults
 675 s, with the same verdicts. The time of one run therefore varies by about
 5 minutes on this machine.
+
+`.ci/run` on a fresh clone of 2b40423, whose loop branches carry half of the
+sink current, took 1 646 s (27.4 minutes): spec check 1 023 s, faults 526 s.
+Start-up at every corner settles in about 31 µs where it took up to 46 µs,
+and its transients and those of the faults' reruns shortened with it. That
+run is within the 30-minute aim, and the item left `signoff/pending`.

@@ -7,7 +7,15 @@ unit resistors, which were run alone on the kit's combined models at tt.
 
 ## 1 Pair at tt, 25 °C
 
-M1 is one 5.1/12 µm nfet_01v8 unit and M2 is eight more. The inversion
+Each loop branch carries half of the sink current, with M1 one 2.55/12 µm
+nfet_01v8 unit and M2 eight more, and R of 257 base units and six a LSB
+(`supply-current.md`). The same bench on that circuit (commit 2b40423) gives
+a pair current of 1.147 µA, VR of 125.8 mV, an inversion coefficient of 8.63
+for M1 and κ = 2.35. The calculator takes p = 1.60 and q = 0.31, fitted to
+the range bench at tt, ss_cold and ff_hot (extracted blocks, 25 °C).
+
+The rest of this note was run on the former loop, whose branches carried the
+whole sink current. M1 was one 5.1/12 µm nfet_01v8 unit and M2 eight more. The inversion
 coefficient is taken from M1's source transconductance,
 gms = gm + gmbs + gds, with g = gms·UT/Id and IC = ((2/g − 1)² − 1)/4.
 

@@ -189,3 +189,13 @@ of those samples.
 Both meet the rows (step at most 2 %, cover at least 0 %). The range bench
 was not run on the drawn blocks at ss_cold or in the 200 nA range, and the
 ptat bench not at 300 samples.
+
+## 7 Loop branches at half the sink current
+
+Since 2b40423 M3 and M4 are half their former area and the pair units half
+their former width, so their share of the mismatch grows by about √2. No
+300-sample run was made on that circuit. The sign-off run that `.ci/run`
+made at 2b40423 gives, over its 30 samples at each corner, a trimmed error
+of 1.93 % at worst (ss_cold), 2.90 % in the low range (ff_hot), a largest
+step of 1.91 % and a least cover of 3.29 % (both ff_hot). Every section above
+ran the former loop.

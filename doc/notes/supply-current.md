@@ -79,3 +79,25 @@ vdd, and one of the first filter section's four 400 µm² gates moved to the
 second section on ngate. The larger gate on ngate also takes the charge that
 the guards return when a column is released, so column_disturb fell below
 its former figure at every corner.
+
+## 6 Result
+
+The sign-off run that `.ci/run` made at 2b40423, with every block extracted,
+gives the supply current below at tt and code 16, with the sinks and TEST
+excluded. The tmode-high and low-range figures come from `signoff sim
+signoff/oliwid.toml idd --corner tt` at 7780266, whose bench reads all four
+states in one transient.
+
+| Condition       | 2.0 µA, tmode low | 200 nA, tmode low | tmode high, either range |
+|-----------------|-------------------|-------------------|--------------------------|
+| −40 °C, 1.62 V  | 7.44 µA           | 5.99 µA           | 5.83 µA                  |
+| 25 °C, 1.98 V   | 9.47 µA           | 7.66 µA           | 7.46 µA                  |
+| 85 °C, 1.98 V   | 11.23 µA          | 9.09 µA           | 8.85 µA                  |
+
+The other rows of that run hold where they held before, and the two rows
+that the drawn mirror misses improved: low_supply_rejection from 5.26 to
+4.75 %/V and column_disturb from 2.95 to 2.73 % at ss_cold. Start-up at
+ss_cold fell from 45.9 to 31.1 µs. The rows that moved the other way are
+supply_rejection (0.84 to 0.95 %/V at ss_cold), test_settle (9.67 to
+9.93 µs at ss_cold, against 10 µs) and the PTAT deviation (2.28 to 2.77 %
+at ss_cold, against 4 %).
