@@ -80,7 +80,9 @@ xres rtop t5 t4 t3 t2 t1 vss oliwid_core_res
 * moves, so vbp lags vdd and every copy on it passes a current that grows
 * with frequency. At half the sink current M4 has half the transconductance
 * and the lag doubles. A gate of about 0.1 pF from vdd onto M2's drain
-* delivers that charge through the cascode instead.
+* delivers about half of that charge through the cascode, which brings the
+* lag back to that of a full-current loop, for which the ripple cancellation
+* on M5's drain is sized.
 xck vdd x2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * about 1 pF holds vbpc to vdd above 1 MHz, so the copies' drains and their
 * junctions to vdd stay still; more slows vbpc at start-up

@@ -80,7 +80,7 @@ set y [expr {[lindex $rings end 3] + 3.0 + $margin}]
 set well_y0 [expr {$y - $margin - 0.6}]
 
 # ---------------------------------------------------------------------------
-# PMOS row: cascodes, self-cascode bias, start-up and power-down
+# PMOS row: cascodes, biases, start-up, power-down and supply gates
 # ---------------------------------------------------------------------------
 # The 20 um cascodes are folded into two fingers of 10 um, which keeps the
 # row low and their diffusion within the latch-up distance of its taps.

@@ -59,3 +59,8 @@ sink current, took 1 646 s (27.4 minutes): spec check 1 023 s, faults 526 s.
 Start-up at every corner settles in about 31 µs where it took up to 46 µs,
 and its transients and those of the faults' reruns shortened with it. That
 run is within the 30-minute aim, and the item left `signoff/pending`.
+
+A second `.ci/run` on a fresh clone of 7a840ef, whose idd bench reads four
+states in one transient of 800 µs and whose configuration has three more
+supply-current rows on its grid, took 1 761 s (29.4 minutes): spec check
+1 117 s, faults 554 s. It is within the aim by half a minute.
