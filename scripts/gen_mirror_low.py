@@ -95,8 +95,9 @@ def rejection():
         lines.append(f"xri{index} {node} {below} vss sky130_fd_pr__res_high_po w={RES_W:g} l={RES_L:g}")
         node = below
     lines.append("* ripple cancellation, about 370 fF: the drawn M5 pairs share their drains, so")
-    lines.append("* x5 has half the drain junction of separate devices; 11 um gave the smallest")
-    lines.append("* band peak of the extracted mirror at tt, ss_cold and ff_hot (10 to 14 um run)")
+    lines.append("* x5 has half the drain junction of separate devices; with the core's")
+    lines.append("* feed-forward gate a smaller gate loses the 10 MHz end of the 200 nA range")
+    lines.append("* and a larger one the band peak of the 2.0 uA range at ss_cold")
     lines.append(nfet("cx", "vss", "x5", "vss", CANCEL_W, CANCEL_L))
     lines += ["", ".ends oliwid_mirror_rejection"]
     return lines

@@ -81,13 +81,16 @@ vdd. Each sink has a guard that takes its cascode gate to vss and hands the
 sink to a second cascode from vdd while its pin is held below about 0.1 V,
 and that feeds the sink's gate and cascode gate through resistors of its
 own, so a column held at vss leaves the others alone
-(`doc/notes/column-isolation.md`). A gate of about 370 fF on the drain of
-the reference's PMOS copy cancels the ripple current that the copy passes
-from vdd, and vbnc reaches the sinks from its diode through about 210 kΩ with
-a bypass of about 12 pF, so the rejection of the 2.0 µA range holds from
-100 Hz to 10 MHz (`doc/notes/supply-rejection-band.md`). The 200 nA range
-meets it with the schematic mirror and misses it at 10 MHz with the drawn
-one (section 2).
+(`doc/notes/column-isolation.md`). A gate of about 0.1 pF from vdd onto
+M2's drain in the core supplies part of the charge that vbp's capacitance
+draws when vdd moves, a gate of about 370 fF on the drain of the reference's
+PMOS copy cancels the ripple current that the copy still passes from vdd,
+about 1 pF holds vbpc to vdd, and vbnc reaches the sinks from its diode
+through about 210 kΩ with a bypass of about 12 pF, so the rejection of the
+2.0 µA range holds from 100 Hz to 10 MHz (`doc/notes/supply-rejection-band.md`,
+`doc/notes/supply-current.md`). The 200 nA range met it with the schematic
+mirror and the former loop, and misses it at 10 MHz with the drawn one
+(section 2).
 
 The design point of the core (1.15 µA a branch at code 18, M1 near an
 inversion coefficient of 8.6, κ = 2.35, an all-res_high_po resistor of
@@ -106,8 +109,9 @@ diode of 34 units, so each unit takes I/136.
     I_loop(c) ∝ R(c)^(−p),   R(c) = Rbase + Σ (1 − b_i)·2^i·Rlsb + Σ b_i·Rsw_i
 
 The steps of the resistor grow with the code and those of the bank shrink
-with it, so their sum is nearly even, 1.71 % to 1.78 % at the locked corners
-without mismatch.
+with it, so their sum is nearly even: the largest step is 1.72 % to 1.77 %
+over tt, ss_cold and ff_hot without mismatch (range bench at 25 °C on
+2b40423, every block extracted).
 
 Every leaf block is drawn by a Magic script of its own in `layout/`, from the
 kit's device generators, with the shared drawing helpers of

@@ -76,7 +76,10 @@ the 200 nA range, and a cancellation gate behind a resistor loses it too.
 The kept circuit has a gate of about 0.1 pF from vdd onto M2's drain, which
 delivers vbp's charge through the cascode, a gate of about 1 pF from vbpc to
 vdd, and one of the first filter section's four 400 µm² gates moved to the
-second section on ngate. The larger gate on ngate also takes the charge that
+second section on ngate. Two more gates on ngate did not fit in the filter
+row: its tracks then met those of the spine band, and a row of their own
+added 10 000 µm² to the mirror, so one gate moved from the first section
+instead. The larger gate on ngate also takes the charge that
 the guards return when a column is released, so column_disturb fell below
 its former figure at every corner.
 
@@ -101,3 +104,20 @@ ss_cold fell from 45.9 to 31.1 µs. The rows that moved the other way are
 supply_rejection (0.84 to 0.95 %/V at ss_cold), test_settle (9.67 to
 9.93 µs at ss_cold, against 10 µs) and the PTAT deviation (2.28 to 2.77 %
 at ss_cold, against 4 %).
+
+## 7 Trim word driven with the supply up
+
+The change moved the trim law, so the trim word was driven once with the
+supply up, outside CI. The deck is the tmode bench of the sign-off run at
+74eec45 (every block extracted, column loads on every sink, TEST at 0.9 V)
+with tmode held high and the word stepped through 1 kΩ with 20 ns edges:
+code 31 to 0 at 20 µs, 0 to 16 at 120 µs and 16 to 31 at 220 µs. Every
+sink and TEST moved monotonically to its new value, with no overshoot, and
+the loop never stopped. The table below gives the time until sink 0 stays
+within 0.1 % of its final value; sink 7 and TEST follow within 0.5 µs.
+
+| Corner  | 31 to 0  | 0 to 16  | 16 to 31 |
+|---------|----------|----------|----------|
+| tt      | 48.2 µs  | 40.7 µs  | 38.8 µs  |
+| ss_cold | 53.5 µs  | 44.1 µs  | 41.9 µs  |
+| ff_hot  | 43.6 µs  | 36.5 µs  | 35.0 µs  |
