@@ -43,9 +43,10 @@ and the other copies keep their currents.
 
 ## 4 Attempts
 
-The table below lists the attempts at tt, 85 °C and 1.98 V. The supply
-currents of the first two are from the schematic blocks, scaled to a loop
-that is centred at code 16.
+The table below lists the attempts at tt, 85 °C and 1.98 V, each from
+`signoff sim signoff/oliwid.toml idd --corner tt --schematic` on a scratch
+copy of 6ee3ac4 with the schematic blocks. The first two are scaled to a
+loop that is centred at code 16; the third was centred by its resistor.
 
 | Attempt                                                   | Supply current | Other effect                                                     |
 |-----------------------------------------------------------|----------------|------------------------------------------------------------------|
