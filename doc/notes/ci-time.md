@@ -58,9 +58,15 @@ are text only, took 2 486 s (41.4 minutes): spec check 1 661 s, faults
 sink current, took 1 646 s (27.4 minutes): spec check 1 023 s, faults 526 s.
 Start-up at every corner settles in about 31 µs where it took up to 46 µs,
 and its transients and those of the faults' reruns shortened with it. That
-run is within the 30-minute aim, and the item left `signoff/pending`.
+run is within the 30-minute aim.
 
 A second `.ci/run` on a fresh clone of 7a840ef, whose idd bench reads four
 states in one transient of 800 µs and whose configuration has three more
 supply-current rows on its grid, took 1 761 s (29.4 minutes): spec check
 1 117 s, faults 554 s. It is within the aim by half a minute.
+
+`.ci/run` on fresh clones of 74eec45 and 48a761c, whose changes since
+7a840ef are comments and text, took 1 763 s (29.4 minutes) and 1 913 s
+(31.9 minutes; spec check 1 240 s, faults 572 s). CI therefore sits at the
+30-minute aim and misses it in some runs, and the item is back in
+`signoff/pending`.
