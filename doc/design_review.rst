@@ -477,6 +477,12 @@ their schematics, unless the row says otherwise.
      - Each loop branch carries half of the sink current
        (``doc/notes/supply-current.md``).
      - ``idd.supply_ua`` over −40 to 85 °C and the supply range.
+   * - Z2
+     - At ss with low resistors and capacitors, 25 °C, some mismatch samples
+       read above the calculator's span and cannot be trimmed.
+     - High
+     - None; listed as ``crossing_trim_cover`` in ``signoff/pending``.
+     - No crossing run by the project on the present circuit.
 
 2 What was run
 ==============

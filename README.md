@@ -268,8 +268,11 @@ tt, ss_cold and ff_hot. At every crossing each reading is accepted and
 each step stays below 2 %, and start-up settles within 43.6 µs. These runs
 were made on circuits before the loop branches were halved (the crossings
 before the mirror's power-down switches, TEST steering, column guards and
-rejection parts too), and none was repeated on the present circuit. The
-benches disable, tmode and column were never run at the crossings.
+rejection parts too), and none was repeated on the present circuit. On
+the present circuit, at ss with low resistors and capacitors at 25 °C, some
+mismatch samples read above the calculator's highest accepted reading and
+cannot be trimmed. The benches disable, tmode and column were never run at
+the crossings.
 
 ## 3 Model
 
