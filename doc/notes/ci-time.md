@@ -70,3 +70,12 @@ supply-current rows on its grid, took 1 761 s (29.4 minutes): spec check
 (31.9 minutes; spec check 1 240 s, faults 572 s). CI therefore sits at the
 30-minute aim and misses it in some runs, and the item is back in
 `signoff/pending`.
+
+`.ci/run` on a fresh clone of 85d94b0 (text only since 48a761c) took
+1 845 s (30.8 minutes; spec check 1 139 s, faults 604 s). On a fresh clone
+of 6b9b341, whose changes since 85d94b0 are text only, it took 4 288 s
+(71.5 minutes): spec check 2 921 s, faults 1 096 s, every row's figure equal
+to those of 2b40423. The same benches took 2.3 times as long as at 85d94b0,
+with eight ngspice runs on eight cores throughout, so that machine was
+slower; the benches themselves did not change. CI misses the 30-minute aim
+in most runs, and the item stays in `signoff/pending`.
